@@ -1,0 +1,282 @@
+#!/usr/bin/env python3
+"""Figures of the channel benches, from the vectors that each deck writes."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+CLOCK_PERIOD = 50e-6
+SEARCH_LINE = re.compile(r"^search phase=(\w+) vd=(\S+) hit=(\S+)\s*$")
+
+
+class MeasureError(Exception):
+    pass
+
+
+# READING
+
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two rows")
+    names = lines[0].split()
+    if names[0] != "time":
+        raise MeasureError(f"{path}: the first column is {names[0]}, not time")
+    columns = [[] for _ in names]
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if len(words) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(words)} values for {len(names)} columns")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: not finite")
+        for column, value in zip(columns, values):
+            column.append(value)
+    time = columns[0]
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time runs backwards")
+    return {name.lower(): column for name, column in zip(names, columns)}
+
+
+def column(table, name):
+    key = name.lower()
+    if key not in table:
+        raise MeasureError(f"no vector {name} among {', '.join(sorted(table))}")
+    return table[key]
+
+
+def read_search(path):
+    """The (phase, vd, hit) lines that a deck's trip-point search echoes into its log."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    steps = []
+    for line in path.read_text(errors="replace").splitlines():
+        if not line.startswith("search"):
+            continue
+        match = SEARCH_LINE.match(line)
+        if not match:
+            raise MeasureError(f"{path}: garbled search line '{line}'")
+        try:
+            vd, hit = float(match[2]), float(match[3])
+        except ValueError:
+            raise MeasureError(f"{path}: garbled search line '{line}'") from None
+        steps.append((match[1], vd, hit))
+    return steps
+
+
+# WAVEFORMS
+
+def value_at(time, values, instant):
+    if not time[0] <= instant <= time[-1]:
+        raise MeasureError(f"{instant:.6g} s lies outside the run ({time[0]:.6g} to {time[-1]:.6g} s)")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= instant:
+            low = middle
+        else:
+            high = middle
+    span = time[high] - time[low]
+    if span == 0:
+        return values[high]
+    return values[low] + (values[high] - values[low]) * (instant - time[low]) / span
+
+
+def crossings(time, values, level, rising, start=None, stop=None):
+    """Interpolated instants at which values cross level in one direction."""
+    found = []
+    for index in range(1, len(time)):
+        before, after = values[index - 1] - level, values[index] - level
+        if rising and before < 0 <= after or not rising and before > 0 >= after:
+            instant = time[index - 1] + (time[index] - time[index - 1]) * before / (before - after)
+            if (start is None or instant > start) and (stop is None or instant <= stop):
+                found.append(instant)
+    return found
+
+
+def integration_edge(table, vdd):
+    """The last rising edge of rst_n, which opens the integration."""
+    time, reset = column(table, "time"), column(table, "v(rst_n)")
+    edges = crossings(time, reset, vdd / 2, True)
+    if not edges:
+        raise MeasureError("rst_n never rises")
+    return edges[-1]
+
+
+def check_hit_low(table, vdd, instant):
+    level = value_at(column(table, "time"), column(table, "v(hit)"), instant)
+    if level > vdd / 2:
+        raise MeasureError(f"hit is high ({level:.3f} V) at the rst_n edge, {instant * 1e6:.2f} us")
+
+
+def differential(table, instant):
+    time = column(table, "time")
+    return value_at(time, column(table, "v(elec)"), instant) - value_at(time, column(table, "v(eref)"), instant)
+
+
+# FIGURES
+
+def hit_edge(table, vdd):
+    """The rst_n edge and the first hit rising edge after it."""
+    start = integration_edge(table, vdd)
+    check_hit_low(table, vdd, start)
+    hits = crossings(column(table, "time"), column(table, "v(hit)"), vdd / 2, True, start=start)
+    if not hits:
+        raise MeasureError(f"no hit after the rst_n edge at {start * 1e6:.2f} us")
+    return start, hits[0]
+
+
+def threshold(table, vdd):
+    """Electrode drop, V(elec) - V(eref), from the rst_n edge to the clock edge that flags the hit."""
+    start, hit = hit_edge(table, vdd)
+    clocks = crossings(column(table, "time"), column(table, "v(clk)"), vdd / 2, True, start=start, stop=hit)
+    if not clocks:
+        raise MeasureError("no clock edge between the rst_n edge and the hit")
+    return {"threshold_mv": (differential(table, start) - differential(table, clocks[-1])) * 1e3,
+            "hit_us": (hit - start) * 1e6}
+
+
+def node_capacitance(table, vdd):
+    """C from the charge step of the test pulse, taken while the node floats before the integration."""
+    time, pulse = column(table, "time"), column(table, "i(vqtest)")
+    peak = max(abs(value) for value in pulse)
+    if peak == 0:
+        raise MeasureError("the charge pulse never flows")
+    first = next(index for index, value in enumerate(pulse) if abs(value) > 0.01 * peak)
+    last = max(index for index, value in enumerate(pulse) if abs(value) > 0.01 * peak)
+    before, after = time[max(first - 1, 0)], time[min(last + 1, len(time) - 1)]
+    charge = sum((time[index] - time[index - 1]) * (pulse[index] + pulse[index - 1]) / 2
+                 for index in range(max(first, 1), last + 2) if index < len(time))
+    elec = column(table, "v(elec)")
+    step = value_at(time, elec, before) - value_at(time, elec, after)
+    if step * charge <= 0:
+        raise MeasureError("the electrode did not move with the charge pulse")
+    return abs(charge) / abs(step)
+
+
+def hit_error(table, vdd, drop=20e-3):
+    """Hit time against C * 20 mV / I, with C from the charge step and I from the flux source."""
+    start, hit = hit_edge(table, vdd)
+    capacitance = node_capacitance(table, vdd)
+    time, flux = column(table, "time"), column(table, "i(viflux)")
+    window = [value for instant, value in zip(time, flux) if start <= instant <= hit]
+    current = abs(sum(window) / len(window))
+    if current == 0:
+        raise MeasureError("no flux current")
+    ideal = capacitance * drop / current
+    return {"err_pct": 100 * ((hit - start) / ideal - 1), "c_node_pf": capacitance * 1e12,
+            "hit_us": (hit - start) * 1e6, "ideal_us": ideal * 1e6, "iflux_pa": current * 1e12}
+
+
+def pedestal(table, vdd, after=10e-6, before=0.5e-6):
+    """Differential move from its precharged value to 10 us after reset opens."""
+    start = integration_edge(table, vdd)
+    move = differential(table, start + after) - differential(table, start - before)
+    return {"pedestal_mv": abs(move) * 1e3, "pedestal_signed_mv": move * 1e3}
+
+
+def quiet(table, vdd):
+    """Hits after the rst_n edge, and the drift of both nodes over the run."""
+    start = integration_edge(table, vdd)
+    check_hit_low(table, vdd, start)
+    time = column(table, "time")
+    hits = crossings(time, column(table, "v(hit)"), vdd / 2, True, start=start)
+    end = time[-1]
+    elec, eref = column(table, "v(elec)"), column(table, "v(eref)")
+    common = [(value_at(time, elec, instant) + value_at(time, eref, instant)) / 2 for instant in (start, end)]
+    return {"hits": len(hits), "cm_drift_mv": (common[1] - common[0]) * 1e3,
+            "diff_drift_mv": (differential(table, end) - differential(table, start)) * 1e3,
+            "quiet_ms": (end - start) * 1e3}
+
+
+def trip_point(steps, phase):
+    """Where the decision flips: between the highest level read as a hit and the lowest read as none."""
+    levels = [(vd, hit) for name, vd, hit in steps if name == phase]
+    if len(levels) < 4:
+        raise MeasureError(f"{len(levels)} search steps in phase {phase}")
+    low = [vd for vd, hit in levels if hit > 0.5]
+    high = [vd for vd, hit in levels if hit <= 0.5]
+    if not low or not high:
+        raise MeasureError(f"the {phase} search never saw both decisions, so the trip lies outside its range")
+    if max(low) >= min(high):
+        raise MeasureError(f"the {phase} decisions are not monotonic in the level")
+    return (max(low) + min(high)) / 2
+
+
+def calibration_clocks(table, vdd):
+    """Clocks from por_n rising to cal_done rising."""
+    time = column(table, "time")
+    starts = crossings(time, column(table, "v(por_n)"), vdd / 2, True)
+    if not starts:
+        raise MeasureError("por_n never rises")
+    done = crossings(time, column(table, "v(cal_done)"), vdd / 2, True, start=starts[0])
+    if not done:
+        raise MeasureError("cal_done never rises")
+    return (done[0] - starts[0]) / CLOCK_PERIOD
+
+
+def offset(table, steps, vdd):
+    """Input offset before and after trim, as the trip point of the decision with both nodes reset."""
+    untrimmed, residual = trip_point(steps, "untrimmed"), trip_point(steps, "trimmed")
+    return {"untrimmed_mv": abs(untrimmed) * 1e3, "residual_mv": abs(residual) * 1e3,
+            "untrimmed_signed_mv": -untrimmed * 1e3, "residual_signed_mv": -residual * 1e3,
+            "cal_clocks": calibration_clocks(table, vdd)}
+
+
+# COMMAND
+
+def supply():
+    text = os.environ.get("SIGNOFF_VDD")
+    if text is None:
+        raise MeasureError("SIGNOFF_VDD is not set")
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_VDD is '{text}'") from None
+
+
+def figures(bench, folder, vdd):
+    folder = Path(folder)
+    table = read_table(folder / f"{bench}.dat")
+    if bench == "func":
+        return threshold(table, vdd)
+    if bench in ("hit", "supply"):
+        return {**hit_error(table, vdd), **threshold(table, vdd)}
+    if bench == "pedestal":
+        return pedestal(table, vdd)
+    if bench == "quiet":
+        return quiet(table, vdd)
+    if bench == "offset":
+        return offset(table, read_search(folder / "run.log"), vdd)
+    raise MeasureError(f"no measure for bench {bench}")
+
+
+def main(arguments):
+    if len(arguments) != 1:
+        print("usage: measure.py BENCH", file=sys.stderr)
+        return 2
+    try:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise MeasureError("SIGNOFF_DIR is not set")
+        results = figures(arguments[0], folder, supply())
+    except MeasureError as error:
+        print(f"measure.py {arguments[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,14 @@
+* kokil_channel: one channel, core and bias
+
+.include "spice/kokil_core.spice"
+
+.subckt kokil_channel elec eref vpre vpref rst_n clk t0 t1 t2 t3 t4 t5 hit vdd vss
+
+xcore elec eref vpre vpref rst_n clk t0 t1 t2 t3 t4 t5 hit vbn vdd vss kokil_core
+xbias vbn vdd vss kokil_bias
+
+* WIRE LOADS, BIAS
+* vbn runs along the column to the core
+cwvbn vbn vss 15f
+
+.ends kokil_channel

@@ -1,0 +1,39 @@
+* kokil_preamp: NMOS pair with lvt diode loads and bleeders
+
+.subckt kokil_preamp inp inn outp outn vbn vdd vss
+
+* INPUT PAIR
+* 8 x 1 um (8 um2) for 1.2 mV sigma, moderate inversion at 1.5 uA each
+xm1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* TAIL
+* three copies of the 1 uA reference device on vbn
+xmt1 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt2 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt3 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* DIODE LOADS
+* lvt so the outputs stay above the pair's source at ss_cold; long and narrow
+* so the diode runs in strong inversion with low gm, for a gain above 4
+xm3 outn outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm4 outp outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* BLEEDER BIAS
+* half of the reference current sets the bleeder gate
+xmb0 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp0 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* BLEEDERS
+* two copies each, 1 uA beside each diode, so the diode keeps about half of the branch
+xmp1a outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp1b outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp2a outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp2b outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* OUTPUT POLE
+* 0.29 pF each puts the pole near 3 MHz for the threshold noise
+xco1 outp vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xco2 outn vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+
+.ends kokil_preamp

@@ -1,0 +1,118 @@
+* kokil_trimdac: 6-bit offset-binary current trim into the preamp loads
+
+.subckt kokil_trimdac_unit ioutp ioutn bit bitb vgu vss
+* 6 um2 source for matching at 8 nA; the switches steer it to one side or the other
+xms src vgu vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp ioutp bit src vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn ioutn bitb src vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends kokil_trimdac_unit
+
+.subckt kokil_trimdac t0 t1 t2 t3 t4 t5 ioutp ioutn vbn vdd vss
+
+* UNIT REFERENCE
+* 1/31 of the 1 uA vbn device gives about 65 nA, mirrored 1:1 into a diode of
+* ten unit sources, so each unit carries a tenth of it and sets the LSB
+xmr0 pref vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmr1 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmr2 vgu pref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd0 vgu vgu vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd1 vgu vgu vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd2 vgu vgu vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd3 vgu vgu vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd4 vgu vgu vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd5 vgu vgu vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd6 vgu vgu vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd7 vgu vgu vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd8 vgu vgu vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd9 vgu vgu vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* COMPLEMENTS
+xmin0 t0b t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmip0 t0b t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmin1 t1b t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmip1 t1b t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmin2 t2b t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmip2 t2b t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmin3 t3b t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmip3 t3b t3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmin4 t4b t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmip4 t4b t4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmin5 t5b t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmip5 t5b t5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* CELL 0
+xu0_0 ioutp ioutn t0 t0b vgu vss kokil_trimdac_unit
+
+* CELL 1
+xu1_0 ioutp ioutn t1 t1b vgu vss kokil_trimdac_unit
+xu1_1 ioutp ioutn t1 t1b vgu vss kokil_trimdac_unit
+
+* CELL 2
+xu2_0 ioutp ioutn t2 t2b vgu vss kokil_trimdac_unit
+xu2_1 ioutp ioutn t2 t2b vgu vss kokil_trimdac_unit
+xu2_2 ioutp ioutn t2 t2b vgu vss kokil_trimdac_unit
+xu2_3 ioutp ioutn t2 t2b vgu vss kokil_trimdac_unit
+
+* CELL 3
+xu3_0 ioutp ioutn t3 t3b vgu vss kokil_trimdac_unit
+xu3_1 ioutp ioutn t3 t3b vgu vss kokil_trimdac_unit
+xu3_2 ioutp ioutn t3 t3b vgu vss kokil_trimdac_unit
+xu3_3 ioutp ioutn t3 t3b vgu vss kokil_trimdac_unit
+xu3_4 ioutp ioutn t3 t3b vgu vss kokil_trimdac_unit
+xu3_5 ioutp ioutn t3 t3b vgu vss kokil_trimdac_unit
+xu3_6 ioutp ioutn t3 t3b vgu vss kokil_trimdac_unit
+xu3_7 ioutp ioutn t3 t3b vgu vss kokil_trimdac_unit
+
+* CELL 4
+xu4_0 ioutp ioutn t4 t4b vgu vss kokil_trimdac_unit
+xu4_1 ioutp ioutn t4 t4b vgu vss kokil_trimdac_unit
+xu4_2 ioutp ioutn t4 t4b vgu vss kokil_trimdac_unit
+xu4_3 ioutp ioutn t4 t4b vgu vss kokil_trimdac_unit
+xu4_4 ioutp ioutn t4 t4b vgu vss kokil_trimdac_unit
+xu4_5 ioutp ioutn t4 t4b vgu vss kokil_trimdac_unit
+xu4_6 ioutp ioutn t4 t4b vgu vss kokil_trimdac_unit
+xu4_7 ioutp ioutn t4 t4b vgu vss kokil_trimdac_unit
+xu4_8 ioutp ioutn t4 t4b vgu vss kokil_trimdac_unit
+xu4_9 ioutp ioutn t4 t4b vgu vss kokil_trimdac_unit
+xu4_10 ioutp ioutn t4 t4b vgu vss kokil_trimdac_unit
+xu4_11 ioutp ioutn t4 t4b vgu vss kokil_trimdac_unit
+xu4_12 ioutp ioutn t4 t4b vgu vss kokil_trimdac_unit
+xu4_13 ioutp ioutn t4 t4b vgu vss kokil_trimdac_unit
+xu4_14 ioutp ioutn t4 t4b vgu vss kokil_trimdac_unit
+xu4_15 ioutp ioutn t4 t4b vgu vss kokil_trimdac_unit
+
+* CELL 5
+xu5_0 ioutp ioutn t5 t5b vgu vss kokil_trimdac_unit
+xu5_1 ioutp ioutn t5 t5b vgu vss kokil_trimdac_unit
+xu5_2 ioutp ioutn t5 t5b vgu vss kokil_trimdac_unit
+xu5_3 ioutp ioutn t5 t5b vgu vss kokil_trimdac_unit
+xu5_4 ioutp ioutn t5 t5b vgu vss kokil_trimdac_unit
+xu5_5 ioutp ioutn t5 t5b vgu vss kokil_trimdac_unit
+xu5_6 ioutp ioutn t5 t5b vgu vss kokil_trimdac_unit
+xu5_7 ioutp ioutn t5 t5b vgu vss kokil_trimdac_unit
+xu5_8 ioutp ioutn t5 t5b vgu vss kokil_trimdac_unit
+xu5_9 ioutp ioutn t5 t5b vgu vss kokil_trimdac_unit
+xu5_10 ioutp ioutn t5 t5b vgu vss kokil_trimdac_unit
+xu5_11 ioutp ioutn t5 t5b vgu vss kokil_trimdac_unit
+xu5_12 ioutp ioutn t5 t5b vgu vss kokil_trimdac_unit
+xu5_13 ioutp ioutn t5 t5b vgu vss kokil_trimdac_unit
+xu5_14 ioutp ioutn t5 t5b vgu vss kokil_trimdac_unit
+xu5_15 ioutp ioutn t5 t5b vgu vss kokil_trimdac_unit
+xu5_16 ioutp ioutn t5 t5b vgu vss kokil_trimdac_unit
+xu5_17 ioutp ioutn t5 t5b vgu vss kokil_trimdac_unit
+xu5_18 ioutp ioutn t5 t5b vgu vss kokil_trimdac_unit
+xu5_19 ioutp ioutn t5 t5b vgu vss kokil_trimdac_unit
+xu5_20 ioutp ioutn t5 t5b vgu vss kokil_trimdac_unit
+xu5_21 ioutp ioutn t5 t5b vgu vss kokil_trimdac_unit
+xu5_22 ioutp ioutn t5 t5b vgu vss kokil_trimdac_unit
+xu5_23 ioutp ioutn t5 t5b vgu vss kokil_trimdac_unit
+xu5_24 ioutp ioutn t5 t5b vgu vss kokil_trimdac_unit
+xu5_25 ioutp ioutn t5 t5b vgu vss kokil_trimdac_unit
+xu5_26 ioutp ioutn t5 t5b vgu vss kokil_trimdac_unit
+xu5_27 ioutp ioutn t5 t5b vgu vss kokil_trimdac_unit
+xu5_28 ioutp ioutn t5 t5b vgu vss kokil_trimdac_unit
+xu5_29 ioutp ioutn t5 t5b vgu vss kokil_trimdac_unit
+xu5_30 ioutp ioutn t5 t5b vgu vss kokil_trimdac_unit
+xu5_31 ioutp ioutn t5 t5b vgu vss kokil_trimdac_unit
+
+.ends kokil_trimdac

@@ -1,0 +1,239 @@
+import os
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
+import measure  # noqa: E402
+
+VDD = 1.8
+CASES = Path(__file__).resolve().parents[1] / "cases"
+
+
+def write_table(folder, name, columns):
+    names = list(columns)
+    rows = zip(*(columns[key] for key in names))
+    text = " ".join(names) + "\n" + "".join(" ".join(f"{value:.9e}" for value in row) + "\n" for row in rows)
+    path = Path(folder) / name
+    path.write_text(text)
+    return path
+
+
+def clock(instant):
+    """20 kHz, rising at 25 us and every 50 us after it, high for 25 us."""
+    phase = (instant - 25e-6) % 50e-6
+    return VDD if instant >= 25e-6 and phase < 25e-6 else 0.0
+
+
+def channel_run(drop_rate=20.0, threshold=20e-3, start=210e-6, calibration_edge=True,
+                pulse=None, end=3e-3, step=0.5e-6, capacitance=0.5e-12):
+    """A channel as the benches see it: a falling electrode, a latch that flags at the clock edge.
+
+    pulse = (first, last, charge) adds a trapezoidal charge step while the node floats before
+    the integration, with rst_n high from 2 us before it until 150 us."""
+    time, elec, eref, reset, clk, hit, flux, qtest = [], [], [], [], [], [], [], []
+    decided, level, charge, previous = False, 0.0, 0.0, 0.0
+    instant = 0.0
+    while instant <= end + 1e-12:
+        integrating = instant >= start
+        current = 0.0
+        if pulse and pulse[0] <= instant <= pulse[1]:
+            flat = pulse[2] / (pulse[1] - pulse[0] - step)
+            current = flat * min(1.0, (instant - pulse[0]) / step, (pulse[1] - instant) / step)
+        charge += (current + previous) / 2 * step if time else 0.0
+        previous = current
+        window = bool(pulse) and pulse[0] - 2e-6 <= instant < 150e-6
+        if integrating:
+            node = 1.0 - drop_rate * (instant - start)
+        elif window:
+            node = 1.0 - charge / capacitance
+        else:
+            node = 1.0
+        reference = 1.0 - 20e-3
+        if clock(instant) > 0 and clock(instant - step) == 0:
+            if calibration_edge and 50e-6 < instant < 130e-6:
+                level = VDD - level
+            elif integrating:
+                decided = decided or (node - reference) < 20e-3 - threshold
+                level = VDD if decided else 0.0
+            else:
+                level = 0.0
+        time.append(instant)
+        elec.append(node)
+        eref.append(reference)
+        reset.append(VDD if integrating or window else 0.0)
+        clk.append(clock(instant))
+        hit.append(level)
+        flux.append(drop_rate * capacitance)
+        qtest.append(current)
+        instant += step
+    return {"time": time, "v(elec)": elec, "v(eref)": eref, "v(rst_n)": reset, "v(clk)": clk,
+            "v(hit)": hit, "i(viflux)": flux, "i(vqtest)": qtest}
+
+
+class Reading(unittest.TestCase):
+    def test_missing_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(measure.MeasureError):
+                measure.read_table(Path(folder) / "func.dat")
+
+    def test_garbled_line_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "func.dat"
+            path.write_text("time v(hit)\n0 0\n1e-6 0.5\n2e-6 nonsense\n")
+            with self.assertRaises(measure.MeasureError):
+                measure.read_table(path)
+
+    def test_short_row_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "func.dat"
+            path.write_text("time v(hit) v(clk)\n0 0 0\n1e-6 0.5\n2e-6 1 1\n")
+            with self.assertRaises(measure.MeasureError):
+                measure.read_table(path)
+
+    def test_missing_vector_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            table = channel_run(end=1e-3)
+            del table["v(eref)"]
+            write_table(folder, "func.dat", table)
+            with self.assertRaises(measure.MeasureError):
+                measure.figures("func", folder, VDD)
+
+    def test_garbled_search_line_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "run.log"
+            path.write_text("search phase=trimmed vd=1e-3 hit=1\nsearch phase=trimmed vd=oops hit=0\n")
+            with self.assertRaises(measure.MeasureError):
+                measure.read_search(path)
+
+
+class Edges(unittest.TestCase):
+    def test_rising_and_falling_are_told_apart(self):
+        time = [0, 1, 2, 3, 4]
+        values = [0, 1, 0, 1, 0]
+        self.assertEqual(measure.crossings(time, values, 0.5, True), [0.5, 2.5])
+        self.assertEqual(measure.crossings(time, values, 0.5, False), [1.5, 3.5])
+
+    def test_value_outside_run_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.value_at([0, 1], [0, 1], 2)
+
+
+class Threshold(unittest.TestCase):
+    def test_known_threshold(self):
+        # 20 V/s from 210 us: the drop passes 20 mV at 1.21 ms, the next clock edge is 1.225 ms
+        figures = measure.threshold(channel_run(), VDD)
+        self.assertAlmostEqual(figures["threshold_mv"], 20.3, delta=0.02)
+        self.assertAlmostEqual(figures["hit_us"], 1015, delta=1)
+
+    def test_lower_threshold_is_seen(self):
+        figures = measure.threshold(channel_run(threshold=10e-3), VDD)
+        self.assertAlmostEqual(figures["threshold_mv"], 10.3, delta=0.02)
+
+    def test_calibration_edges_before_reset_are_ignored(self):
+        with_edges = measure.threshold(channel_run(calibration_edge=True), VDD)
+        without = measure.threshold(channel_run(calibration_edge=False), VDD)
+        self.assertEqual(with_edges, without)
+
+    def test_recorded_case_with_calibration_edge(self):
+        table = measure.read_table(CASES / "hit_after_calibration.dat")
+        figures = measure.threshold(table, 1.8)
+        self.assertAlmostEqual(figures["hit_us"], 1070.0, delta=0.5)
+        self.assertAlmostEqual(figures["threshold_mv"], 20.0, delta=0.5)
+
+    def test_hit_high_at_reset_edge_fails(self):
+        table = channel_run()
+        table["v(hit)"] = [VDD] * len(table["time"])
+        with self.assertRaises(measure.MeasureError):
+            measure.threshold(table, VDD)
+
+    def test_no_hit_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.threshold(channel_run(drop_rate=1.0, end=1e-3), VDD)
+
+
+class HitTime(unittest.TestCase):
+    def test_known_error(self):
+        # a 50 fC step over 0.5 pF, then 10 pA (20 V/s): ideal 1000 us, flagged 1015 us after reset
+        table = channel_run(pulse=(100e-6, 102e-6, 50e-15))
+        figures = measure.hit_error(table, VDD)
+        self.assertAlmostEqual(figures["c_node_pf"], 0.5, delta=0.005)
+        self.assertAlmostEqual(figures["err_pct"], 1.5, delta=0.2)
+
+    def test_no_charge_pulse_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.hit_error(channel_run(), VDD)
+
+
+class Pedestal(unittest.TestCase):
+    def step_table(self, jump):
+        time = [index * 1e-6 for index in range(60)]
+        reset = [VDD if instant >= 20e-6 else 0.0 for instant in time]
+        elec = [1.0 + (jump if instant >= 20e-6 else 0.0) for instant in time]
+        eref = [0.98] * len(time)
+        return {"time": time, "v(rst_n)": reset, "v(elec)": elec, "v(eref)": eref}
+
+    def test_known_pedestal_both_signs(self):
+        self.assertAlmostEqual(measure.pedestal(self.step_table(0.3e-3), VDD)["pedestal_mv"], 0.3, places=6)
+        down = measure.pedestal(self.step_table(-0.7e-3), VDD)
+        self.assertAlmostEqual(down["pedestal_mv"], 0.7, places=6)
+        self.assertAlmostEqual(down["pedestal_signed_mv"], -0.7, places=6)
+
+
+class Quiet(unittest.TestCase):
+    def test_counts_hits_after_reset_only(self):
+        figures = measure.quiet(channel_run(drop_rate=2.0, end=5e-3), VDD)
+        self.assertEqual(figures["hits"], 0)
+        figures = measure.quiet(channel_run(drop_rate=20.0, end=5e-3), VDD)
+        self.assertEqual(figures["hits"], 1)
+
+
+class TripPoint(unittest.TestCase):
+    def bisect(self, trip, order=1):
+        steps, low, high = [], -16e-3, 16e-3
+        for _ in range(11):
+            level = (low + high) / 2
+            hit = 1.0 if level < trip else 0.0
+            steps.append(("trimmed", level, hit))
+            if hit:
+                low = level
+            else:
+                high = level
+        return steps[::order]
+
+    def test_known_trip_in_both_orders(self):
+        for order in (1, -1):
+            self.assertAlmostEqual(measure.trip_point(self.bisect(0.6e-3, order), "trimmed"), 0.6e-3, delta=20e-6)
+            self.assertAlmostEqual(measure.trip_point(self.bisect(-3.1e-3, order), "trimmed"), -3.1e-3, delta=20e-6)
+
+    def test_trip_outside_range_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.trip_point(self.bisect(20e-3), "trimmed")
+
+    def test_non_monotonic_decisions_fail(self):
+        steps = self.bisect(0.6e-3) + [("trimmed", 5e-3, 1.0)]
+        with self.assertRaises(measure.MeasureError):
+            measure.trip_point(steps, "trimmed")
+
+    def test_calibration_clocks(self):
+        time = [index * 1e-6 for index in range(800)]
+        por = [VDD if instant >= 100e-6 else 0.0 for instant in time]
+        done = [VDD if instant >= 525e-6 else 0.0 for instant in time]
+        table = {"time": time, "v(por_n)": por, "v(cal_done)": done}
+        self.assertAlmostEqual(measure.calibration_clocks(table, VDD), 8.5, delta=0.05)
+
+
+class Command(unittest.TestCase):
+    def test_unset_supply_fails(self):
+        saved = os.environ.pop("SIGNOFF_VDD", None)
+        try:
+            with self.assertRaises(measure.MeasureError):
+                measure.supply()
+        finally:
+            if saved is not None:
+                os.environ["SIGNOFF_VDD"] = saved
+
+
+if __name__ == "__main__":
+    unittest.main()
