@@ -16,3 +16,18 @@ With the unit reference diode made of eight unit sources, the code step was 0.55
 diode ten unit sources, so each unit carries a tenth of the 65 nA reference. The same bench then gave
 0.446 mV at tt, 0.361 mV at ss_cold and 0.563 mV at ff_hot, with a range of +-14.0, +-11.4 and
 +-17.7 mV. The ff_hot step is above the 0.5 mV of the plan and is still open.
+
+## Start-up bench current alternating between samples
+
+After the fast ramp, the trapezoidal integration made the mirrored tail current alternate by
+about 0.6% from sample to sample (0.9974 and 1.0039 uA at tt, startup bench, schematic). The settled
+value then depended on which sample came last. This was numerical ringing and not a real
+oscillation. We set `.option method=gear` in the start-up bench, and the trace is now flat
+(1.00065 uA).
+
+## Start-up load adding line sensitivity
+
+With a pfet diode feeding the load drain, channel-length modulation in the load doubled the line
+sensitivity (2.2% from 1.62 to 1.8 V at tt, DC sweep of the bench circuit). That would have put the
+slow-ramp figure just outside the 2% band at 90% of vdd. We held the load drains at 0.5 V instead,
+which is where the preamp tail sits.
