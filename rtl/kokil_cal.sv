@@ -9,32 +9,38 @@ module kokil_cal (
   output logic       cal_sat
 );
 
-  localparam logic [5:0] MID_CODE = 6'b100000;
-  localparam int         WAIT_CLOCKS = 2;
+  localparam logic [5:0] MID_CODE    = 6'b100000;
+  localparam logic [3:0] FIRST_STEP  = 4'd2;   // two clocks of wait after por_n
+  localparam logic [3:0] LAST_STEP   = 4'd7;
 
-  logic [1:0] wait_count;
-  logic [5:0] trial;  // one-hot bit under test
+  // STATE
+  // Every flop clears to zero and the trim is kept with its MSB inverted. With por_n low from
+  // time zero a simulator sees no reset edge, and its all-zero start is then the reset state.
+  logic [3:0] step;
+  logic [5:0] code;   // trim ^ MID_CODE
+  logic [5:0] trial;  // bit under test, one-hot
   logic [5:0] kept;
 
+  assign trim = code ^ MID_CODE;
+
   // DECISION
-  // hit means the code is too high, so the trial bit is dropped
-  assign kept = hit ? (trim & ~trial) : trim;
+  assign trial = (step >= FIRST_STEP && step <= LAST_STEP) ? MID_CODE >> (step - FIRST_STEP) : '0;
+  assign kept  = hit ? (trim & ~trial) : trim;
 
   // SEARCH
   // hit is sampled on the falling edge, after the latch has evaluated with clk high
   always_ff @(negedge clk or negedge por_n) begin
     if (!por_n) begin
-      wait_count <= '0;
-      trial      <= MID_CODE;
-      trim       <= MID_CODE;
-      cal_done   <= 1'b0;
-      cal_sat    <= 1'b0;
-    end else if (wait_count != 2'(WAIT_CLOCKS)) begin
-      wait_count <= wait_count + 2'd1;
+      step     <= '0;
+      code     <= '0;
+      cal_done <= 1'b0;
+      cal_sat  <= 1'b0;
     end else if (!cal_done) begin
-      trim  <= kept | (trial >> 1);
-      trial <= trial >> 1;
-      if (trial[0]) begin
+      step <= step + 4'd1;
+      if (trial != '0) begin
+        code <= (kept | (trial >> 1)) ^ MID_CODE;
+      end
+      if (step == LAST_STEP) begin
         cal_done <= 1'b1;
         cal_sat  <= (kept == 6'd0) || (kept == 6'd63);
       end

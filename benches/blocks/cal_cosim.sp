@@ -22,19 +22,15 @@ xbpor por_src 0 0 vbench vbench por_n sky130_fd_sc_hd__buf_2
 xcal clk por_n hit t0 t1 t2 t3 t4 t5 cal_done cal_sat vdd 0 cal_logic
 
 * TRIM LOAD
-ct0 t0 0 5f
-ct1 t1 0 5f
-ct2 t2 0 5f
-ct3 t3 0 5f
-ct4 t4 0 5f
-ct5 t5 0 5f
+xbias vbn vdd 0 kokil_bias
+xdac t0 t1 t2 t3 t4 t5 vdd vdd vbn vdd 0 kokil_trimdac
 
 * STAND-IN COMPARATOR
 * The RC puts the hit edge about 35 us after the trim moves, inside the next high phase of clk.
 bcode code 0 v = u(v(t0)-{vdd/2}) + 2*u(v(t1)-{vdd/2}) + 4*u(v(t2)-{vdd/2}) + 8*u(v(t3)-{vdd/2}) + 16*u(v(t4)-{vdd/2}) + 32*u(v(t5)-{vdd/2})
 bcmp cmp_raw 0 v = {vdd}*u(v(code)-{target})
 rdelay cmp_raw cmp 1meg
-cdelay cmp 0 50p
+cdelay cmp 0 62p
 xbhit cmp 0 0 vbench vbench hit sky130_fd_sc_hd__buf_2
 
 * ANALYSIS

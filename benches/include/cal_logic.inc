@@ -6,6 +6,8 @@ ain [clk por_n hit] [clk_d por_n_d hit_d] cal_in
 
 * SAR LOGIC
 * The first node of each list is the highest bit of the wrapper's vector.
+* Run one transient a deck. The Verilator model keeps its state through a second tran or a
+* reset while the bridges start again, and unchanged bits are never driven to the pins.
 acal [clk_d por_n_d hit_d] [sat_d done_d t5_d t4_d t3_d t2_d t1_d t0_d] cal_core
 .model cal_core d_cosim simulation="$ROOT/build/kokil_cal_cosim.so"
 

@@ -31,3 +31,22 @@ With a pfet diode feeding the load drain, channel-length modulation in the load 
 sensitivity (2.2% from 1.62 to 1.8 V at tt, DC sweep of the bench circuit). That would have put the
 slow-ramp figure just outside the 2% band at 90% of vdd. We held the load drains at 0.5 V instead,
 which is where the preamp tail sits.
+
+## Trim at code 0 before the first clock
+
+por_n is low from time zero, so the simulator never sees a falling reset edge, and the flops kept
+their all-zero start. The t pins read 0 until the first falling clk edge. We made every flop clear to
+zero and store the trim with its MSB inverted, so the all-zero start is the reset state (trim = 32
+from t = 0).
+
+## Bench comparator deciding too early
+
+In the cal_cosim bench, the stand-in comparator's 1 MOhm and 50 pF moved hit only 4.8 us after clk
+rose (tt). We raised the capacitor to 62 pF, so the edge falls in the middle of the high phase.
+
+## Second transient in one deck
+
+The Verilator model keeps its state through a second tran, and through reset with alterparam, while
+the bridges start again. Trim bits that do not change are never driven onto the pins. In one such run
+t5 stayed low and the search ended on 31 instead of 37. Every deck that holds the logic runs one
+transient.
