@@ -56,43 +56,52 @@ xload hit 0 0 vbuf vbuf hitb sky130_fd_sc_hd__inv_1
 .option reltol=1e-5
 
 .control
-save v(clk) v(hit) v(srcp) v(srcn) v(vdd) i(vlatch)
+save v(clk) v(hit) v(inp) v(inn) v(srcp) v(srcn) v(vdd) i(vlatch)
 tran 10n 425u
 
-* THRESHOLDS
+* THRESHOLD
 meas tran supply find v(vdd) at=1u
 let half = supply / 2
-let nan = -1
+let unset = -1
+let vdiff = v(inp) - v(inn)
 
 * DECISIONS
 let k = 0
 let worst = 0
 let wrong = 0
+let kickmax = 0
+let kickdiffmax = 0
 let leakhigh = 0
 let leaklow = 0
-while k < 8
+while k lt 8
   let tk = 25u + k * 50u
   let tbefore = tk - 1u
+  let tkick = tk + 1u
   let tlate = tk + 24u
 
-  let tclk = nan
+  * Reset both crossing times first, because a failed meas keeps the value of the cycle before.
+  let tclk = unset
   meas tran tclk when v(clk)=$&half rise=1 td=$&tbefore
-  let thit = nan
+  let thit = unset
   meas tran thit when v(hit)=$&half cross=1 td=$&tbefore
   meas tran hitstart find v(hit) at=$&tbefore
   meas tran hitend find v(hit) at=$&tlate
   meas tran vp find v(srcp) at=$&tbefore
   meas tran vn find v(srcn) at=$&tbefore
+  meas tran inpeak max v(inp) from=$&tk to=$&tkick
+  meas tran diffhigh max vdiff from=$&tk to=$&tkick
+  meas tran difflow min vdiff from=$&tk to=$&tkick
 
-  * expected level of hit after this evaluation
   let expect = vp lt vn
   let started = hitstart gt half
   let ended = hitend gt half
   let ok = (started ne expect) and (ended eq expect) and (tclk gt 0) and (thit gt tclk) and (thit lt tlate)
   let dns = (thit - tclk) * 1e9
   let level = floor(k / 2) + 1
+  let cm = (vp + vn) / 2
   if expect
     set label = rise_cm
+    echo "cm_v_$&level = $&cm"
   else
     set label = fall_cm
   end
@@ -106,7 +115,19 @@ while k < 8
     let wrong = wrong + 1
   end
 
-  * leakage in either held phase
+  let kick = inpeak - vp
+  if kick gt kickmax
+    let kickmax = kick
+  end
+  let kickdiff = abs(diffhigh - vp + vn)
+  if abs(difflow - vp + vn) gt kickdiff
+    let kickdiff = abs(difflow - vp + vn)
+  end
+  if kickdiff gt kickdiffmax
+    let kickdiffmax = kickdiff
+  end
+
+  * held phases, once the nodes have settled
   let thighstart = tk + 15u
   let tlowstart = tk + 27u
   let tlowend = tk + 37u
@@ -121,13 +142,10 @@ while k < 8
   let k = k + 1
 end
 
-* AVERAGE CURRENT
+* EIGHT WHOLE PERIODS
 meas tran iavg avg i(vlatch) from=24u to=424u
 
-let cmlow = v(srcp)[0] + 50u
-meas tran cmhigh find v(srcp) at=424u
-let cmlow_v = cmlow
-let cmhigh_v = cmhigh - 50u
+* FIGURES
 let ivdd_na = -iavg * 1e9
 let leak_high_na = leakhigh * 1e9
 let leak_low_na = leaklow * 1e9
@@ -135,14 +153,16 @@ let leak_na = leak_high_na
 if leak_low_na gt leak_na
   let leak_na = leak_low_na
 end
-echo "cm_low_v = $&cmlow_v"
-echo "cm_high_v = $&cmhigh_v"
+let kickback_mv = kickmax * 1e3
+let kickback_diff_mv = kickdiffmax * 1e3
 echo "decision_ns_worst = $&worst"
 echo "wrong_decisions = $&wrong"
 echo "ivdd_na = $&ivdd_na"
 echo "leak_high_na = $&leak_high_na"
 echo "leak_low_na = $&leak_low_na"
 echo "leak_na = $&leak_na"
+echo "kickback_mv = $&kickback_mv"
+echo "kickback_diff_mv = $&kickback_diff_mv"
 .endc
 
 .end

@@ -50,3 +50,24 @@ The Verilator model keeps its state through a second tran, and through reset wit
 the bridges start again. Trim bits that do not change are never driven onto the pins. In one such run
 t5 stayed low and the search ended on 31 instead of 37. Every deck that holds the logic runs one
 transient.
+
+## Latch decided by the solver
+
+With ngspice's default reltol, a matched latch at 0.1 mV changed its answer and its timing with the
+time step (7.5 ns against 2.2 ns for the same cycle at tt, latch_decision bench). We set
+`.option reltol=1e-5` in the bench, and 1e-5 and 1e-6 then agree.
+
+## Latch leakage at ff_hot
+
+With every latch device at L = 0.15 um, the latch leaked 92 nA and averaged 53 nA at ff_hot. We moved
+the clock inverter, tail, reset switches, SR latch and driver to L = 0.5 um, which brought ff_hot to
+about 2 nA of leakage and 4 nA on average.
+
+## Latch hysteresis from the SR state
+
+With the two inverters after the StrongARM also at L = 0.5 um, the held SR state loaded the two
+regeneration nodes unequally, and the latch repeated its last decision. A trip search outside the
+benches found +-0.36 mV of hysteresis, and the latch_decision bench saw 6 wrong decisions at ss_cold
+and 2 at ff_hot. We made those two inverters minimum size (0.42 / 0.15 um). The same search then gave
++-0.03 mV at ss_cold and +-0.07 mV at ff_hot. No registered bench covers a decision that must keep
+its state at 0.1 mV.
