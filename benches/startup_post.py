@@ -3,6 +3,8 @@ import math
 import os
 import sys
 
+import measure
+
 TRACE_NAME = "startup.dat"
 BAND = 0.02             # of the final tail current
 SUPPLY_FRACTION = 0.9   # of the final supply
@@ -17,31 +19,13 @@ class SettleError(Exception):
 # TRACE READING
 
 def read_trace(path):
-    with open(path) as handle:
-        lines = handle.read().splitlines()
-
-    rows = []
-    for number, line in enumerate(lines, 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if number == 1 and fields[0] == "time":
-            continue
-        if len(fields) != 3:
-            raise SettleError(f"{path}:{number}: expected time, supply and current, got {line!r}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise SettleError(f"{path}:{number}: not a number in {line!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise SettleError(f"{path}:{number}: non-finite value in {line!r}")
-        if rows and values[0] < rows[-1][0]:
-            raise SettleError(f"{path}:{number}: time runs backwards")
-        rows.append(values)
-
-    if len(rows) < 2:
-        raise SettleError(f"{path}: fewer than two samples")
-    return rows
+    """Rows of time, supply and mirrored current, read by the channel benches' own reader."""
+    try:
+        table = measure.read_table(path)
+        columns = [measure.column(table, name) for name in ("time", "v(vdd)", "iref")]
+    except measure.MeasureError as error:
+        raise SettleError(str(error)) from None
+    return [list(row) for row in zip(*columns)]
 
 
 # SETTLING TIME
