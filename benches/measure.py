@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 CLOCK_PERIOD = 50e-6
+SEARCH_SPREAD = 0.15e-3   # V, widest span of levels read both ways that still gives one trip
 SEARCH_LINE = re.compile(r"^search phase=(\w+) vd=(\S+) hit=(\S+)\s*$")
 
 
@@ -61,7 +62,7 @@ def read_search(path):
         raise MeasureError(f"{path}: no such file")
     steps = []
     for line in path.read_text(errors="replace").splitlines():
-        if not line.startswith("search"):
+        if not line.startswith("search phase"):
             continue
         match = SEARCH_LINE.match(line)
         if not match:
@@ -175,14 +176,23 @@ def hit_error(table, vdd, drop=20e-3):
         raise MeasureError("no flux current")
     ideal = capacitance * drop / current
     return {"err_pct": 100 * ((hit - start) / ideal - 1), "c_node_pf": capacitance * 1e12,
-            "hit_us": (hit - start) * 1e6, "ideal_us": ideal * 1e6, "iflux_pa": current * 1e12}
+            "hit_us": (hit - start) * 1e6, "ideal_us": ideal * 1e6, "iflux_pa": current * 1e12,
+            "eref_pull_pct": eref_pull(table, vdd)}
 
 
-def pedestal(table, vdd, after=10e-6, before=0.5e-6):
-    """Differential move from its precharged value to 10 us after reset opens."""
-    start = integration_edge(table, vdd)
-    move = differential(table, start + after) - differential(table, start - before)
-    return {"pedestal_mv": abs(move) * 1e3, "pedestal_signed_mv": move * 1e3}
+def eref_pull(table, vdd, settle=10e-6):
+    """Fall of the floating eref as a share of the fall of elec, from 10 us after the rst_n edge
+    to the clock edge that flags the hit, so the reset pedestal stays out of it."""
+    start, hit = hit_edge(table, vdd)
+    time = column(table, "time")
+    clocks = crossings(time, column(table, "v(clk)"), vdd / 2, True, start=start + settle, stop=hit)
+    if not clocks:
+        raise MeasureError("no clock edge between the settled integration and the hit")
+    elec, eref = column(table, "v(elec)"), column(table, "v(eref)")
+    fall = value_at(time, elec, start + settle) - value_at(time, elec, clocks[-1])
+    if fall <= 0:
+        raise MeasureError("elec did not fall during the integration")
+    return 100 * (value_at(time, eref, start + settle) - value_at(time, eref, clocks[-1])) / fall
 
 
 def quiet(table, vdd):
@@ -199,8 +209,10 @@ def quiet(table, vdd):
             "quiet_ms": (end - start) * 1e3}
 
 
-def trip_point(steps, phase):
-    """Where the decision flips: between the highest level read as a hit and the lowest read as none."""
+def trip_point(steps, phase, spread=SEARCH_SPREAD):
+    """Where the decision flips: between the highest level read as a hit and the lowest read as
+    none. Near the trip a level can be read both ways, and the trip is then the middle of the
+    levels read both ways, as long as they span no more than spread."""
     levels = [(vd, hit) for name, vd, hit in steps if name == phase]
     if len(levels) < 4:
         raise MeasureError(f"{len(levels)} search steps in phase {phase}")
@@ -208,8 +220,8 @@ def trip_point(steps, phase):
     high = [vd for vd, hit in levels if hit <= 0.5]
     if not low or not high:
         raise MeasureError(f"the {phase} search never saw both decisions, so the trip lies outside its range")
-    if max(low) >= min(high):
-        raise MeasureError(f"the {phase} decisions are not monotonic in the level")
+    if max(low) - min(high) > spread:
+        raise MeasureError(f"the {phase} decisions disagree over {(max(low) - min(high)) * 1e3:.3f} mV of level")
     return (max(low) + min(high)) / 2
 
 
@@ -250,10 +262,8 @@ def figures(bench, folder, vdd):
     table = read_table(folder / f"{bench}.dat")
     if bench == "func":
         return threshold(table, vdd)
-    if bench in ("hit", "supply"):
+    if bench == "hit":
         return {**hit_error(table, vdd), **threshold(table, vdd)}
-    if bench == "pedestal":
-        return pedestal(table, vdd)
     if bench == "quiet":
         return quiet(table, vdd)
     if bench == "offset":

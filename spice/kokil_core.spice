@@ -8,10 +8,10 @@ xlatch outp outn clk hit vdd vss kokil_latch
 xtrim t0 t1 t2 t3 t4 t5 outp outn vbn vdd vss kokil_trimdac
 
 * DUMMY ELECTRODE
-* The reference node carries the electrode's own coupling (5 fF to the substrate,
-* 20 fF to the protective metal on vdd), so supply steps stay common to both nodes.
-xcdsub eref vss sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
-xcdpm vdd eref sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
+* The same two elements as the electrode model: 5.0 fF to the substrate and 20.0 fF to the
+* protective metal on vdd at tt, both following the cap corner, so supply steps stay common.
+xcdsub eref vss sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+xcdpm vdd eref sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
 
 * WIRE LOADS, SENSE
 * Estimated until the core is drawn and extracted as one cell. The reset and clock

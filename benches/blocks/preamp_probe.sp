@@ -1,38 +1,172 @@
-preamp dac probe
+kokil_preamp operating points, gain and trim step with its real bias, trim and latch
+
+* PARAMETERS
+.param vcm = 0.95
+.param tclk = 50u
+
+* SUPPLIES
 vdd vdd 0 {vdd}
-ib vdd vbn 1u
-xmr vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vp inp 0 1.0
-vn inn 0 1.0
-xp inp inn outp outn vbn vdd 0 kokil_preamp
-xd t0 t1 t2 t3 t4 t5 outp outn vbn vdd 0 kokil_trimdac
-v0 t0 0 0
-v1 t1 0 0
-v2 t2 0 0
-v3 t3 0 0
-v4 t4 0 0
-v5 t5 0 {vdd}
+vbench vbench 0 {vdd}
+
+* BIAS
+xbias vbn vdd 0 kokil_bias
+
+* INPUTS
+* The two precharge levels reach the pair through their 2 kOhm buffers and the
+* closed reset switches, as they do during calibration.
+vpre_src vpre_in 0 {vcm}
+vpref_src vpref_in 0 {vcm}
+rpre vpre_in vpre 2k
+rpref vpref_in vpref 2k
+vrst rst_src 0 0
+xbrst rst_src 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2
+xsense inp inn vpre vpref rst_n 0 kokil_sense
+
+* DEVICE UNDER TEST
+xpreamp inp inn outp outn vbn vdd 0 kokil_preamp
+
+* TRIM
+vt0 t0 0 0
+vt1 t1 0 0
+vt2 t2 0 0
+vt3 t3 0 0
+vt4 t4 0 0
+vt5 t5 0 0
+xtrim t0 t1 t2 t3 t4 t5 outp outn vbn vdd 0 kokil_trimdac
+
+* LATCH
+vclk clk_src 0 pulse(0 {vdd} {tclk/2} 2n 2n {tclk/2-2n} {tclk})
+xbclk clk_src 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
+xlatch outp outn clk hit vdd 0 kokil_latch
+xhitload hit 0 0 vbench vbench hitb sky130_fd_sc_hd__inv_1
+
+* The trim search below resolves microvolts at the outputs, which the default
+* tolerances would leave to the solver.
+.option reltol=1e-5 vntol=1e-8
+
 .control
-set wr_singlescale
-set appendwrite
-alter v5 dc = 1.8
-alter vp dc = 1.0005
+save v(vdd) v(vpre_in) v(outp) v(outn) v(xpreamp.tail)
+
+* Each analysis opens a new plot and hides the vectors of the last one, so the
+* figures are kept in the constants plot and each result is read by plot name.
 op
-wrdata gain.dat v(outp)-v(outn)
-alter vp dc = 0.9995
+set run = $curplot
+setplot const
+let supply = {$run}.v(vdd)
+let vcm = {$run}.v(vpre_in)
+
+* GAIN
+* Code 32 is where the search starts, one unit off balance.
+alter vt5 dc = supply
+alter vpre_src dc = vcm + 0.25m
+alter vpref_src dc = vcm - 0.25m
 op
-wrdata gain.dat v(outp)-v(outn)
-alter vp dc = 1.0
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
-  let b = $code
-  alter v0 dc = (b % 2) * 1.8
-  alter v1 dc = (floor(b / 2) % 2) * 1.8
-  alter v2 dc = (floor(b / 4) % 2) * 1.8
-  alter v3 dc = (floor(b / 8) % 2) * 1.8
-  alter v4 dc = (floor(b / 16) % 2) * 1.8
-  alter v5 dc = (floor(b / 32) % 2) * 1.8
+set run = $curplot
+setplot const
+let high = {$run}.v(outp) - {$run}.v(outn)
+alter vpre_src dc = vcm - 0.25m
+alter vpref_src dc = vcm + 0.25m
+op
+set run = $curplot
+setplot const
+let low = {$run}.v(outp) - {$run}.v(outn)
+let gain = (high - low) / 1m
+
+* NULL AT EACH END CODE
+* A secant search finds the input difference that brings the outputs level.
+let null = vector(2)
+let index = 0
+foreach code 0 63
+  let level = supply * $code / 63
+  alter vt0 dc = level
+  alter vt1 dc = level
+  alter vt2 dc = level
+  alter vt3 dc = level
+  alter vt4 dc = level
+  alter vt5 dc = level
+  alter vpre_src dc = vcm
+  alter vpref_src dc = vcm
   op
-  wrdata codes.dat v(outp)-v(outn)
+  set run = $curplot
+  setplot const
+  let vdlast = 0
+  let errlast = {$run}.v(outp) - {$run}.v(outn)
+  let vdnext = -errlast / gain
+  let step = 0
+  while step lt 6
+    alter vpre_src dc = vcm + vdnext / 2
+    alter vpref_src dc = vcm - vdnext / 2
+    op
+    set run = $curplot
+    setplot const
+    let err = {$run}.v(outp) - {$run}.v(outn)
+    let slope = gain
+    if abs(err - errlast) gt 1e-12
+      let slope = (err - errlast) / (vdnext - vdlast)
+    end
+    let vdlast = vdnext
+    let errlast = err
+    let vdnext = vdlast - err / slope
+    let step = step + 1
+  end
+  if abs(errlast) gt 1u
+    echo "null search at code $code left $&errlast V at the outputs"
+    quit 1
+  end
+  let null[index] = vdlast
+  let index = index + 1
 end
+let lsb_mv = 1e3 * (null[1] - null[0]) / 63
+let range_mv = 1e3 * (null[1] - null[0]) / 2
+
+* CLOCKED OPERATING POINTS
+* Each end code runs with both inputs at vcm and the latch clocked. The levels are
+* read at the end of the third reset phase, once the kick of the last edge has died out.
+option reltol=1e-4 vntol=1e-6
+alter vpre_src dc = vcm
+alter vpref_src dc = vcm
+let pair_vds_min_mv = 1e3
+let tail_vds_min_mv = 1e3
+foreach code 0 63
+  let level = supply * $code / 63
+  alter vt0 dc = level
+  alter vt1 dc = level
+  alter vt2 dc = level
+  alter vt3 dc = level
+  alter vt4 dc = level
+  alter vt5 dc = level
+  tran 1u 124.5u
+  set run = $curplot
+  setplot const
+  let last = length({$run}.time) - 1
+  let outp_v = {$run}.v(outp)[last]
+  let outn_v = {$run}.v(outn)[last]
+  let tail_v = {$run}.v(xpreamp.tail)[last]
+  let tail_vds_mv = 1e3 * tail_v
+  let pair_inp_vds_mv = 1e3 * (outn_v - tail_v)
+  let pair_inn_vds_mv = 1e3 * (outp_v - tail_v)
+  echo "code{$code}_outp_v = $&outp_v"
+  echo "code{$code}_outn_v = $&outn_v"
+  echo "code{$code}_pair_inp_vds_mv = $&pair_inp_vds_mv"
+  echo "code{$code}_pair_inn_vds_mv = $&pair_inn_vds_mv"
+  echo "code{$code}_tail_vds_mv = $&tail_vds_mv"
+  if pair_inp_vds_mv lt pair_vds_min_mv
+    let pair_vds_min_mv = pair_inp_vds_mv
+  end
+  if pair_inn_vds_mv lt pair_vds_min_mv
+    let pair_vds_min_mv = pair_inn_vds_mv
+  end
+  if tail_vds_mv lt tail_vds_min_mv
+    let tail_vds_min_mv = tail_vds_mv
+  end
+end
+
+* FIGURES
+echo "gain = $&gain"
+echo "lsb_mv = $&lsb_mv"
+echo "range_mv = $&range_mv"
+echo "pair_vds_min_mv = $&pair_vds_min_mv"
+echo "tail_vds_min_mv = $&tail_vds_min_mv"
 .endc
+
 .end

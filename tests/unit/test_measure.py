@@ -27,7 +27,7 @@ def clock(instant):
 
 
 def channel_run(drop_rate=20.0, threshold=20e-3, start=210e-6, calibration_edge=True,
-                pulse=None, end=3e-3, step=0.5e-6, capacitance=0.5e-12):
+                pulse=None, end=3e-3, step=0.5e-6, capacitance=0.5e-12, pull=0.0):
     """A channel as the benches see it: a falling electrode, a latch that flags at the clock edge.
 
     pulse = (first, last, charge) adds a trapezoidal charge step while the node floats before
@@ -50,7 +50,7 @@ def channel_run(drop_rate=20.0, threshold=20e-3, start=210e-6, calibration_edge=
             node = 1.0 - charge / capacitance
         else:
             node = 1.0
-        reference = 1.0 - 20e-3
+        reference = 1.0 - 20e-3 - (pull * drop_rate * (instant - start) if integrating else 0.0)
         if clock(instant) > 0 and clock(instant - step) == 0:
             if calibration_edge and 50e-6 < instant < 130e-6:
                 level = VDD - level
@@ -100,6 +100,13 @@ class Reading(unittest.TestCase):
             with self.assertRaises(measure.MeasureError):
                 measure.figures("func", folder, VDD)
 
+    def test_operating_point_line_is_not_a_search_step(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "run.log"
+            path.write_text("search                               -0.016384\n"
+                            "search phase=trimmed vd=1e-3 hit=1\n")
+            self.assertEqual(measure.read_search(path), [("trimmed", 1e-3, 1.0)])
+
     def test_garbled_search_line_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder) / "run.log"
@@ -137,10 +144,12 @@ class Threshold(unittest.TestCase):
         self.assertEqual(with_edges, without)
 
     def test_recorded_case_with_calibration_edge(self):
+        # rst_n crosses 0.9 V at 665.0 us and hit at 1875.0 us, read off the trace. The hit edge
+        # at 25 us belongs to the calibration and must not count.
         table = measure.read_table(CASES / "hit_after_calibration.dat")
         figures = measure.threshold(table, 1.8)
-        self.assertAlmostEqual(figures["hit_us"], 1070.0, delta=0.5)
-        self.assertAlmostEqual(figures["threshold_mv"], 20.0, delta=0.5)
+        self.assertAlmostEqual(figures["hit_us"], 1210.0, delta=0.5)
+        self.assertAlmostEqual(figures["threshold_mv"], 20.75, delta=0.05)
 
     def test_hit_high_at_reset_edge_fails(self):
         table = channel_run()
@@ -161,24 +170,15 @@ class HitTime(unittest.TestCase):
         self.assertAlmostEqual(figures["c_node_pf"], 0.5, delta=0.005)
         self.assertAlmostEqual(figures["err_pct"], 1.5, delta=0.2)
 
+    def test_known_pull_of_eref(self):
+        table = channel_run(pulse=(100e-6, 102e-6, 50e-15), pull=0.04)
+        self.assertAlmostEqual(measure.hit_error(table, VDD)["eref_pull_pct"], 4.0, delta=0.01)
+        table = channel_run(pulse=(100e-6, 102e-6, 50e-15))
+        self.assertAlmostEqual(measure.hit_error(table, VDD)["eref_pull_pct"], 0.0, delta=0.01)
+
     def test_no_charge_pulse_fails(self):
         with self.assertRaises(measure.MeasureError):
             measure.hit_error(channel_run(), VDD)
-
-
-class Pedestal(unittest.TestCase):
-    def step_table(self, jump):
-        time = [index * 1e-6 for index in range(60)]
-        reset = [VDD if instant >= 20e-6 else 0.0 for instant in time]
-        elec = [1.0 + (jump if instant >= 20e-6 else 0.0) for instant in time]
-        eref = [0.98] * len(time)
-        return {"time": time, "v(rst_n)": reset, "v(elec)": elec, "v(eref)": eref}
-
-    def test_known_pedestal_both_signs(self):
-        self.assertAlmostEqual(measure.pedestal(self.step_table(0.3e-3), VDD)["pedestal_mv"], 0.3, places=6)
-        down = measure.pedestal(self.step_table(-0.7e-3), VDD)
-        self.assertAlmostEqual(down["pedestal_mv"], 0.7, places=6)
-        self.assertAlmostEqual(down["pedestal_signed_mv"], -0.7, places=6)
 
 
 class Quiet(unittest.TestCase):
@@ -210,6 +210,14 @@ class TripPoint(unittest.TestCase):
     def test_trip_outside_range_fails(self):
         with self.assertRaises(measure.MeasureError):
             measure.trip_point(self.bisect(20e-3), "trimmed")
+
+    def test_levels_read_both_ways_near_the_trip(self):
+        # -128 uV read as a hit and later as none, -192 uV as none: the trip is the middle of
+        # the levels read both ways, -160 uV
+        steps = [("trimmed", level, hit) for level, hit in
+                 [(0.0, 0), (-8.192e-3, 1), (-4.096e-3, 1), (-128e-6, 1), (-192e-6, 0), (-128e-6, 0)]]
+        self.assertAlmostEqual(measure.trip_point(steps, "trimmed"), -160e-6, delta=1e-9)
+        self.assertAlmostEqual(measure.trip_point(steps[::-1], "trimmed"), -160e-6, delta=1e-9)
 
     def test_non_monotonic_decisions_fail(self):
         steps = self.bisect(0.6e-3) + [("trimmed", 5e-3, 1.0)]

@@ -1,0 +1,27 @@
+kokil-hit whole channel, hit time against C * 20 mV / I
+
+* PARAMETERS
+* The run ends 30% past C * 20 mV / I at the largest node of the corners, 0.63 pF.
+.param tramp = 1u
+.param tpre = 100u
+.param iflux = 10p
+.param qtest = 10f
+.param dstep = 0
+.param varm = 20m
+.param window = 1
+.param integrate = 1
+.param tstop = {tint + 1.3 * 0.63p * 20m / iflux + 2 * tclk}
+
+* FIXTURE
+.include "benches/include/channel_bench.inc"
+xcal clk por_n hit t0 t1 t2 t3 t4 t5 cal_done cal_sat vbench 0 cal_logic
+
+.control
+save v(elec) v(eref) v(rst_n) v(clk) v(hit) i(viflux) i(vqtest)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata hit.dat v(elec) v(eref) v(rst_n) v(clk) v(hit) i(viflux) i(vqtest)
+.endc
+
+.end

@@ -1,0 +1,82 @@
+* Fixture of the whole-channel decks. Each deck sets tramp, tpre, iflux, qtest, dstep, varm,
+* window, integrate and tstop before it includes this file, and places the logic.
+
+.include "spice/kokil_channel.spice"
+.include "benches/include/cal_logic.inc"
+
+* TIMING
+* Clock edges rise at 25 us and every 50 us after, so every falling edge lies on a multiple of
+* the period. por_n rises 10 us into a low phase, 100 us or more after the bias has settled.
+.param tclk = 50u
+.param vpre = 0.95
+.param tsettled = {tramp + 10u}
+.param tpor = {tclk * ceil((tsettled + tpre) / tclk) + 10u}
+.param tarm = {tpor + 9 * tclk}
+.param tint = {tarm + tclk + 5u}
+.param tstep = {tint + 100u}
+
+* C WINDOW
+* With window = 1 the nodes float for 60 us before calibration, and a 10 us charge pulse
+* measures C apart from the run that it judges.
+.param tcopen = {tsettled + 10u}
+.param tcpulse = {tcopen + 20u}
+.param tcclose = {tcopen + 60u}
+
+* SUPPLIES
+* The channel supply carries a step for the supply-coupling run (dstep, 0 elsewhere).
+vramp vsource 0 pwl(0 0 {tramp} {vdd})
+vdist vstepped vsource pwl(0 0 {tstep} 0 {tstep + 1u} {dstep})
+rsupply vstepped vdd 2
+vidd vdd vdd_channel 0
+vbench vbench 0 pwl(0 0 {tramp} {vdd})
+
+* PRECHARGE LEVELS
+* reference buffers with 2 kOhm of output resistance
+vpre_src vpre_in 0 pwl(0 0 {tramp} 0 {tramp + 1u} {vpre})
+rpre vpre_in vpre 2k
+vpref_src vpref_set 0 pwl(0 0 {tramp} 0 {tramp + 1u} {vpre} {tarm} {vpre} {tarm + 1u} {vpre - varm})
+esearch vpref_src_out vpref_set search 0 -1
+rpref vpref_src_out vpref 2k
+
+* SEARCH LEVEL
+* The offset deck's search drives the node search with V(elec) - V(eref). Elsewhere it rests at 0 V.
+rsearch search 0 1g
+
+* CLOCK AND CONTROLS
+vclk clk_src 0 pulse(0 {vdd} 25u 2n 2n {tclk / 2 - 2n} {tclk})
+vpor por_src 0 pwl(0 0 {tpor} 0 {tpor + 2n} {vdd})
+vrst rst_src 0 pwl(0 0 {tcopen} 0 {tcopen + 2n} {window * vdd} {tcclose} {window * vdd} {tcclose + 2n} 0
++ {tint} 0 {tint + 2n} {integrate * vdd})
+xbclk clk_src 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
+xbpor por_src 0 0 vbench vbench por_n sky130_fd_sc_hd__buf_2
+xbrst rst_src 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2
+
+* ELECTRODE
+* Current out of elec from the arm instant, 5 fF to the substrate and 20 fF to the protective
+* metal on vdd. The dummy in kokil_core uses the same two elements.
+viflux elec flux_node 0
+iflux flux_node 0 pwl(0 0 {tarm} 0 {tarm + 1u} {iflux})
+xcelsub elec 0 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+xcelpm vdd elec sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
+
+* TEST CHARGE
+vqtest elec qtest_node 0
+iqtest qtest_node 0 pulse(0 {qtest / 10u} {tcpulse} 100n 100n {10u - 100n} 1)
+
+* CHANNEL
+xchannel elec eref vpre vpref rst_n clk t0 t1 t2 t3 t4 t5 hit vdd_channel 0 kokil_channel
+
+* HIT LOAD
+xhitload hit 0 0 vbench vbench hit_counter sky130_fd_sc_hd__inv_1
+
+* PROBES
+* differential and common mode of the two nodes, for the decks' measures
+bdiff diff 0 v = v(elec) - v(eref)
+bcommon common 0 v = (v(elec) + v(eref)) / 2
+
+* The SR latch has no reset input, so it starts from a defined state.
+.ic v(xchannel.xcore.xlatch.q)=0
+
+* ANALYSIS
+* Steps of 1 us or more let the latch settle on the wrong side, so the largest step is 500 ns.
+.tran 100n {tstop} 0 500n

@@ -71,3 +71,31 @@ benches found +-0.36 mV of hysteresis, and the latch_decision bench saw 6 wrong 
 and 2 at ff_hot. We made those two inverters minimum size (0.42 / 0.15 um). The same search then gave
 +-0.03 mV at ss_cold and +-0.07 mV at ff_hot. No registered bench covers a decision that must keep
 its state at 0.1 mV.
+
+## Latch deciding wrongly with long time steps
+
+With the largest step raised to 2 us to speed up the whole channel, the latch flagged a hit with
+143 mV between outp and outn, and the SAR ended on code 27 instead of 31 (func bench at tt,
+schematic). With 1 us the search still ended on 27. Steps that long carry the regeneration over
+in one Newton solve, which can land on either stable state. We hold the largest step at 500 ns.
+The search then ends on 31 as with 100 ns steps, the threshold agrees to 0.02 mV, and the run
+takes about 20 s of CPU a millisecond instead of 43 s.
+
+## Two Verilator libraries in one run
+
+The offset deck first placed the trip search as a second d_cosim instance from its own library.
+ngspice crashed with a segmentation fault at the first step at every seed. We now build the trim
+logic and the bench's search into one library (offset_cosim), so each deck loads one.
+
+## Supply step of the wrong sign
+
+The supply bench first put the step source in the supply line with its nodes reversed, so vdd fell
+by 100 mV and the common mode moved -4.1 mV. Swapping the nodes gives +4.1 mV of common-mode move,
+as the 20 fF to the protective metal predicts, and 0.003 mV of differential move at tt.
+
+## Measures computed twice
+
+A `.meas ... param=` line in a deck that runs its analysis from a control block was evaluated a
+second time after the control block, with its expression already replaced by a number, and then
+read as failed. The decks now compute derived figures with `let` in the control block and print
+them.
