@@ -1,8 +1,39 @@
 BUILD_DIR ?= build
 NGSPICE   ?= ngspice
+SIGNOFF   ?= signoff
+PYTHON    ?= python3
 
-.PHONY: all cosim
-all: cosim
+SIGNOFF_CONFIG := signoff/kokil.toml
+CONFIGS        := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all channel test unit signoff clean
+
+# MAIN JOB
+# the whole channel at tt: calibration, hit time at both fluxes, offset before and after trim
+all: channel
+
+channel: cosim
+	$(SIGNOFF) sim $(SIGNOFF_CONFIG) hit --corner tt
+	$(SIGNOFF) sim $(SIGNOFF_CONFIG) offset --corner tt --samples 0
+
+# TESTS
+# signoff ends OPEN while rows stand in signoff/pending, and FAIL (exit 1) on any other miss.
+test: unit signoff
+
+unit:
+	$(PYTHON) -m unittest discover -s tests/unit -v
+
+signoff: cosim
+	@for config in $(CONFIGS); do \
+		echo "$(SIGNOFF) run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+		$(PYTHON) benches/cpu_table.py $(BUILD_DIR)/signoff/$$(basename $$config .toml)/spec || exit 1; \
+	done
+	@echo "OPEN LIST (signoff/pending)"
+	@cat signoff/pending
+
+clean:
+	rm -rf $(BUILD_DIR)
 
 # COSIM
 # vlnggen names the library after the first .v file, and a .sv name gives a library called .so,
@@ -34,8 +65,6 @@ $(CAL_COSIM) $(OFFSET_COSIM):
 # BLOCK BENCHES
 # Each bench runs once a corner through signoff sim, into a folder of its own, and stops at the
 # first failed run. The table script then fails on any figure that a run did not print.
-SIGNOFF        ?= signoff
-SIGNOFF_CONFIG := signoff/kokil.toml
 BLOCKS_DIR     := $(BUILD_DIR)/blocks
 BLOCKS_DOC     := doc/blocks.md
 

@@ -18,6 +18,7 @@ xcal clk por_n hit t0 t1 t2 t3 t4 t5 cal_done cal_sat vbench 0 cal_logic
 .control
 save v(elec) v(eref) v(rst_n) v(clk) v(hit) v(por_n) v(cal_done) v(cal_sat) i(viflux) i(vidd)
 run
+rusage time
 set wr_singlescale
 set wr_vecnames
 wrdata func.dat v(elec) v(eref) v(rst_n) v(clk) v(hit) v(por_n) v(cal_done) v(cal_sat) i(viflux)

@@ -19,6 +19,7 @@ xcal clk por_n hit t0 t1 t2 t3 t4 t5 cal_done cal_sat vbench 0 cal_logic
 .control
 save v(elec) v(eref) v(rst_n) v(clk) v(hit) i(viflux) i(vqtest)
 run
+rusage time
 set wr_singlescale
 set wr_vecnames
 wrdata hit.dat v(elec) v(eref) v(rst_n) v(clk) v(hit) i(viflux) i(vqtest)

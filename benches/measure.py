@@ -238,10 +238,11 @@ def calibration_clocks(table, vdd):
 
 
 def offset(table, steps, vdd):
-    """Input offset before and after trim, as the trip point of the decision with both nodes reset."""
+    """Input offset before and after trim, as the trip point of the decision with both nodes reset.
+    The search steps 32 uV, so the figures are rounded to 1 uV."""
     untrimmed, residual = trip_point(steps, "untrimmed"), trip_point(steps, "trimmed")
-    return {"untrimmed_mv": abs(untrimmed) * 1e3, "residual_mv": abs(residual) * 1e3,
-            "untrimmed_signed_mv": -untrimmed * 1e3, "residual_signed_mv": -residual * 1e3,
+    return {"untrimmed_mv": round(abs(untrimmed) * 1e3, 3), "residual_mv": round(abs(residual) * 1e3, 3),
+            "untrimmed_signed_mv": round(-untrimmed * 1e3, 3), "residual_signed_mv": round(-residual * 1e3, 3),
             "cal_clocks": calibration_clocks(table, vdd)}
 
 

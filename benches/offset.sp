@@ -28,6 +28,7 @@ xlogic clk por_n hit go t0 t1 t2 t3 t4 t5 cal_done cal_sat search vbench 0 offse
 .control
 save v(elec) v(eref) v(hit) v(clk) v(por_n) v(cal_done) v(rst_n)
 run
+rusage time
 set wr_singlescale
 set wr_vecnames
 wrdata offset.dat v(por_n) v(cal_done) v(rst_n)

@@ -18,6 +18,7 @@ xcal clk por_n hit t0 t1 t2 t3 t4 t5 cal_done cal_sat vbench 0 cal_logic
 .control
 save v(diff) v(rst_n)
 run
+rusage time
 
 * PEDESTAL
 * from 0.5 us before the rst_n edge to 10 us after it
@@ -27,7 +28,7 @@ let tbefore = topen - 0.5u
 let tafter = topen + 10u
 meas tran before find v(diff) at=$&tbefore
 meas tran settled find v(diff) at=$&tafter
-let pedestal_signed_mv = 1e3 * (settled - before)
+let pedestal_signed_mv = floor(1e6 * (settled - before) + 0.5) / 1e3
 let pedestal_mv = abs(pedestal_signed_mv)
 print pedestal_mv pedestal_signed_mv
 .endc

@@ -30,6 +30,7 @@ xtrim tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.1218 as=0.1218 pd=1.
 .control
 save v(vdd) i(vmeas) i(vsense) @m.xbias.xmkick.msky130_fd_pr__pfet_01v8[id] @m.xbias.xmstart.msky130_fd_pr__nfet_01v8[id]
 run
+rusage time
 
 * SETTLING DATA
 set wr_singlescale

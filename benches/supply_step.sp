@@ -18,6 +18,7 @@ xcal clk por_n hit t0 t1 t2 t3 t4 t5 cal_done cal_sat vbench 0 cal_logic
 .control
 save v(diff) v(common) v(rst_n)
 run
+rusage time
 
 * DIFFERENTIAL MOVE
 * from 1 us before the step, 100 us after the rst_n edge, to 20 us after it
@@ -29,8 +30,9 @@ meas tran before find v(diff) at=$&tbefore
 meas tran after find v(diff) at=$&tafter
 meas tran common_before find v(common) at=$&tbefore
 meas tran common_after find v(common) at=$&tafter
-let common_step_mv = 1e3 * (common_after - common_before)
-let step_signed_mv = 1e3 * (after - before)
+* in mV, rounded to 1 uV
+let common_step_mv = floor(1e6 * (common_after - common_before) + 0.5) / 1e3
+let step_signed_mv = floor(1e6 * (after - before) + 0.5) / 1e3
 let step_mv = abs(step_signed_mv)
 print common_step_mv step_signed_mv step_mv
 .endc

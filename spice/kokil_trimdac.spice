@@ -10,7 +10,8 @@ xmn ioutn bitb src vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 .subckt kokil_trimdac t0 t1 t2 t3 t4 t5 ioutp ioutn vbn vdd vss
 
 * UNIT REFERENCE
-* 1/31 of the 1 uA vbn device gives about 65 nA, mirrored 1:1 into a diode of
+* a 0.42 x 13 um copy of the 2 x 4 um vbn device carries 73 nA at tt (dac_transfer bench),
+* mirrored 1:1 into a diode of
 * ten unit sources, so each unit carries a tenth of it and sets the LSB
 xmr0 pref vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmr1 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
