@@ -99,3 +99,11 @@ A `.meas ... param=` line in a deck that runs its analysis from a control block 
 second time after the control block, with its expression already replaced by a number, and then
 read as failed. The decks now compute derived figures with `let` in the control block and print
 them.
+
+## Trip search reading one level both ways
+
+In the first offset run over ten seeds at each corner, 5 of the 30 runs read one level near the trip
+as a hit and later as none (offset bench, schematic), and the measure stopped on decisions that were
+not monotonic in the level. The levels read both ways lay within 0.13 mV of each other at the
+preamp input. We now take the trip as the middle of the levels read both ways and fail the run only
+when they span more than 0.15 mV. All 30 runs then give a residual of 0.432 mV or less.
