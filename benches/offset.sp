@@ -16,7 +16,8 @@ kokil-hit whole channel, input offset before and after trim
 * FIXTURE
 .include "benches/include/channel_bench.inc"
 
-* The search steps 32 uV at the input, which the default reltol cannot resolve in the latch.
+* The search steps 32 uV at the input. The latch bench showed the default reltol letting the
+* time step decide inputs near 0.1 mV, so this deck runs at 1e-4.
 .option reltol=1e-4
 
 * LOGIC AND TRIP SEARCH

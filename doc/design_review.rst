@@ -82,8 +82,7 @@ stated otherwise.
      - blocks
      - The benches release por_n 100 us or more after the ramp ends and the bias has settled,
        and the logic waits two clocks.
-     - startup at both ramps; func and offset once at tramp of 1 ms, recorded in the datasheet
-       notes
+     - startup at both ramps; func and offset once at tramp of 1 ms, recorded in README.md
    * - R12
      - gmin across each junction puts about 1 pA into each floating node, and C taken from the
        slope of elec reads up to twice too large.

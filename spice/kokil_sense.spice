@@ -3,7 +3,8 @@
 .subckt kokil_sense elec eref vpre vpref rst_n vss
 
 * SAMPLING CAPACITOR
-* two 11 x 11 um units, 0.48 pF with the electrode near 0.52 pF at tt
+* two 11 x 11 um units, 0.497 pF at tt; the elec node is 0.562 pF with the electrode,
+* the pair's gate and the wiring (hit bench, tt)
 xcs1 elec vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcs2 elec vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 

@@ -15,7 +15,9 @@ With the unit reference diode made of eight unit sources, the code step was 0.55
 (preamp_probe bench with the DAC, schematic), above the 0.42 to 0.46 mV of the plan. We made the
 diode ten unit sources, so each unit carries a tenth of the 65 nA reference. The same bench then gave
 0.446 mV at tt, 0.361 mV at ss_cold and 0.563 mV at ff_hot, with a range of +-14.0, +-11.4 and
-+-17.7 mV. The ff_hot step is above the 0.5 mV of the plan and is still open.
++-17.7 mV. The ff_hot step is above the 0.5 mV of the plan and is still open. Once the
+preamp_probe bench ran on the real bias block instead of a bench reference, it gave 0.446, 0.367
+and 0.552 mV with a range of +-14.06, +-11.55 and +-17.40 mV.
 
 ## Start-up bench current alternating between samples
 
