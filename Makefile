@@ -84,7 +84,7 @@ define block_bench
 		echo "$(SIGNOFF) sim $(SIGNOFF_CONFIG) $(1) --corner $$corner"; \
 		$(SIGNOFF) sim $(SIGNOFF_CONFIG) $(1) --corner $$corner --out $(BLOCKS_DIR)/$(1)/$$corner || exit 1; \
 	done
-	python3 benches/blocks/block_table.py $(BLOCKS_DIR) $(call block_corners,$(1))
+	$(PYTHON) benches/blocks/block_table.py $(BLOCKS_DIR) $(call block_corners,$(1))
 endef
 
 .PHONY: blocks preamp-probe sense-settle dac-transfer latch-decision
@@ -102,5 +102,5 @@ latch-decision:
 	$(call block_bench,latch_decision)
 
 blocks: preamp-probe sense-settle dac-transfer latch-decision
-	python3 benches/blocks/block_table.py $(BLOCKS_DIR) \
+	$(PYTHON) benches/blocks/block_table.py $(BLOCKS_DIR) \
 		$(foreach bench,$(BLOCK_BENCHES),$(call block_corners,$(bench))) --write $(BLOCKS_DOC)

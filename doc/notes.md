@@ -93,7 +93,8 @@ logic and the bench's search into one library (offset_cosim), so each deck loads
 
 The supply bench first put the step source in the supply line with its nodes reversed, so vdd fell
 by 100 mV and the common mode moved -4.1 mV. Swapping the nodes gives +4.1 mV of common-mode move,
-as the 20 fF to the protective metal predicts, and 0.003 mV of differential move at tt.
+as the 20 fF to the protective metal predicts, and 0.003 mV of differential move at tt (supply
+bench, schematic).
 
 ## Measures computed twice
 
@@ -109,3 +110,9 @@ as a hit and later as none (offset bench, schematic), and the measure stopped on
 not monotonic in the level. The levels read both ways lay within 0.13 mV of each other at the
 preamp input. We now take the trip as the middle of the levels read both ways and fail the run only
 when they span more than 0.15 mV. All 30 runs then give a residual of 0.432 mV or less.
+
+## Supply current of the wrong sign
+
+The func bench first printed idd_ua as the negative of the current through its sense source, which
+runs from the supply into the channel, so the row read -6.03 uA at tt (func bench, schematic). The
+sign now follows the source, and the row reads 6.03 uA.
