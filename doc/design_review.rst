@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was designed, by working concrete cases through it at
 the worst corner with real loads. A second reading of the plan against the specification added
-S1 and S2. Each finding below is a fault that was shown with a failing case. Severity is
+S1 and S2. The first cut was then reviewed on its committed schematics at tt,
+ss_cold, ff_hot and three crossings, which gave R16 to R23. Each finding below is a fault that was shown with a failing case. Severity is
 *blocks* (the channel would not work at some corner), *costs margin* (a row would be met with
 little margin or by luck) or *minor*. The figures in the last column are schematic unless
 stated otherwise.
@@ -127,3 +128,64 @@ stated otherwise.
        drawn, checked and extracted as one cell, and that netlist replaces the estimate.
      - pedestal_10us, hit and offset on the extracted core, once drawn; the layout is on the
        open list
+   * - R16
+     - With eref floating, the pair's Cgs and Cgd pulled eref down by 3.6 to 5.0% of the fall of
+       elec over the corners, and the hit came 4.5 points late from that alone.
+     - blocks
+     - Two kit MIM capacitors of 1.5 x 1.5 um (5.4 fF at tt) in kokil_preamp, from inp to outp
+       and from inn to outn. Each input now couples to the output that falls with it.
+     - hit prints eref_pull_pct beside err_pct at every corner: 0.33, -0.30 and 1.21% at 2 pA
+       (tt, ss_cold, ff_hot)
+   * - R17
+     - The DAC's 0.42 x 13 um unit reference did not track the 2 x 4 um tail units, so the step
+       was 0.55 mV at ff_hot and the range +-11.5 mV at ss_cold.
+     - costs margin
+     - The reference is a series stack of eight 2 x 4 um tail units on vbn, mirrored 1:1 into a
+       diode of 16 unit sources.
+     - preamp_probe prints lsb_mv, range_mv and gain at every corner (``make preamp-probe``):
+       0.436, 0.398 and 0.489 mV, +-13.7, +-12.5 and +-15.4 mV; residual_offset and
+       untrimmed_offset over ten seeds
+   * - R18
+     - The dummy electrode was 28.6 fF against the bench's 25 fF, and a 100 mV supply step moved
+       elec - eref by up to 0.77 mV.
+     - costs margin
+     - The dummy uses the bench electrode's own elements and values (cap_mim_m3_1, 5.0 and
+       20.0 fF at tt), following the same cap corner. The bench loads elec only.
+     - supply bench with a 100 mV step during the integration, own row supply_step (0.1 mV)
+       at every corner: 0.014, 0.068 and 0.007 mV
+   * - R19
+     - The elec node measured 0.495 to 0.627 pF, outside the plan's first window.
+     - minor
+     - The window is 0.49 to 0.63 pF, and the CPU budget counts the longer run. With the
+       neutralisation the node is 0.484 pF at ff_hot on the schematic, just below the window,
+       which moves only the run time.
+     - hit prints c_node_pf at every corner: 0.547, 0.616 and 0.484 pF
+   * - R20
+     - Two minutes of CPU a simulated millisecond put the 2 pA run at ss_cold near 14 minutes.
+     - blocks
+     - The decks run trapezoidal with a 500 ns largest step (longer steps made the latch decide
+       wrongly), reltol 1e-4 only in the offset search, save only what they measure, and end
+       the hit window 30% past the ideal time at the largest node.
+     - .ci/run prints the CPU table per bench and corner and its wall time; the longest run is
+       the 2 pA hit at ss_cold, under two minutes
+   * - R21
+     - Sizing comments disagreed with the devices (the DAC reference ratio, the output pole, the
+       bleeder currents, the node capacitance).
+     - minor
+     - Each comment gives the simulated figure and its corner.
+     - reading each block against its bench
+   * - R22
+     - The latch bench took its common-mode window from vdd alone, drove the latch through
+       100 kOhm against the preamp's 270 kOhm, and its kickback reached the floating nodes
+       through nothing measured.
+     - costs margin
+     - The latch bench spans the preamp's measured output range through its real source
+       impedance. quiet prints the drift of elec - eref over 5 ms.
+     - latch_decision at every corner (``make latch-decision``); quiet at ff_hot
+   * - R23
+     - There was no ``make test`` or .ci/run, a unit test failed on a clean clone, the preamp
+       bench printed no figure, and a stale pending row turned OPEN into FAIL.
+     - minor
+     - Every README figure comes from a bench that prints it, and ``make test`` runs the unit
+       tests and every configuration.
+     - .ci/run on a clean clone

@@ -36,4 +36,10 @@ xmp2b outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 p
 xco1 outp vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xco2 outn vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
+* NEUTRALISATION
+* Each input couples to the output that falls with it, which cancels the pull of
+* Cgd and Cgs of the other device on the floating eref as elec falls.
+xcn1 inp outp sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+xcn2 inn outn sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+
 .ends kokil_preamp
