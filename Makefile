@@ -35,6 +35,21 @@ signoff: cosim
 clean:
 	rm -rf $(BUILD_DIR)
 
+# MISMATCH RECORD
+# 100 seeds of the offset bench at tt on the schematics, four runs at a time, outside make test.
+# signoff sim exits 1 when a seed misses a row, and the record lists such seeds, so that status
+# does not stop the record. The record itself fails on any seed that printed no figures.
+MISMATCH_DIR   := $(BUILD_DIR)/mismatch
+MISMATCH_SEEDS := 100
+
+.PHONY: mismatch
+
+mismatch: cosim
+	$(SIGNOFF) sim $(SIGNOFF_CONFIG) offset --corner tt --schematic --samples $(MISMATCH_SEEDS) -j 4 \
+		--out $(MISMATCH_DIR) || echo "mismatch: signoff sim ended with an error, see the record"
+	$(PYTHON) benches/mismatch_record.py $(MISMATCH_DIR) --seeds $(MISMATCH_SEEDS) \
+		--write doc/mismatch.md --plot doc/offset_histogram.png
+
 # COSIM
 # vlnggen names the library after the first .v file, and a .sv name gives a library called .so,
 # so the sources are copied to .v names in the build folder first.
@@ -71,7 +86,7 @@ BLOCKS_DOC     := doc/blocks.md
 preamp_probe_CORNERS   := tt ss_cold ff_hot
 sense_settle_CORNERS   := ss_cold
 dac_transfer_CORNERS   := tt
-latch_decision_CORNERS := ss_cold ff_hot
+latch_decision_CORNERS := tt ss_cold ff_hot
 BLOCK_BENCHES          := preamp_probe sense_settle dac_transfer latch_decision
 
 comma := ,
@@ -104,3 +119,31 @@ latch-decision:
 blocks: preamp-probe sense-settle dac-transfer latch-decision
 	$(PYTHON) benches/blocks/block_table.py $(BLOCKS_DIR) \
 		$(foreach bench,$(BLOCK_BENCHES),$(call block_corners,$(bench))) --write $(BLOCKS_DOC)
+
+# CROSSINGS
+# The shortest bench of each block at the three corners and at the four crossings, one run
+# each, outside CI. The crossings are corners of their own in a configuration kept out of
+# signoff/, so that make test does not run them. The table script fails on a missing figure.
+CROSSINGS_CONFIG  := benches/crossings/kokil_crossings.toml
+CROSSINGS_DIR     := $(BUILD_DIR)/crossings
+CROSSING_CORNERS  := ss_1v62_0c ff_1v62_70c ss_rc_low ff_rc_high
+CROSSING_BENCHES  := sense_settle preamp_probe latch_decision dac_transfer
+
+.PHONY: crossings
+
+crossings:
+	@for corner in tt ss_cold ff_hot $(CROSSING_CORNERS); do \
+		case " $(CROSSING_CORNERS) " in \
+			*" $$corner "*) config=$(CROSSINGS_CONFIG) ;; \
+			*) config=$(SIGNOFF_CONFIG) ;; \
+		esac; \
+		for bench in $(CROSSING_BENCHES); do \
+			echo "$(SIGNOFF) sim $$config $$bench --corner $$corner"; \
+			$(SIGNOFF) sim $$config $$bench --corner $$corner \
+				--out $(CROSSINGS_DIR)/$$bench/$$corner || exit 1; \
+		done; \
+		echo "$(SIGNOFF) sim $$config startup --corner $$corner --at tramp=1e-6,1e-3"; \
+		$(SIGNOFF) sim $$config startup --corner $$corner --at tramp=1e-6,1e-3 \
+			--out $(CROSSINGS_DIR)/startup/$$corner || exit 1; \
+	done
+	$(PYTHON) benches/crossings/crossing_table.py $(CROSSINGS_DIR)

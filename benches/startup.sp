@@ -12,14 +12,22 @@ vsense vdd vdd_bias 0
 xbias vbn vdd_bias 0 kokil_bias
 
 * LOADS
-* Preamp tail (three units) and trim DAC reference. The drains sit at 0.5 V, as
+* Preamp tail (three units), bleeder bias and the trim DAC's stack of eight units. The drains sit at 0.5 V, as
 * the tail drain is held by the input pair, so only the bias moves the current.
 vmeas tail1 0 0.5
 vhold tail 0 0.5
 xtail1 tail1 vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtail2 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtail3 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xref1 tail vbn stack1 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xref2 stack1 vbn stack2 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xref3 stack2 vbn stack3 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xref4 stack3 vbn stack4 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xref5 stack4 vbn stack5 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xref6 stack5 vbn stack6 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xref7 stack6 vbn stack7 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xref8 stack7 vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbleed tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ANALYSIS
 * Gear integration, because the trapezoidal rule leaves a sample-to-sample ringing
@@ -28,7 +36,7 @@ xtrim tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=13 ad=0.1218 as=0.1218 pd=1.
 .tran 10n {tramp+400u} 0 0.2u
 
 .control
-save v(vdd) i(vmeas) i(vsense) @m.xbias.xmkick.msky130_fd_pr__pfet_01v8[id] @m.xbias.xmstart.msky130_fd_pr__nfet_01v8[id]
+save v(vdd) v(xbias.vbp) v(xbias.src) i(vmeas) i(vsense) @m.xbias.xmkick.msky130_fd_pr__pfet_01v8[id] @m.xbias.xmstart.msky130_fd_pr__nfet_01v8[id]
 run
 rusage time
 
@@ -43,7 +51,9 @@ let last = length(time) - 1
 let iref_ua = 1e6*iref[last]
 let ibias_ua = 1e6*i(vsense)[last]
 let startup_na = 1e9*(abs(@m.xbias.xmkick.msky130_fd_pr__pfet_01v8[id][last]) + abs(@m.xbias.xmstart.msky130_fd_pr__nfet_01v8[id][last]))
-print iref_ua ibias_ua startup_na
+let vbp_v = v(xbias.vbp)[last]
+let degeneration_mv = 1e3*v(xbias.src)[last]
+print iref_ua ibias_ua startup_na vbp_v degeneration_mv
 .endc
 
 .end

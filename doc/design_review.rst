@@ -30,7 +30,7 @@ stated otherwise.
        does not decide and the search runs to an end code.
      - blocks
      - PMOS-input StrongARM with the SR latch after it.
-     - latch_decision bench at 0.1 mV at ss_cold and ff_hot (``make latch-decision``)
+     - latch_decision bench at 0.1 mV at every corner (``make latch-decision``)
    * - R3
      - A pfet_01v8 reset switch with its bulk on vdd barely conducts at ss_cold, and the 20 mV
        step takes 4 to 20 us to settle.
@@ -181,7 +181,11 @@ stated otherwise.
      - costs margin
      - The latch bench spans the preamp's measured output range through its real source
        impedance. quiet prints the drift of elec - eref over 5 ms.
-     - latch_decision at every corner (``make latch-decision``); quiet at ff_hot
+     - latch_decision at every corner and crossing (``make latch-decision``, ``make
+       crossings``): the preamp is measured in the same run (outputs 0.52 to 1.15 V, 335 to
+       338 kOhm at the corners), no wrong decision of 8 at 0.1 mV, slowest 5.84 ns at
+       ss_cold, kickback up to 100 mV common and 8.2 mV differential; quiet at ff_hot prints
+       diff_drift_mv
    * - R23
      - There was no ``make test`` or .ci/run, a unit test failed on a clean clone, the preamp
        bench printed no figure, and a stale pending row turned OPEN into FAIL.

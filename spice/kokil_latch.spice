@@ -12,8 +12,10 @@ xmckn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=
 xmtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * INPUT PAIR
-* lvt keeps Vsg above threshold at 1.25 V common mode, and 5 um2 each gives
-* about 2.2 mV sigma. The well sits on the tail node to avoid body effect.
+* lvt keeps Vsg above threshold up to the preamp's highest output, 1.15 V at ff_hot,
+* where 0.1 mV is decided in 2.2 ns (latch_decision bench). 5 um2 each is sized for about
+* 2.2 mV sigma, a hand estimate that the preamp's gain divides. The well sits on the tail
+* node to avoid body effect.
 xminp dip inp tail tail sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xminn din inn tail tail sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 

@@ -1,7 +1,8 @@
 * kokil_trimdac: 6-bit offset-binary current trim into the preamp loads
 
 .subckt kokil_trimdac_unit ioutp ioutn bit bitb vgu vss
-* 6 um2 source for matching at 8 nA; the switches steer it to one side or the other
+* 6 um2 source for matching at 7.2 nA at tt (preamp_probe bench); the switches steer it
+* to one side or the other
 xms src vgu vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp ioutp bit src vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn ioutn bitb src vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -10,9 +11,10 @@ xmn ioutn bitb src vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 .subckt kokil_trimdac t0 t1 t2 t3 t4 t5 ioutp ioutn vbn vdd vss
 
 * UNIT REFERENCE
-* A series stack of the tail's own 2 x 4 um unit carries an eighth of its current, so the
+* A series stack of eight of the tail's own 2 x 4 um units carries 111 nA at tt, so the
 * unit current tracks the pair current. The PMOS mirror copies it 1:1 into a diode of
-* 16 unit sources, and each unit carries a 16th of it.
+* 16 unit sources. The code step is 0.436 mV at tt, 0.398 mV at ss_cold and 0.489 mV at
+* ff_hot (preamp_probe bench).
 xmr0a pref vbn ref1 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmr0b ref1 vbn ref2 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmr0c ref2 vbn ref3 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

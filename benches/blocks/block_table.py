@@ -18,7 +18,10 @@ BENCHES = {
                  "0.95 V behind the closed reset switches and their 2 kOhm buffers. The gain is "
                  "taken at code 32. The step and the range are the input differences that level "
                  "the outputs at codes 0 and 63. The levels at the end codes are read in a clocked "
-                 "transient at the end of a reset phase.",
+                 "transient at the end of a reset phase. The output resistance is the move of "
+                 "one output for 10 nA pushed into it alone, with both inputs at 0.95 V. The branch "
+                 "currents are read at code 32 with both inputs at 0.95 V, and the output pole "
+                 "where the impedance of outp has fallen by 3 dB.",
         "figures": [
             ("gain", "differential gain at code 32", ""),
             ("lsb_mv", "code step at the input, mean of the 63", "mV"),
@@ -33,6 +36,16 @@ BENCHES = {
             ("code63_tail_vds_mv", "tail Vds at code 63", "mV"),
             ("code63_outp_v", "outp at code 63", "V"),
             ("code63_outn_v", "outn at code 63", "V"),
+            ("code0_outp_rout_kohm", "output resistance of outp at code 0", "kOhm"),
+            ("code0_outn_rout_kohm", "output resistance of outn at code 0", "kOhm"),
+            ("code63_outp_rout_kohm", "output resistance of outp at code 63", "kOhm"),
+            ("code63_outn_rout_kohm", "output resistance of outn at code 63", "kOhm"),
+            ("pair_ua", "current of one pair device at code 32", "uA"),
+            ("diode_ua", "current of one diode load at code 32", "uA"),
+            ("bleeder_ua", "current of one side's two bleeders", "uA"),
+            ("dac_reference_na", "trim DAC reference stack", "nA"),
+            ("dac_unit_na", "one trim DAC unit", "nA"),
+            ("pole_mhz", "output pole, from the impedance of outp", "MHz"),
         ],
     },
     "sense_settle": {
@@ -68,15 +81,23 @@ BENCHES = {
     },
     "latch_decision": {
         "target": "latch-decision",
-        "about": "The latch decides 0.1 mV at four common-mode levels over the preamp's output "
-                 "range, driven through 100 kOhm and a MIM capacitor on each input.",
+        "about": "The latch decides 0.1 mV at four common-mode levels, from the lowest to the "
+                 "highest preamp output at trim codes 0 and 63. These levels come from operating "
+                 "points of the preamp on its real bias and trim DAC in the same run, with both "
+                 "inputs at 0.95 V. Each latch input is driven through the largest output "
+                 "resistance found there and carries the preamp's own 0.29 pF MIM output "
+                 "capacitor, so the kickback is read on the node that stands for the preamp "
+                 "output.",
         "figures": [
+            ("preamp_low_v", "lowest preamp output", "V"),
+            ("preamp_high_v", "highest preamp output", "V"),
+            ("rsource_kohm", "source resistance, largest of the four", "kOhm"),
             ("decision_ns_worst", "slowest decision", "ns"),
             ("wrong_decisions", "wrong decisions of the 8", ""),
             ("ivdd_na", "mean supply current", "nA"),
             ("leak_na", "largest leakage in a held phase", "nA"),
-            ("kickback_mv", "kickback on inp", "mV"),
-            ("kickback_diff_mv", "differential kickback", "mV"),
+            ("kickback_mv", "kickback on the preamp output inp", "mV"),
+            ("kickback_diff_mv", "differential kickback on the preamp outputs", "mV"),
         ],
     },
 }

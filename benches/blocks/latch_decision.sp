@@ -1,19 +1,39 @@
-kokil_latch decision time at 0.1 mV over the preamp output range
+kokil_latch decision time at 0.1 mV over the preamp output range, from the preamp output resistance
 
-* COMMON-MODE LEVELS
-* The preamp output range follows the supply corner, so the levels are picked from vdd.
-.param cmlow = {vdd < 1.7 ? 0.45 : (vdd < 1.9 ? 0.70 : 0.90)}
-.param cmhigh = {vdd < 1.7 ? 0.75 : (vdd < 1.9 ? 1.00 : 1.25)}
+* PARAMETERS
+* cmlow, cmhigh and rsource are placeholders. The control block sets them from the
+* preamp operating points at the end codes before the transient.
+.param vcm = 0.95
+.param dv = 50u
+.param cmlow = 0.8
+.param cmhigh = 0.9
+.param rsource = 270k
 .param cmstep = {(cmhigh - cmlow) / 3}
 .param cm1 = {cmlow}
 .param cm2 = {cmlow + cmstep}
 .param cm3 = {cmlow + 2 * cmstep}
 .param cm4 = {cmhigh}
-.param dv = 50u
 
 * SUPPLIES
 vlatch vdd 0 {vdd}
+vpreamp vdda 0 {vdd}
 vbench vbuf 0 {vdd}
+
+* PREAMP AT THE END CODES
+* The preamp sits on its real bias and trim DAC with both inputs at vcm. It only sets
+* the levels and the source resistance, and is not connected to the latch.
+xbias vbn vdda 0 kokil_bias
+vpre pre 0 {vcm}
+xpreamp pre pre outp outn vbn vdda 0 kokil_preamp
+vt0 t0 0 0
+vt1 t1 0 0
+vt2 t2 0 0
+vt3 t3 0 0
+vt4 t4 0 0
+vt5 t5 0 0
+xtrim t0 t1 t2 t3 t4 t5 outp outn vbn vdda 0 kokil_trimdac
+itestp 0 outp 0
+itestn 0 outn 0
 
 * CLOCK
 vclkin clkin 0 pulse(0 {vdd} 25u 1n 1n 25u 50u)
@@ -39,10 +59,11 @@ vinn srcn 0 pwl(0 {cm1+dv}
 + 362.5u {cm4+dv} 362.51u {cm4-dv})
 
 * PREAMP OUTPUT MODEL
-rsp srcp inp 100k
-rsn srcn inn 100k
-xcinp inp 0 sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
-xcinn inn 0 sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
+* the measured output resistance and the preamp's own 0.29 pF output capacitor
+rsp srcp inp {rsource}
+rsn srcn inn {rsource}
+xcop inp 0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcon inn 0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * DEVICE UNDER TEST
 xdut inp inn clk hit vdd 0 kokil_latch
@@ -56,8 +77,87 @@ xload hit 0 0 vbuf vbuf hitb sky130_fd_sc_hd__inv_1
 .option reltol=1e-5
 
 .control
+save v(vdd) v(outp) v(outn)
+
+* Each op opens a new plot and hides the vectors of the last one, so the
+* results are kept in the constants plot and each op is read by plot name.
+op
+set run = $curplot
+setplot const
+let supply = {$run}.v(vdd)
+let itest = 10n
+
+* PREAMP LEVELS AND OUTPUT RESISTANCE
+* outp and outn at codes 0 and 63, each also with itest pushed into it alone
+let levels = vector(4)
+let routs = vector(4)
+let index = 0
+foreach code 0 63
+  let level = supply * $code / 63
+  alter vt0 dc = level
+  alter vt1 dc = level
+  alter vt2 dc = level
+  alter vt3 dc = level
+  alter vt4 dc = level
+  alter vt5 dc = level
+  alter itestp dc = 0
+  alter itestn dc = 0
+  op
+  set run = $curplot
+  setplot const
+  let outp_v = {$run}.v(outp)
+  let outn_v = {$run}.v(outn)
+  alter itestp dc = itest
+  op
+  set run = $curplot
+  setplot const
+  let outp_rout = ({$run}.v(outp) - outp_v) / itest
+  alter itestp dc = 0
+  alter itestn dc = itest
+  op
+  set run = $curplot
+  setplot const
+  let outn_rout = ({$run}.v(outn) - outn_v) / itest
+  let levels[index] = outp_v
+  let levels[index + 1] = outn_v
+  let routs[index] = outp_rout
+  let routs[index + 1] = outn_rout
+  let index = index + 2
+end
+
+* The preamp and the DAC are symmetric, so code 63 must mirror code 0. An operating
+* point that fell back to a transient one would break that, and voids the run.
+if abs(levels[0] - levels[3]) gt 1m or abs(routs[0] - routs[3]) gt 1k
+  echo "the end codes do not mirror each other: $&levels V, $&routs Ohm"
+  quit 1
+end
+
+let cmlow = vecmin(levels)
+let cmhigh = vecmax(levels)
+let rsource = vecmax(routs)
+let rsource_low = vecmin(routs)
+let preamp_low_v = cmlow
+let preamp_high_v = cmhigh
+let rsource_kohm = rsource / 1e3
+let rsource_low_kohm = rsource_low / 1e3
+echo "preamp_low_v = $&preamp_low_v"
+echo "preamp_high_v = $&preamp_high_v"
+echo "rsource_kohm = $&rsource_kohm"
+echo "rsource_low_kohm = $&rsource_low_kohm"
+
+* LATCH TRANSIENT
+* The largest resistance of the four drives both inputs, which is the slowest
+* recovery from kickback.
+alterparam cmlow = $&cmlow
+alterparam cmhigh = $&cmhigh
+alterparam rsource = $&rsource
+reset
 save v(clk) v(hit) v(inp) v(inn) v(srcp) v(srcn) v(vdd) i(vlatch)
-tran 10n 425u
+
+* The preamp rides along in the transient, so the largest step is 100 ns to keep the
+* run short. Decisions, their times and kickback agreed with 10 ns steps within
+* 0.01 ns and 0.01 mV at ss_1v62_0c and ff_rc_high.
+tran 10n 425u 0 100n
 
 * THRESHOLD
 meas tran supply find v(vdd) at=1u
@@ -86,8 +186,8 @@ while k lt 8
   meas tran thit when v(hit)=$&half cross=1 td=$&tbefore
   meas tran hitstart find v(hit) at=$&tbefore
   meas tran hitend find v(hit) at=$&tlate
-  meas tran vp find v(srcp) at=$&tbefore
-  meas tran vn find v(srcn) at=$&tbefore
+  meas tran vp find v(inp) at=$&tbefore
+  meas tran vn find v(inn) at=$&tbefore
   meas tran inpeak max v(inp) from=$&tk to=$&tkick
   meas tran diffhigh max vdiff from=$&tk to=$&tkick
   meas tran difflow min vdiff from=$&tk to=$&tkick

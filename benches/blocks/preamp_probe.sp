@@ -34,6 +34,11 @@ vt4 t4 0 0
 vt5 t5 0 0
 xtrim t0 t1 t2 t3 t4 t5 outp outn vbn vdd 0 kokil_trimdac
 
+* OUTPUT RESISTANCE
+itestp 0 outp 0
+itestn 0 outn 0
+iacp 0 outp dc 0 ac 1
+
 * LATCH
 vclk clk_src 0 pulse(0 {vdd} {tclk/2} 2n 2n {tclk/2-2n} {tclk})
 xbclk clk_src 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
@@ -46,6 +51,9 @@ xhitload hit 0 0 vbench vbench hitb sky130_fd_sc_hd__inv_1
 
 .control
 save v(vdd) v(vpre_in) v(outp) v(outn) v(xpreamp.tail)
+save @m.xpreamp.xm1.msky130_fd_pr__nfet_01v8[id] @m.xpreamp.xm3.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xpreamp.xmp1a.msky130_fd_pr__pfet_01v8[id] @m.xpreamp.xmp1b.msky130_fd_pr__pfet_01v8[id]
+save @m.xtrim.xmr0a.msky130_fd_pr__nfet_01v8[id] @m.xtrim.xu0_0.xms.msky130_fd_pr__nfet_01v8[id]
 
 * Each analysis opens a new plot and hides the vectors of the last one, so the
 * figures are kept in the constants plot and each result is read by plot name.
@@ -71,6 +79,27 @@ set run = $curplot
 setplot const
 let low = {$run}.v(outp) - {$run}.v(outn)
 let gain = (high - low) / 1m
+
+* BRANCH CURRENTS AT CODE 32
+alter vpre_src dc = vcm
+alter vpref_src dc = vcm
+op
+set run = $curplot
+setplot const
+let pair_ua = 1e6 * {$run}.@m.xpreamp.xm1.msky130_fd_pr__nfet_01v8[id]
+let diode_ua = 1e6 * {$run}.@m.xpreamp.xm3.msky130_fd_pr__pfet_01v8_lvt[id]
+let bleeder_ua = 1e6 * ({$run}.@m.xpreamp.xmp1a.msky130_fd_pr__pfet_01v8[id] + {$run}.@m.xpreamp.xmp1b.msky130_fd_pr__pfet_01v8[id])
+let dac_reference_na = 1e9 * {$run}.@m.xtrim.xmr0a.msky130_fd_pr__nfet_01v8[id]
+let dac_unit_na = 1e9 * {$run}.@m.xtrim.xu0_0.xms.msky130_fd_pr__nfet_01v8[id]
+
+* OUTPUT POLE
+* A unit AC current into outp reads its impedance, and the pole is where it falls by 3 dB.
+ac dec 50 1k 100meg
+set run = $curplot
+let zlevel = vm(outp)[0] / sqrt(2)
+meas ac pole_hz when vm(outp)=$&zlevel fall=1
+setplot const
+let pole_mhz = {$run}.pole_hz / 1e6
 
 * NULL AT EACH END CODE
 * A secant search finds the input difference that brings the outputs level.
@@ -118,6 +147,40 @@ foreach code 0 63
 end
 let lsb_mv = 1e3 * (null[1] - null[0]) / 63
 let range_mv = 1e3 * (null[1] - null[0]) / 2
+
+* OUTPUT RESISTANCE AT EACH END CODE
+* A small current pushed into one output at a time, both inputs at vcm
+let itest = 10n
+alter vpre_src dc = vcm
+alter vpref_src dc = vcm
+foreach code 0 63
+  let level = supply * $code / 63
+  alter vt0 dc = level
+  alter vt1 dc = level
+  alter vt2 dc = level
+  alter vt3 dc = level
+  alter vt4 dc = level
+  alter vt5 dc = level
+  op
+  set run = $curplot
+  setplot const
+  let outp_v = {$run}.v(outp)
+  let outn_v = {$run}.v(outn)
+  alter itestp dc = itest
+  op
+  set run = $curplot
+  setplot const
+  let outp_rout_kohm = ({$run}.v(outp) - outp_v) / itest / 1e3
+  alter itestp dc = 0
+  alter itestn dc = itest
+  op
+  set run = $curplot
+  setplot const
+  let outn_rout_kohm = ({$run}.v(outn) - outn_v) / itest / 1e3
+  alter itestn dc = 0
+  echo "code{$code}_outp_rout_kohm = $&outp_rout_kohm"
+  echo "code{$code}_outn_rout_kohm = $&outn_rout_kohm"
+end
 
 * CLOCKED OPERATING POINTS
 * Each end code runs with both inputs at vcm and the latch clocked. The levels are
@@ -167,6 +230,12 @@ echo "lsb_mv = $&lsb_mv"
 echo "range_mv = $&range_mv"
 echo "pair_vds_min_mv = $&pair_vds_min_mv"
 echo "tail_vds_min_mv = $&tail_vds_min_mv"
+echo "pair_ua = $&pair_ua"
+echo "diode_ua = $&diode_ua"
+echo "bleeder_ua = $&bleeder_ua"
+echo "dac_reference_na = $&dac_reference_na"
+echo "dac_unit_na = $&dac_unit_na"
+echo "pole_mhz = $&pole_mhz"
 .endc
 
 .end

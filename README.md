@@ -52,7 +52,12 @@ On a new machine with the image's ngspice, Verilator, sky130A kit and `signoff`:
     make test     # unit tests of the bench measures, then signoff run on each configuration
 
 `make blocks` runs the block benches and writes doc/blocks.md. `signoff sim signoff/kokil.toml
-BENCH --corner tt` runs one bench at one corner.
+BENCH --corner tt` runs one bench at one corner. `make mismatch` runs the offset bench over 100 seeds
+at tt (about an hour of CPU, four runs at a time) and writes doc/mismatch.md with its histogram. It
+is not part of `make test`, and it needs matplotlib (`python3 -m pip install matplotlib`).
+`make crossings` runs the shortest bench of each block at the three corners and at the four
+crossings of the ranges (about 4 minutes of CPU) and prints the tables that doc/crossings.md keeps.
+It is not part of `make test` either.
 
 `signoff` is a tool that the project needs. Only its last line SIGNOFF PASS means signed off.
 While rows stand in signoff/pending, a run ends SIGNOFF OPEN.

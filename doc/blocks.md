@@ -4,23 +4,33 @@ These figures are schematic. Each comes from the block bench named in its sectio
 
 ## preamp_probe
 
-The preamp runs on its real bias, trim DAC and latch, with both inputs at 0.95 V behind the closed reset switches and their 2 kOhm buffers. The gain is taken at code 32. The step and the range are the input differences that level the outputs at codes 0 and 63. The levels at the end codes are read in a clocked transient at the end of a reset phase. `make preamp-probe` runs `signoff sim signoff/kokil.toml preamp_probe --corner CORNER` at tt, ss_cold and ff_hot.
+The preamp runs on its real bias, trim DAC and latch, with both inputs at 0.95 V behind the closed reset switches and their 2 kOhm buffers. The gain is taken at code 32. The step and the range are the input differences that level the outputs at codes 0 and 63. The levels at the end codes are read in a clocked transient at the end of a reset phase. The output resistance is the move of one output for 10 nA pushed into it alone, with both inputs at 0.95 V. The branch currents are read at code 32 with both inputs at 0.95 V, and the output pole where the impedance of outp has fallen by 3 dB. `make preamp-probe` runs `signoff sim signoff/kokil.toml preamp_probe --corner CORNER` at tt, ss_cold and ff_hot.
 
 | figure | meaning | unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| `gain` | differential gain at code 32 |  | 8.952 | 8.178 | 9.805 |
-| `lsb_mv` | code step at the input, mean of the 63 | mV | 0.4463 | 0.3665 | 0.5524 |
-| `range_mv` | half the span of the 64 codes at the input | mV | 14.06 | 11.55 | 17.4 |
-| `code0_pair_inp_vds_mv` | Vds of the inp device at code 0 | mV | 451.3 | 241.6 | 637.8 |
-| `code0_pair_inn_vds_mv` | Vds of the inn device at code 0 | mV | 577.8 | 336.2 | 810 |
+| `gain` | differential gain at code 32 |  | 8.985 | 8.081 | 10.04 |
+| `lsb_mv` | code step at the input, mean of the 63 | mV | 0.4363 | 0.3982 | 0.4894 |
+| `range_mv` | half the span of the 64 codes at the input | mV | 13.74 | 12.54 | 15.41 |
+| `code0_pair_inp_vds_mv` | Vds of the inp device at code 0 | mV | 453.8 | 234.3 | 654.7 |
+| `code0_pair_inn_vds_mv` | Vds of the inn device at code 0 | mV | 577.9 | 335.9 | 810.6 |
 | `code0_tail_vds_mv` | tail Vds at code 0 | mV | 312 | 288.1 | 340.5 |
-| `code0_outp_v` | outp at code 0 | V | 0.8898 | 0.6243 | 1.15 |
-| `code0_outn_v` | outn at code 0 | V | 0.7633 | 0.5297 | 0.9783 |
-| `code63_pair_inp_vds_mv` | Vds of the inp device at code 63 | mV | 577.8 | 336.2 | 810 |
-| `code63_pair_inn_vds_mv` | Vds of the inn device at code 63 | mV | 451.3 | 241.6 | 637.8 |
+| `code0_outp_v` | outp at code 0 | V | 0.8899 | 0.624 | 1.151 |
+| `code0_outn_v` | outn at code 0 | V | 0.7658 | 0.5224 | 0.9952 |
+| `code63_pair_inp_vds_mv` | Vds of the inp device at code 63 | mV | 577.9 | 335.9 | 810.6 |
+| `code63_pair_inn_vds_mv` | Vds of the inn device at code 63 | mV | 453.8 | 234.3 | 654.7 |
 | `code63_tail_vds_mv` | tail Vds at code 63 | mV | 312 | 288.1 | 340.5 |
-| `code63_outp_v` | outp at code 63 | V | 0.7633 | 0.5297 | 0.9783 |
-| `code63_outn_v` | outn at code 63 | V | 0.8898 | 0.6243 | 1.15 |
+| `code63_outp_v` | outp at code 63 | V | 0.7658 | 0.5224 | 0.9952 |
+| `code63_outn_v` | outn at code 63 | V | 0.8899 | 0.624 | 1.151 |
+| `code0_outp_rout_kohm` | output resistance of outp at code 0 | kOhm | 337.7 | 335.7 | 335.2 |
+| `code0_outn_rout_kohm` | output resistance of outn at code 0 | kOhm | 242.5 | 251.1 | 231 |
+| `code63_outp_rout_kohm` | output resistance of outp at code 63 | kOhm | 242.5 | 251.1 | 231 |
+| `code63_outn_rout_kohm` | output resistance of outn at code 63 | kOhm | 337.7 | 335.7 | 335.2 |
+| `pair_ua` | current of one pair device at code 32 | uA | 1.482 | 1.214 | 1.927 |
+| `diode_ua` | current of one diode load at code 32 | uA | 0.8263 | 0.7282 | 0.9898 |
+| `bleeder_ua` | current of one side's two bleeders | uA | 0.8788 | 0.6669 | 1.226 |
+| `dac_reference_na` | trim DAC reference stack | nA | 110.9 | 92.77 | 140.3 |
+| `dac_unit_na` | one trim DAC unit | nA | 7.202 | 5.835 | 9.313 |
+| `pole_mhz` | output pole, from the impedance of outp | MHz | 1.349 | 1.181 | 1.566 |
 
 ## sense_settle
 
@@ -28,7 +38,7 @@ The reference level vpref steps 20 mV down through 2 kOhm while a kit buffer hol
 
 | figure | meaning | unit | ss_cold |
 |---|---|---|---|
-| `settle_us` | settling to 10 uV | us | 0.3395 |
+| `settle_us` | settling to 10 uV | us | 0.3083 |
 | `step_mv` | step on eref | mV | 20 |
 
 ## dac_transfer
@@ -37,24 +47,27 @@ The 64 codes are operating points with the trim bits at 0 and vdd, the DAC sinki
 
 | figure | meaning | unit | tt |
 |---|---|---|---|
-| `lsb_na` | mean code step | nA | 14.64 |
-| `dnl_lsb_max` | largest DNL | LSB | 0.0009402 |
-| `inl_lsb_max` | largest INL | LSB | 0.005897 |
+| `lsb_na` | mean code step | nA | 14.32 |
+| `dnl_lsb_max` | largest DNL | LSB | 0.0009114 |
+| `inl_lsb_max` | largest INL | LSB | 0.005719 |
 | `monotonic` | monotonic, 1 or 0 |  | 1 |
-| `code0_idiff_na` | current at code 0 | nA | -461.1 |
-| `code31_idiff_na` | current at code 31 | nA | -7.315 |
-| `code32_idiff_na` | current at code 32 | nA | 7.315 |
-| `code63_idiff_na` | current at code 63 | nA | 461.1 |
+| `code0_idiff_na` | current at code 0 | nA | -451 |
+| `code31_idiff_na` | current at code 31 | nA | -7.156 |
+| `code32_idiff_na` | current at code 32 | nA | 7.156 |
+| `code63_idiff_na` | current at code 63 | nA | 451 |
 
 ## latch_decision
 
-The latch decides 0.1 mV at four common-mode levels over the preamp's output range, driven through 100 kOhm and a MIM capacitor on each input. `make latch-decision` runs `signoff sim signoff/kokil.toml latch_decision --corner CORNER` at ss_cold and ff_hot.
+The latch decides 0.1 mV at four common-mode levels, from the lowest to the highest preamp output at trim codes 0 and 63. These levels come from operating points of the preamp on its real bias and trim DAC in the same run, with both inputs at 0.95 V. Each latch input is driven through the largest output resistance found there and carries the preamp's own 0.29 pF MIM output capacitor, so the kickback is read on the node that stands for the preamp output. `make latch-decision` runs `signoff sim signoff/kokil.toml latch_decision --corner CORNER` at tt, ss_cold and ff_hot.
 
-| figure | meaning | unit | ss_cold | ff_hot |
-|---|---|---|---|---|
-| `decision_ns_worst` | slowest decision | ns | 6 | 2.4 |
-| `wrong_decisions` | wrong decisions of the 8 |  | 0 | 0 |
-| `ivdd_na` | mean supply current | nA | 2.041 | 3.987 |
-| `leak_na` | largest leakage in a held phase | nA | 0.01301 | 1.978 |
-| `kickback_mv` | kickback on inp | mV | 59.93 | 101.6 |
-| `kickback_diff_mv` | differential kickback | mV | 4.384 | 8.9 |
+| figure | meaning | unit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| `preamp_low_v` | lowest preamp output | V | 0.7658 | 0.5224 | 0.9952 |
+| `preamp_high_v` | highest preamp output | V | 0.8899 | 0.624 | 1.151 |
+| `rsource_kohm` | source resistance, largest of the four | kOhm | 337.7 | 335.7 | 335.2 |
+| `decision_ns_worst` | slowest decision | ns | 3 | 5.84 | 2.2 |
+| `wrong_decisions` | wrong decisions of the 8 |  | 0 | 0 | 0 |
+| `ivdd_na` | mean supply current | nA | 2.458 | 2.08 | 3.986 |
+| `leak_na` | largest leakage in a held phase | nA | 0.01877 | 0.01224 | 1.978 |
+| `kickback_mv` | kickback on the preamp output inp | mV | 75.1 | 58.59 | 99.97 |
+| `kickback_diff_mv` | differential kickback on the preamp outputs | mV | 6.958 | 4.573 | 8.219 |

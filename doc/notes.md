@@ -116,3 +116,51 @@ when they span more than 0.15 mV. All 30 runs then give a residual of 0.432 mV o
 The func bench first printed idd_ua as the negative of the current through its sense source, which
 runs from the supply into the channel, so the row read -6.03 uA at tt (func bench, schematic). The
 sign now follows the source, and the row reads 6.03 uA.
+
+## Pair pulling the floating eref
+
+With eref floating, the Cgs and Cgd of the pair dragged eref down by 4.2% of the fall of elec at tt
+(3.6% at ss_cold, 5.0% at ff_hot), and the 10 pA hit came 7.6% late at tt (hit bench, schematic).
+The cause is the Miller charge of Cgd2, whose drain outp falls as elec falls, and the common source
+following elec. We added a 1.5 x 1.5 um MIM capacitor from each input to the output that falls with
+it (inp to outp, inn to outn). The pull is now 0.34%, -0.33% and 1.19% at 10 pA, and the 10 pA hit
+is 1.5%, 2.3% and 4.4% late (same bench).
+
+## Trim step not tracking the tail
+
+The DAC's unit reference was a 0.42 x 13 um device on vbn, whose current moved against the 2 x 4 um
+tail units over the corners, so the code step was 0.552 mV at ff_hot and the range +-11.55 mV at
+ss_cold (preamp_probe bench, schematic). We replaced it by a series stack of the tail's own unit.
+Nine in series gave 0.388 mV at tt and +-11.1 mV at ss_cold; eight give 0.436, 0.398 and 0.489 mV
+at tt, ss_cold and ff_hot, with +-12.5 mV at ss_cold.
+
+## Residual offset of one sign
+
+Over 100 seeds at tt (offset bench, schematic, `make mismatch`), the residuals run from -0.016 to
++0.528 mV, with a mean of +0.240 mV and a sigma of 0.137 mV. Seed 36 gives 0.528 mV, above the
+0.5 mV stretch limit, while the 1.0 mV row holds for every seed. The cause is the search. Each
+trial bit is kept or cleared on one decision and the last one is never rounded, so the trim stops
+on the code just below the trip, and the residual spans up to a code step of one sign instead of
+half a step either side.
+
+We tried a fixed extra unit (half a code step) always steered to one side. The search simply
+settled one code away, and the residual stayed one-sided: 0.112 to 0.464 mV with the unit on outp
+and 0.048 to 0.432 mV with it on outn, against 0.08 to 0.40 mV without it (offset bench, tt, seeds
+1 to 10, schematic). A shift that is present during the search moves the trip and the trim alike.
+To centre the residual, the half step must switch on only after the last decision, which needs a
+control line from the logic (cal_done) into the trim DAC and a new port on kokil_channel. Until the
+ports change, the row residual_one_sided stands in the open list.
+
+## Latch bench off the preamp's output range
+
+The latch_decision bench took its four common-mode levels from vdd alone (0.45 to 0.75 V below
+1.7 V) and drove the latch through 100 kOhm. At ff, 1.62 V and 70 C the preamp outputs lie at 0.642
+to 0.788 V at the end codes, so the top of that range was never decided, and the preamp's output
+resistance is 231 to 338 kOhm at the three corners and 415 kOhm at ff with res and cap high
+(preamp_probe bench, schematic). The bench now takes the lowest and highest outputs and the largest
+output resistance from operating points of the preamp at codes 0 and 63 in the same run, and drives
+each latch input through that resistance onto the preamp's own 0.29 pF output capacitor. Every
+decision is right at the three corners and the four crossings, and the slowest takes 5.85 ns (ss at
+1.62 V and 0 C, latch_decision bench, schematic). The preamp rides along in that transient and made
+the run five times longer, so the largest step went from 10 to 100 ns, which moved no decision time
+by more than 0.01 ns.
