@@ -23,7 +23,7 @@ test: unit signoff
 unit:
 	$(PYTHON) -m unittest discover -s tests/unit -v
 
-signoff: cosim
+signoff: cosim layout
 	@for config in $(CONFIGS); do \
 		echo "$(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
@@ -34,6 +34,23 @@ signoff: cosim
 
 clean:
 	rm -rf $(BUILD_DIR)
+
+# LAYOUT
+# The core's GDS, drawn by layout/kokil_core.py with KLayout's Python module; signoff/kokil_core.toml
+# reads it from build/gds. layout-png redraws the picture in doc/.
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+CORE_GDS      := $(BUILD_DIR)/gds/kokil_core.gds
+
+.PHONY: layout layout-png
+
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/kokil_core.py
+	@mkdir -p $(dir $@)
+	$(LAYOUT_PYTHON) layout/kokil_core.py $@
+
+layout-png: $(CORE_GDS)
+	$(LAYOUT_PYTHON) layout/kokil_core.py $(CORE_GDS) --png doc/kokil_core_layout.png
 
 # MISMATCH RECORD
 # 100 seeds of the offset bench at tt on the schematics, four runs at a time, outside make test.

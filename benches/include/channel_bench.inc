@@ -1,7 +1,8 @@
 * Fixture of the whole-channel decks. Each deck sets tramp, tpre, iflux, qtest, dstep, varm,
 * window, integrate and tstop before it includes this file, and places the logic.
 
-.include "spice/kokil_channel.spice"
+.include "spice/kokil_core.spice"
+.include "spice/kokil_bias.spice"
 .include "benches/include/cal_logic.inc"
 
 * TIMING
@@ -64,7 +65,12 @@ vqtest elec qtest_node 0
 iqtest qtest_node 0 pulse(0 {qtest / 10u} {tcpulse} 100n 100n {10u - 100n} 1)
 
 * CHANNEL
-xchannel elec eref vpre vpref rst_n clk t0 t1 t2 t3 t4 t5 hit vdd_channel 0 kokil_channel
+* The two blocks of kokil_channel and its vbn load are placed here rather than kokil_channel
+* itself. signoff renames the inner nodes of an extracted cell (xcore.xlatch.q becomes
+* xcore.xlatch_q) only where the deck places that cell.
+xcore elec eref vpre vpref rst_n clk t0 t1 t2 t3 t4 t5 hit vbn vdd_channel 0 kokil_core
+xbias vbn vdd_channel 0 kokil_bias
+cwvbn vbn 0 15f
 
 * HIT LOAD
 xhitload hit 0 0 vbench vbench hit_counter sky130_fd_sc_hd__inv_1
@@ -75,7 +81,7 @@ bdiff diff 0 v = v(elec) - v(eref)
 bcommon common 0 v = (v(elec) + v(eref)) / 2
 
 * The SR latch has no reset input, so it starts from a defined state.
-.ic v(xchannel.xcore.xlatch.q)=0
+.ic v(xcore.xlatch.q)=0
 
 * ANALYSIS
 * Steps of 1 us or more let the latch settle on the wrong side, so the largest step is 500 ns.

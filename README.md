@@ -19,7 +19,9 @@ nulls the offset. A beta multiplier biases the channel.
 
 The channel runs whole on transistors, with the trim logic in ngspice through d_cosim. Every figure
 below is schematic, from `signoff run signoff/kokil.toml` unless the run column says otherwise. The
-core is not drawn yet, so no figure is extracted. Open rows and parts stand in signoff/pending.
+core is drawn (signoff/kokil_core.toml passes its DRC and LVS), but signoff/kokil.toml does not
+simulate its extraction yet, so no figure here is extracted. Open rows and parts stand in
+signoff/pending.
 
 | figure | tt | ss_cold | ff_hot | limit | run |
 |---|---|---|---|---|---|
@@ -58,6 +60,9 @@ is not part of `make test`, and it needs matplotlib (`python3 -m pip install mat
 `make crossings` runs the shortest bench of each block at the three corners and at the four
 crossings of the ranges (about 4 minutes of CPU) and prints the tables that doc/crossings.md keeps.
 It is not part of `make test` either.
+`make layout` draws the core (layout/kokil_core.py) into build/gds/kokil_core.gds, and
+`signoff run signoff/kokil_core.toml` checks it: Magic's and KLayout's DRC, LVS, extraction and the
+match of the two nodes' capacitances. `make layout-png` redraws doc/kokil_core_layout.png.
 
 `signoff` is a tool that the project needs. Only its last line SIGNOFF PASS means signed off.
 While rows stand in signoff/pending, a run ends SIGNOFF OPEN.
