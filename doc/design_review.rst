@@ -126,16 +126,18 @@ stated otherwise.
      - costs margin
      - kokil_core holds the four blocks with the core's estimated wire loads. It is to be
        drawn, checked and extracted as one cell, and that netlist replaces the estimate.
-     - pedestal_10us, hit and offset on the extracted core, once drawn; the layout is on the
-       open list
+     - pedestal_10us, hit and offset on the extracted core (signoff/kokil.toml lists kokil_core
+       with its layout); the row node_match of signoff/kokil_core.toml holds the capacitances of
+       the two nodes within 1% of each other
    * - R16
      - With eref floating, the pair's Cgs and Cgd pulled eref down by 3.6 to 5.0% of the fall of
        elec over the corners, and the hit came 4.5 points late from that alone.
      - blocks
-     - Two kit MIM capacitors of 1.5 x 1.5 um (5.4 fF at tt) in kokil_preamp, from inp to outp
-       and from inn to outn. Each input now couples to the output that falls with it.
-     - hit prints eref_pull_pct beside err_pct at every corner: 0.33, -0.30 and 1.21% at 2 pA
-       (tt, ss_cold, ff_hot)
+     - Two kit MIM capacitors of 1.55 x 1.55 um (5.8 fF at tt) in kokil_preamp, from inp to
+       outp and from inn to outn. Each input now couples to the output that falls with it.
+       The size was set on the extracted core, whose wiring adds about 1 fF to each.
+     - hit prints eref_pull_pct beside err_pct at every corner: -0.31, -0.93 and +0.41% at
+       2 pA (tt, ss_cold, ff_hot, extracted core)
    * - R17
      - The DAC's 0.42 x 13 um unit reference did not track the 2 x 4 um tail units, so the step
        was 0.55 mV at ff_hot and the range +-11.5 mV at ss_cold.

@@ -1,21 +1,3 @@
-"""Layout of kokil_core in SKY130, drawn shape by shape with klayout.db.
-
-    $PYTHON_EXE layout/kokil_core.py OUT.gds [--png OUT.png]
-
-The core is one flat top cell. The transistors stand in rows, stacked from the trim DAC at the
-bottom through the latch and the preamp to the reset switches. Each row has its gate tracks below
-the diffusion, its source and drain tracks above it (both on met2), and its tap rail on top.
-Tracks of a net in different rows are joined by vertical met3 spines left and right of the stack;
-mirrored nets (outp and outn, the two halves of the latch) take mirrored spines. The MIM
-capacitors lie above the stack: the sense array of Cs and Cr units in common centroid, ringed by
-dummies, with a met5 shield over Cr; below it the output, neutralisation and dummy-electrode
-capacitors, and met4 lines down to the spines. The floating nodes elec and eref take no spine:
-their met4 buses run straight down from the array to the reset switches and the input pair.
-
-Dummy transistors and dummy MIM units have every terminal on one net (vss, vdd or the latch's
-tail well), so LVS drops them; the schematic holds none of them.
-"""
-
 import math
 import os
 import sys
@@ -24,7 +6,7 @@ import klayout.db as db
 
 # SIZES THAT FOLLOW THE SCHEMATIC
 # Parts of the schematic that may still change are kept here.
-NEUT_SIDE = 1.5        # side of each neutralisation MIM, um (xcn1, xcn2)
+NEUT_SIDE = 1.55       # side of each neutralisation MIM, um (xcn1, xcn2)
 REF_STACK = 8          # series 2 x 4 um nfet units of the DAC reference on vbn (xmr0a...)
 REF_W, REF_L = 2.0, 4.0
 REF_SPLIT = 4          # gates per diffusion strip of that stack
@@ -45,6 +27,7 @@ NSDM, PSDM, NPC, LVTN, CAPM = (93, 44), (94, 20), (95, 20), (125, 44), (89, 44)
 LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5), MET5: (72, 5)}
 
 GRID = 0.005
+SHIELD = "shield"      # a level of an order that holds a vss track across the whole stack
 SD = 0.29              # source/drain length with one contact column (the schematic's ad = 0.29 w)
 SD_SPLIT = 0.35        # between two short gates of different nets, so that their heads clear
 TRACK_PITCH = 0.5      # met2 tracks, 0.3 wide
@@ -187,10 +170,12 @@ class Island:
 class Row:
     """Islands of one kind side by side, centred on x = 0, with one tap rail a well."""
 
-    def __init__(self, kind, items, name, space_below=0.0, order=()):
-        """order: source/drain tracks that take the lowest levels, one level a group of net-name
-        prefixes, so that mirrored nets can be given alternate places from row to row."""
-        self.kind, self.name, self.space_below, self.order = kind, name, space_below, order
+    def __init__(self, kind, items, name, space_below=0.0, order=(), gate_order=()):
+        """order and gate_order: source/drain and gate tracks that take the lowest levels, one level
+        a group of net names or SHIELD, so that mirrored nets can be given alternate places from
+        row to row. A level that holds a named net takes no other."""
+        self.kind, self.name, self.space_below = kind, name, space_below
+        self.order, self.gate_order = order, gate_order
         self.islands, x = [], 0.0
         gap = None
         for item in items:
@@ -329,14 +314,15 @@ def draw_row(row, yb, gate_levels, sd_levels, single):
 
 def pack(intervals, order=()):
     """Left-edge packing: {key: (x0, x1)} to {key: level}, with 0.6 um between neighbours.
-    Keys that start with a prefix of order[k] take level k."""
+    Keys named in order[k], whole or but for a trailing number, take level k."""
     ends, levels = [-math.inf] * len(order), {}
     for key, (x0, x1) in sorted(intervals.items(), key=lambda item: (item[1][0], item[1][1], str(item[0]))):
-        fixed = next((k for k, group in enumerate(order) if any(key.startswith(prefix) for prefix in group)), None)
+        fixed = next((k for k, group in enumerate(order) if key in group or key.rstrip("0123456789") in group), None)
         if fixed is not None:
             if ends[fixed] + 0.6 > x0:
                 raise ValueError(f"{key} overlaps another track on its fixed level")
             ends[fixed], levels[key] = x1, fixed
+    ends = [math.inf if level in levels.values() else end for level, end in enumerate(ends)]
     for key, (x0, x1) in sorted(intervals.items(), key=lambda item: (item[1][0], item[1][1], str(item[0]))):
         if key in levels:
             continue
@@ -348,7 +334,8 @@ def pack(intervals, order=()):
         else:
             levels[key] = len(ends)
             ends.append(x1)
-    return levels
+    used = sorted(set(levels.values()))
+    return {key: used.index(level) for key, level in levels.items()}
 
 
 # BLOCKS
@@ -369,7 +356,7 @@ def mirrored(island, name=""):
 
 
 def dummy(w, l, net, lvt=False):
-    """A dummy with every terminal on one net, which LVS drops."""
+    """A dummy with every terminal on one net. LVS drops it, as the schematic holds no dummies."""
     return Island([net] * 3, w, l, lvt, net if net not in ("vss",) else None, "dummy")
 
 
@@ -395,24 +382,42 @@ def preamp_rows():
     ]
 
 
+def regeneration_order(kind, lower=(), upper=()):
+    """Track levels of the latch rows. The regeneration nodes la_op and la_on lie between vss
+    shields on the levels that no other net's contacts cross, and the clock, the SR latch and
+    hit keep to the outer levels. Their gate tracks overlap in the middle, so they take two
+    levels, which alternate between the rows."""
+    if kind == "g":
+        return [SHIELD, lower, SHIELD, upper, SHIELD, ("la_setb", "la_resetb"), ("la_q",), ("la_qb",),
+                ("clk",), ("la_clkb",)]
+    # la_dip and la_din take the top level, below the input pair's gate tracks
+    return [SHIELD, ("la_op", "la_on"), SHIELD, ("la_setb", "la_resetb"), ("la_q", "la_qb"), ("hit",),
+            ("la_clkb",), ("la_tail",), ("la_dip", "la_din")]
+
+
 def latch_rows():
     q = Island(["la_q", "la_setb", "la_qmid", "la_qb", "vss"], 0.84, 0.5, name="xmq1n xmq2n")
     s = Island(["vss", "la_op", "la_setb"], 0.42, 0.15, name="xmsn")
     rd = Island(["la_dip", "la_clkb", "vss"], 0.42, 0.5, name="xmrdp")
     ro = Island(["la_op", "la_clkb", "vss"], 0.42, 0.5, name="xmrop")
     cn = Island(["vss", "la_on", "la_op"], 1, 0.3, name="xmcnp")
-    ck = Island(["la_clkb", "clk", "vss"], 0.5, 0.5, name="xmckn")
-    hit = Island(["vss", "la_qb", "hit"], 0.5, 0.5, name="xmhn")
+    # The clock inverter and the hit driver turn their supply columns outwards, towards la_op and
+    # la_on. They change sides in the p row, so that the gate heads of clk and la_qb each lie once
+    # beside la_op's and once beside la_on's.
+    ck = Island(["vss", "clk", "la_clkb"], 0.5, 0.5, name="xmckn")
+    hit = Island(["hit", "la_qb", "vss"], 0.5, 0.5, name="xmhn")
     left = [q, s, rd, ro, cn]
-    nrow = Row("n", left + [ck, hit] + [mirrored(one) for one in reversed(left)], "latch n")
+    nrow = Row("n", left + [ck, hit] + [mirrored(one) for one in reversed(left)], "latch n",
+               order=regeneration_order("s"), gate_order=regeneration_order("g", ("la_op",), ("la_on",)))
     qp = Island(["vdd", "la_setb", "la_q", "la_qb", "vdd"], 0.42, 0.5, name="xmq1p xmq2p")
     sp = Island(["vdd", "la_op", "la_setb"], 0.42, 0.15, name="xmsp")
     cp = Island(["la_dip", "la_on", "la_op"], 1, 0.3, name="xmcpp")
-    ckp = Island(["la_clkb", "clk", "vdd"], 1, 0.5, name="xmckp")
-    tail = Island(["la_tail", "la_clkb", "vdd"], 2, 0.5, name="xmtail")
     hitp = Island(["vdd", "la_qb", "hit"], 1, 0.5, name="xmhp")
+    tail = Island(["vdd", "la_clkb", "la_tail"], 2, 0.5, name="xmtail")
+    ckp = Island(["la_clkb", "clk", "vdd"], 1, 0.5, name="xmckp")
     left = [qp, sp, cp]
-    prow = Row("p", left + [ckp, tail, hitp] + [mirrored(one) for one in reversed(left)], "latch p")
+    prow = Row("p", left + [hitp, tail, ckp] + [mirrored(one) for one in reversed(left)], "latch p",
+               order=regeneration_order("s"), gate_order=regeneration_order("g", ("la_on",), ("la_op",)))
     pair = Island(["la_dip", "outp", "la_tail", "outn", "la_din"], 5, 1, lvt=True, well="la_tail", name="xminp xminn")
     lvt = Row("p", [dummy(5, 1, "la_tail", True), pair, dummy(5, 1, "la_tail", True)], "latch input", space_below=1.4)
     return [nrow, prow, lvt]
@@ -491,18 +496,30 @@ def dac_rows():
 
 
 # SPINE SIDES
-LEFT = {"outp", "vpre", "la_dip", "la_op", "la_setb", "la_q", "clk", "la_clkb", "la_tail",
+LEFT = {"outp", "vpre", "la_dip", "la_op", "la_setb", "la_q",
         "vbn", "da_vgu"} | {f"t{k}" for k in range(6)}
-RIGHT = {"outn", "vpref", "la_din", "la_on", "la_resetb", "la_qb", "hit", "pa_vbp", "da_pref"} | {f"da_t{k}b" for k in range(6)}
-BOTH = {"vss", "vdd", "pa_tail", "rst_n"}
+RIGHT = {"outn", "vpref", "la_din", "la_on", "la_resetb", "la_qb", "pa_vbp", "da_pref"} | {f"da_t{k}b" for k in range(6)}
+# The latch's clock, tail and output nets take both sides, so that they meet la_op and la_on, and
+# outp and outn, alike.
+BOTH = {"vss", "vdd", "pa_tail", "rst_n", "clk", "la_clkb", "la_tail", "hit"}
 PORTS = ["elec", "eref", "vpre", "vpref", "rst_n", "clk", "t0", "t1", "t2", "t3", "t4", "t5", "hit", "vbn", "vdd", "vss"]
 # The floating nodes take no spine: their met4 buses come straight down from the sense array over
 # the preamp, and drop to each track of theirs with a via stack.
 BUSES = {"elec": "L", "eref": "R"}
-# Spines taken first, innermost: outp and outn between the supplies.
-FIRST = ["vss", "outp", "vdd"]
+# Spines taken first, innermost: outp and outn between the supplies, then the latch's la_op and
+# la_on between vdd and rst_n, which is still while the latch decides.
+FIRST = ["vss", "outp", "vdd", "la_op", "rst_n"]
 # Nets whose spines take the same column on both sides.
 PARTNER = dict(MIRROR) | {f"t{k}": f"da_t{k}b" for k in range(6)} | {f"da_t{k}b": f"t{k}" for k in range(6)}
+
+
+def shield_key(kind, level):
+    return f"vss {kind}{level}"
+
+
+def net_of(key):
+    """The net of a track key. A shield's key also names its level."""
+    return key.split()[0]
 
 
 def sides(net):
@@ -555,7 +572,12 @@ def build_stack(rows, top_nets):
                     del spans[net]
                     continue
                 spans[net] = (x0 - 0.2, x1 + 0.2)
-            level[kind] = (spans, pack(spans, row.order if kind == "s" else ()))
+            order = row.gate_order if kind == "g" else row.order
+            for k, group in enumerate(order):
+                if group == SHIELD:
+                    spans[shield_key(kind, k)] = (xl - 0.2, xr + 0.2)
+            order = [(shield_key(kind, k),) if group == SHIELD else group for k, group in enumerate(order)]
+            level[kind] = (spans, pack(spans, order))
         levels.append(level)
 
     # rows
@@ -585,6 +607,12 @@ def build_stack(rows, top_nets):
         if net in top_nets and side in top_nets[net]:
             high = stack_top + 1.0
         reach[(net, side)] = (low - 0.25, high + 0.25)
+
+    # mirrored spines span the same heights
+    for (net, side), (low, high) in list(reach.items()):
+        twin = (MIRROR.get(net), "R" if side == "L" else "L")
+        if twin in reach:
+            reach[(net, side)] = (min(low, reach[twin][0]), max(high, reach[twin][1]))
     return geometry, levels, spined, reach, stack_top, xl, xr
 
 
@@ -634,8 +662,8 @@ def route_stack(rows, geometry, levels, spined, reach, column, xl, xr):
     for row, drawn, level in zip(rows, geometry, levels):
         for kind, key in (("g", "gate_y"), ("s", "sd_y")):
             spans = level[kind][0]
-            for net, (x0, x1) in spans.items():
-                y = drawn[key][net]
+            for track, (x0, x1) in spans.items():
+                y, net = drawn[key][track], net_of(track)
                 if net in spined:
                     for side in sides(net):
                         x = xs[(net, side)]
@@ -774,7 +802,8 @@ def draw_capacitors(stack_top, xs, bus_low):
             elif net == "eref":
                 rect(MET4, x0 + CS_SIDE, yc - 0.7, bus + 0.25, yc + 0.7)
             else:
-                # a dummy: its top plate tied to the sheet on the array's outer side
+                # a dummy, its top plate tied to the vss sheet on the array's outer side, so
+                # that LVS drops it
                 xc = snap(x0 + half)
                 if c == 0:
                     rect(MET4, x0 - 1.2, yc - 2, x0, yc + 2)

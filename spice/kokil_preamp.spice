@@ -41,9 +41,10 @@ xco2 outn vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * NEUTRALISATION
 * Each input couples to the output that falls with it, which cancels the pull of
-* Cgd and Cgs of the other device on the floating eref as elec falls. 5.4 fF leaves
-* 0.33% of the fall of elec on eref at tt, -0.30% at ss_cold and 1.21% at ff_hot (hit bench).
-xcn1 inp outp sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
-xcn2 inn outn sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+* Cgd and Cgs of the other device on the floating eref as elec falls. With the core's
+* wiring, 5.8 fF leaves -0.31% of the fall of elec on eref at tt, -0.93% at ss_cold and
+* +0.41% at ff_hot (hit bench at 2 pA, extracted core).
+xcn1 inp outp sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55
+xcn2 inn outn sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55
 
 .ends kokil_preamp

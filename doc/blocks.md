@@ -30,7 +30,7 @@ The preamp runs on its real bias, trim DAC and latch, with both inputs at 0.95 V
 | `bleeder_ua` | current of one side's two bleeders | uA | 0.8788 | 0.6669 | 1.226 |
 | `dac_reference_na` | trim DAC reference stack | nA | 110.9 | 92.77 | 140.3 |
 | `dac_unit_na` | one trim DAC unit | nA | 7.202 | 5.835 | 9.313 |
-| `pole_mhz` | output pole, from the impedance of outp | MHz | 1.349 | 1.181 | 1.566 |
+| `pole_mhz` | output pole, from the impedance of outp | MHz | 1.349 | 1.181 | 1.565 |
 
 ## sense_settle
 
@@ -38,7 +38,7 @@ The reference level vpref steps 20 mV down through 2 kOhm while a kit buffer hol
 
 | figure | meaning | unit | ss_cold |
 |---|---|---|---|
-| `settle_us` | settling to 10 uV | us | 0.3083 |
+| `settle_us` | settling to 10 uV | us | 0.3169 |
 | `step_mv` | step on eref | mV | 20 |
 
 ## dac_transfer

@@ -47,7 +47,7 @@ for comparison.
 
 | figure | unit | tt | ss_cold | ff_hot | ss_1v62_0c | ff_1v62_70c | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|---|
-| settling of the 20 mV step to 10 uV (`settle_us`) | us | 0.2219 | 0.3083 | 0.1582 | 0.2405 | 0.1563 | 0.1812 | 0.2691 |
+| settling of the 20 mV step to 10 uV (`settle_us`) | us | 0.2303 | 0.3169 | 0.1668 | 0.2494 | 0.165 | 0.1929 | 0.2783 |
 | step on eref (`step_mv`) | mV | 20 | 20 | 20 | 20 | 20 | 20 | 20 |
 
 ### preamp
@@ -90,7 +90,7 @@ for comparison.
 
 | figure | unit | tt | ss_cold | ff_hot | ss_1v62_0c | ff_1v62_70c | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|---|
-| start-up, 1 us ramp (`settle_us`) | us | 1.079 | 0.948 | 0.93 | 0.947 | 1.151 | 0.974 | 1.166 |
+| start-up, 1 us ramp (`settle_us`) | us | 1.27 | 1.321 | 1.177 | 1.228 | 1.26 | 1.084 | 1.183 |
 | start-up, 1 ms ramp (`settle_us`) | us | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | mirrored unit current (`iref_ua`) | uA | 1.001 | 0.8223 | 1.298 | 0.9698 | 1.273 | 1.297 | 0.8114 |
 
@@ -110,7 +110,7 @@ Every block works at every crossing. The only row that these benches measure, bi
 - The trim range is +-12.53 mV there, just above the +-12.25 mV that 3.5 sigma of the untrimmed
   offset needs. The code step stays within 0.47 mV at every crossing.
 - The DAC is monotonic, and its DNL and INL stay below 0.007 of a step. The bias starts within
-  1.17 us from the fast ramp.
+  1.33 us from the fast ramp.
 - ff with res and cap high gives the largest output resistance, 415 kOhm. The kickback on the
   preamp output stays within the 58.6 to 100 mV of the corners.
 
@@ -120,7 +120,9 @@ High bias current on slow devices is worst at low supply and cold, and low bias 
 devices is worst for the PMOS latch input at high supply and hot. We ran ss_rc_low at 1.62 V and
 0 C and ff_rc_high at 1.98 V and 70 C once with `signoff sim benches/crossings/kokil_crossings.toml
 BENCH --corner CORNER --at vdd=V --at temp=T` (schematic). These runs are not part of
-`make crossings`.
+`make crossings`. They were made with 5.4 fF of neutralisation in the preamp, where the core now
+has 5.8 fF. At the corners that change moved the sense settling by less than 0.01 us and left
+the other figures here as they were.
 
 | figure | unit | ss_rc_low, 1.62 V, 0 C | ff_rc_high, 1.98 V, 70 C |
 |---|---|---|---|

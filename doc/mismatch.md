@@ -8,7 +8,7 @@ These figures are schematic, from `make mismatch`, which runs `signoff sim signo
 | figure | seeds | mean | sigma | worst | limit |
 |---|---|---|---|---|---|
 | untrimmed offset | 100 | -0.452 mV | 1.780 mV | -4.528 mV | reported |
-| residual offset | 100 | +0.240 mV | 0.137 mV | +0.528 mV | 1 mV, 0.5 mV (stretch) |
+| residual offset | 100 | +0.249 mV | 0.134 mV | +0.528 mV | 1 mV, 0.5 mV (stretch) |
 | calibration | 100 | 7.800 clocks | 0.000 clocks | 7.800 clocks | 16 clocks |
 
 Mean and sigma are taken over the signed offsets, and worst is the offset of largest magnitude. The signed offset is minus the V(elec) - V(eref) at which the decision flips.

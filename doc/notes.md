@@ -164,3 +164,59 @@ decision is right at the three corners and the four crossings, and the slowest t
 1.62 V and 0 C, latch_decision bench, schematic). The preamp rides along in that transient and made
 the run five times longer, so the largest step went from 10 to 100 ns, which moved no decision time
 by more than 0.01 ns.
+
+## Floating nodes kicked by the routing spines
+
+In the first drawing of the core, the elec and eref met3 spines ran about 100 um beside the rst_n,
+clk and hit spines. The extraction gave 13.8 fF from rst_n to elec, 8.6 fF from clk to elec and
+9 fF from hit to eref, and elec jumped 45 mV at the reset edge (channel benches on the extracted
+core, tt). The floating nodes now take no spine. Their met4 buses run straight down from the
+capacitor array over the preamp, and the supply spines sit beside outp and outn.
+
+## MIM top plate read as wiring
+
+Magic counts met4 over a MIM capacitor as met4 over met3, so a full met4 top plate added 12.7 fF
+between the plates of one 11 x 11 um unit (extraction of a test cell). Each unit now has a 2 x 2 um
+met4 pad at one edge, and the vss sheet is slotted under each bus. The wiring of elec to vss fell
+from 53 fF to 18 fF.
+
+## Pedestal from one-sided reset routing
+
+With the rst_n track joined to its left spine only, it passed under the elec bus but not the eref
+bus (0.15 fF against 0.02 fF), and the pedestal was 0.45 mV on the extracted core against 0.021 mV
+on the schematic (pedestal bench, tt). rst_n now takes spines on both sides.
+
+## Supply step through the dummy electrode's pad
+
+The met4 pad of the dummy electrode's vdd capacitor lay over the capacitor and gave eref 0.64 fF
+more coupling to vdd than elec has, so a 100 mV supply step moved elec - eref by 0.144 mV (supply
+bench, extracted core, ss_cold). A single via3 at the capacitor's edge now joins the plate.
+
+## Inner latch node not found on the extracted core
+
+The channel decks started the SR latch with `.ic v(xchannel.xcore.xlatch.q)=0`. In the extracted
+core that node is xlatch_q, and signoff renames such paths only for a cell that the deck places
+itself, so the run stopped on a warning. The decks now place kokil_core and kokil_bias as
+kokil_channel does, with its vbn load, and start the latch with `.ic v(xcore.xlatch.q)=0`.
+
+## Latch offset from one-sided routing
+
+Once the channel ran on the extracted core, the untrimmed offset was 14.4 mV at tt and 12.3 mV at
+ff_hot, and beyond the 16 mV of the trip search at ss_cold, where the trim saturated and left
+6.9 mV (offset bench, no mismatch). The extraction showed the regeneration nodes of the latch
+loaded unequally: 20.9 fF from clkb to one side and 0.53 fF to the other, 9.8 fF from hit to one
+side only, 5.0 against 0.7 fF from clk and 5.7 against 1.75 fF from q and qb. clkb swings at the
+start of every evaluation and hit holds the last decision, so the latch had a large offset and some
+hysteresis. The latch rows now hold their two regeneration tracks next to the devices between vss
+shield tracks, and every other latch net is routed in mirrored pairs with spines on both sides.
+Each coupling now agrees within 0.1 fF between the two sides, and the switching nets couple 0.04
+to 0.55 fF. The untrimmed offset without mismatch is 0.016 mV at ss_cold and 0.048 mV at tt.
+
+## Neutralisation retuned for the wiring
+
+The extracted wiring adds about 1 fF between each input and its neutralised output, so the 5.4 fF
+capacitors of the schematic left the pull of eref off centre once the core was drawn. We tried 4.2,
+5.1 and 5.8 fF on the extracted core (hit bench). 4.2 fF left 1.71% at 10 pA at ff_hot, and 5.1 fF
+gave 0.29%, -0.24% and 0.97% at 10 pA but 1.74% at 2 pA at ff_hot, where the five-millisecond run
+also holds some leakage of eref. With 5.8 fF (1.55 x 1.55 um) the pull lies between -0.93% and
++0.49% at both fluxes and all three corners.
