@@ -48,8 +48,8 @@ stated otherwise.
        4.5 mV, and 3.5 sigma lies outside the trim range.
      - blocks
      - The untrimmed sigma is budgeted at 2.6 mV, and the range must cover 3.5 sigma at ss_cold.
-     - untrimmed_offset beside residual_offset over ten seeds at each corner; the 100-seed run
-       is not built yet and stands in the open list
+     - untrimmed_offset beside residual_offset over ten seeds at each corner; 100 seeds at tt in
+       doc/mismatch.md (``make mismatch``): 1.78 mV sigma untrimmed, schematic
    * - R6
      - 30 to 60 fF on each preamp output leaves the preamp noise near 0.2 mV rms.
      - costs margin
@@ -71,7 +71,8 @@ stated otherwise.
        30 minutes.
      - costs margin
      - Circuit faults aim at short rows.
-     - CI prints its wall time; the faults are not built yet and stand in the open list
+     - CI prints its wall time; the circuit fault unequal_reset_switches reruns pedestal_10us
+       (about 18 s of CPU a corner), the layout fault sense_unit_on_eref only LVS
    * - R10
      - An offset beyond the range leaves the SAR on an end code and cal_done rises anyway.
      - costs margin

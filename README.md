@@ -17,34 +17,44 @@ nulls the offset. A beta multiplier biases the channel.
 
 ## Results
 
-The channel runs whole on transistors, with the trim logic in ngspice through d_cosim. Every figure
-below is schematic, from `signoff run signoff/kokil.toml` unless the run column says otherwise. The
-core is drawn (signoff/kokil_core.toml passes its DRC and LVS), but signoff/kokil.toml does not
-simulate its extraction yet, so no figure here is extracted. Open rows and parts stand in
-signoff/pending.
+The channel runs whole on transistors, with the trim logic in ngspice through d_cosim. The core
+(sense capacitors, preamp, latch and trim DAC) is drawn by layout/kokil_core.py and simulated from
+its extraction (capacitance only). The bias is still a schematic, and signoff labels such mixed runs
+"met on the schematic". The view column says which netlist each figure comes from. Every figure
+comes from `signoff run signoff/kokil.toml` in .ci/run on a clean clone (commit 56b1b1e), with ten
+fixed seeds of mismatch for the offset rows, unless the run column says otherwise. Open rows and
+parts stand in signoff/pending.
 
-| figure | tt | ss_cold | ff_hot | limit | run |
-|---|---|---|---|---|---|
-| threshold, electrode drop at the hit | 20.75 mV | 20.78 mV | 20.43 mV | 17 to 23 mV | func |
-| hit time error at 2 pA | +6.0% | +4.4% | +6.9% | within 15% | hit |
-| hit time error at 10 pA | +7.6% | +7.4% | +6.7% | within 15% | hit |
-| node capacitance | 0.562 pF | | | | hit, charge step |
-| pull of eref, share of the fall of elec | 4.2% | | | | hit |
-| residual offset after trim, worst of 10 seeds | 0.432 mV | 0.256 mV | 0.560 mV | 1.0 mV | offset |
-| offset before trim, worst of 10 seeds | 4.46 mV | 4.59 mV | 4.46 mV | reported | offset |
-| calibration | 7.8 clocks | 7.8 clocks | 7.8 clocks | 16 clocks | offset |
-| hits in 5 ms at zero flux | | | 0 | 0 | quiet |
-| pedestal 10 us after reset | 0.021 mV | 0.020 mV | 0.024 mV | 0.5 mV | pedestal |
-| supply current | 6.03 uA | | | 20 uA | func |
-| bias start-up, 1 us ramp | 1.08 us | 0.95 us | 0.93 us | 100 us | startup |
-| elec - eref after a 100 mV supply step | 0.003 mV | 0.037 mV | 0.000 mV | 0.1 mV | supply |
+| figure | tt | ss_cold | ff_hot | limit | view | run |
+|---|---|---|---|---|---|---|
+| threshold, electrode drop at the hit | 21.10 mV | 21.18 mV | 20.66 mV | 17 to 23 mV | extracted core | func |
+| hit time error at 2 pA | +0.55% | +0.53% | +1.37% | within 15% | extracted core | hit |
+| hit time error at 10 pA | +3.03% | +3.54% | +1.17% | within 15% | extracted core | hit |
+| node capacitance | 0.563 pF | 0.633 pF | 0.499 pF | | extracted core | hit, charge step |
+| pull of eref, share of the fall of elec, 2 pA | -0.31% | -0.93% | +0.41% | 1.5% (plan) | extracted core | hit |
+| residual offset after trim, worst of 10 seeds | 0.400 mV | 0.368 mV | 0.464 mV | 1.0 mV (0.5 mV stretch) | extracted core | offset |
+| offset before trim, worst of 10 seeds | 3.95 mV | 4.11 mV | 4.05 mV | reported | extracted core | offset |
+| calibration | 7.8 clocks | 7.8 clocks | 7.8 clocks | 16 clocks | extracted core | offset |
+| hits in 5 ms at zero flux | | | 0 | 0 | extracted core | quiet |
+| drift of elec - eref over 5 ms at zero flux | | | -0.058 mV | | extracted core | quiet |
+| pedestal 10 us after reset | 0.023 mV | 0.025 mV | 0.026 mV | 0.5 mV | extracted core | pedestal |
+| supply current | 6.11 uA | 4.99 uA | 8.06 uA | 20 uA at tt | extracted core | func |
+| bias start-up, 1 us ramp | 1.27 us | 1.32 us | 1.18 us | 100 us | schematic | startup |
+| elec - eref after a 100 mV supply step | 0.053 mV | 0.003 mV | 0.069 mV | 0.1 mV (own row) | extracted core | supply |
+| capacitance of eref against elec | -0.07% | -0.04% | -0.10% | 1% (own row) | extracted core | core, signoff/kokil_core.toml |
+| core area | 30,769 um2 | | | | layout | signoff/kokil_core.toml |
 
-The stretch row of 0.5 mV on the residual is missed at ff_hot, where two of the ten seeds give
-0.56 mV. With a 1 ms supply ramp, func and offset at tt give the same figures as with the 1 us ramp:
-a threshold of 20.75 mV, 6.03 uA, an untrimmed offset of 0.24 mV and a residual of 0.208 mV
-without mismatch (`signoff sim signoff/kokil.toml BENCH --corner tt --at tramp=1e-3`).
-The block benches and their figures are in doc/blocks.md, and the review findings with the run that
-covers each are in doc/design_review.rst.
+With a 1 ms supply ramp, func and offset at tt give the same figures as with the 1 us ramp: a
+threshold of 21.10 mV, 6.11 uA, an untrimmed offset of 0.048 mV and a residual of 0.432 mV without
+mismatch (`signoff sim signoff/kokil.toml BENCH --corner tt --at tramp=1e-3`, extracted core).
+Over 100 seeds at tt the residual reaches 0.528 mV for one seed, above the 0.5 mV stretch limit,
+because the search leaves the residual on one side (doc/mismatch.md, schematic). The block benches
+and their figures are in doc/blocks.md, the crossings in doc/crossings.md, and the review findings
+with the run that covers each in doc/design_review.rst. The core's layout is pictured in
+doc/kokil_core_layout.png.
+
+CI takes about 8 minutes of wall time on 8 cores and 49 minutes of CPU. The longest run is the
+2 pA hit at tt, 192 s of CPU. .ci/run prints the CPU time of every bench and corner.
 
 ## Use
 

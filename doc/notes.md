@@ -136,8 +136,8 @@ at tt, ss_cold and ff_hot, with +-12.5 mV at ss_cold.
 
 ## Residual offset of one sign
 
-Over 100 seeds at tt (offset bench, schematic, `make mismatch`), the residuals run from -0.016 to
-+0.528 mV, with a mean of +0.240 mV and a sigma of 0.137 mV. Seed 36 gives 0.528 mV, above the
+Over 100 seeds at tt (offset bench, schematic, `make mismatch`), the residuals run from +0.016 to
++0.528 mV, with a mean of +0.249 mV and a sigma of 0.134 mV. Seed 36 gives 0.528 mV, above the
 0.5 mV stretch limit, while the 1.0 mV row holds for every seed. The cause is the search. Each
 trial bit is kept or cleared on one decision and the last one is never rounded, so the trim stops
 on the code just below the trip, and the residual spans up to a code step of one sign instead of
