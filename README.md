@@ -53,7 +53,7 @@ and their figures are in doc/blocks.md, the crossings in doc/crossings.md, and t
 with the run that covers each in doc/design_review.rst. The core's layout is pictured in
 doc/kokil_core_layout.png.
 
-CI takes about 8 minutes of wall time on 8 cores and 49 minutes of CPU. The longest run is the
+CI takes about 8 minutes of wall time on 8 cores and 50 minutes of CPU. The longest run is the
 2 pA hit at tt, 192 s of CPU. .ci/run prints the CPU time of every bench and corner.
 
 ## Use

@@ -220,3 +220,12 @@ capacitors of the schematic left the pull of eref off centre once the core was d
 gave 0.29%, -0.24% and 0.97% at 10 pA but 1.74% at 2 pA at ff_hot, where the five-millisecond run
 also holds some leakage of eref. With 5.8 fF (1.55 x 1.55 um) the pull lies between -0.93% and
 +0.49% at both fluxes and all three corners.
+
+## Circuit fault missed on the extracted core
+
+The fault unequal_reset_switches first widened the reference reset switch in spice/kokil_sense.spice
+alone, and pedestal_10us caught it at 0.89 mV at ff_hot while the channel ran on schematics. Once
+the channel ran on the extracted core, the patched schematic was no longer simulated, and the
+fault run reported that no item went from pass to fail. The patch now widens the switch in the
+drawing too, the fault's build redraws the core, and the pedestal reads 0.549 mV at tt and
+0.879 mV at ff_hot under it (pedestal bench, extracted core).
