@@ -67,6 +67,41 @@ mismatch: cosim
 	$(PYTHON) benches/mismatch_record.py $(MISMATCH_DIR) --seeds $(MISMATCH_SEEDS) \
 		--write doc/mismatch.md --plot doc/offset_histogram.png
 
+# FLOW
+# The calibration logic through the stock OpenROAD flow on sky130hd, into build/flow.
+.PHONY: flow
+
+flow:
+	$(PYTHON) flow/run_flow.py
+
+# DATASHEET TRANSIENT
+# One calibration and one hit at 10 pA, tt, extracted core, for doc/calibration_hit.png.
+TRANSIENT_DIR := $(BUILD_DIR)/transient
+
+.PHONY: transient-png
+
+transient-png: cosim layout
+	rm -rf $(TRANSIENT_DIR)
+	$(SIGNOFF) sim $(SIGNOFF_CONFIG) func --corner tt --out $(TRANSIENT_DIR)
+	$(PYTHON) benches/transient_plot.py $$(find $(TRANSIENT_DIR) -name func.dat) doc/calibration_hit.png \
+		--title "func bench, 10 pA, tt, extracted core (make transient-png)"
+
+# FLUX LINEARITY
+# The model bench at each corner (make -j3 runs the three together), then the model alone from
+# 0.5 to 100 pA at each corner's parameters, outside make test.
+LINEARITY_DIR     := $(BUILD_DIR)/linearity
+LINEARITY_CORNERS := tt ss_cold ff_hot
+
+.PHONY: linearity $(LINEARITY_CORNERS:%=linearity-%)
+
+linearity: $(LINEARITY_CORNERS:%=linearity-%)
+	$(PYTHON) benches/model/linearity.py $(LINEARITY_DIR) --corners $(subst $(space),$(comma),$(LINEARITY_CORNERS)) \
+		--write doc/linearity.md --plot doc/hit_vs_flux.png
+
+$(LINEARITY_CORNERS:%=linearity-%): linearity-%: cosim layout
+	rm -rf $(LINEARITY_DIR)/$*
+	$(SIGNOFF) sim $(SIGNOFF_CONFIG) model --corner $* --out $(LINEARITY_DIR)/$*
+
 # COSIM
 # vlnggen names the library after the first .v file, and a .sv name gives a library called .so,
 # so the sources are copied to .v names in the build folder first.

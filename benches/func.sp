@@ -1,6 +1,8 @@
 kokil-hit whole channel, calibration and one hit at 10 pA
 
 * PARAMETERS
+* The run shows thresholds up to 41 mV at ss_cold, so a search that ends on an end code still
+* gives a figure.
 .param tramp = 1u
 .param tpre = 100u
 .param iflux = 10p
@@ -9,7 +11,7 @@ kokil-hit whole channel, calibration and one hit at 10 pA
 .param varm = 20m
 .param window = 0
 .param integrate = 1
-.param tstop = {tint + 1.4m}
+.param tstop = {tint + 2.6m}
 
 * FIXTURE
 .include "benches/include/channel_bench.inc"

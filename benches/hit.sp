@@ -17,12 +17,20 @@ kokil-hit whole channel, hit time against C * 20 mV / I
 xcal clk por_n hit t0 t1 t2 t3 t4 t5 cal_done cal_sat vbench 0 cal_logic
 
 .control
-save v(elec) v(eref) v(rst_n) v(clk) v(hit) i(viflux) i(vqtest)
+save v(elec) v(eref) v(rst_n) v(clk) v(hit) i(viflux) i(vqtest) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
 run
 rusage time
 set wr_singlescale
 set wr_vecnames
 wrdata hit.dat v(elec) v(eref) v(rst_n) v(clk) v(hit) i(viflux) i(vqtest)
+
+* TRIM
+* the code that the search left, for the model bench
+let last = length(time) - 1
+let half = v(rst_n)[last] / 2
+let low_bits = (v(t0)[last] gt half) + 2 * (v(t1)[last] gt half) + 4 * (v(t2)[last] gt half)
+let trim_code = low_bits + 8 * (v(t3)[last] gt half) + 16 * (v(t4)[last] gt half) + 32 * (v(t5)[last] gt half)
+print trim_code
 .endc
 
 .end

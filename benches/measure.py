@@ -237,13 +237,27 @@ def calibration_clocks(table, vdd):
     return (done[0] - starts[0]) / CLOCK_PERIOD
 
 
+def final_trim(table, vdd):
+    """The trim code on t5..t0 at the end of the run, once cal_done is high."""
+    done = column(table, "v(cal_done)")
+    if done[-1] < vdd / 2:
+        raise MeasureError("cal_done is low at the end of the run")
+    code = 0
+    for bit in range(6):
+        level = column(table, f"v(t{bit})")[-1]
+        if abs(level - vdd / 2) < 0.2 * vdd:
+            raise MeasureError(f"t{bit} sits at {level:.3f} V, between the levels")
+        code |= (level > vdd / 2) << bit
+    return code
+
+
 def offset(table, steps, vdd):
     """Input offset before and after trim, as the trip point of the decision with both nodes reset.
     The search steps 32 uV, so the figures are rounded to 1 uV."""
     untrimmed, residual = trip_point(steps, "untrimmed"), trip_point(steps, "trimmed")
     return {"untrimmed_mv": round(abs(untrimmed) * 1e3, 3), "residual_mv": round(abs(residual) * 1e3, 3),
             "untrimmed_signed_mv": round(-untrimmed * 1e3, 3), "residual_signed_mv": round(-residual * 1e3, 3),
-            "cal_clocks": calibration_clocks(table, vdd)}
+            "cal_clocks": calibration_clocks(table, vdd), "trim_code": final_trim(table, vdd)}
 
 
 # COMMAND

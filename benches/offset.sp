@@ -27,12 +27,12 @@ vgo go 0 pwl(0 0 {tpor - 11 * tclk} 0 {tpor - 11 * tclk + 2n} {vdd} {tpor - 5u} 
 xlogic clk por_n hit go t0 t1 t2 t3 t4 t5 cal_done cal_sat search vbench 0 offset_logic
 
 .control
-save v(elec) v(eref) v(hit) v(clk) v(por_n) v(cal_done) v(rst_n)
+save v(elec) v(eref) v(hit) v(clk) v(por_n) v(cal_done) v(rst_n) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
 run
 rusage time
 set wr_singlescale
 set wr_vecnames
-wrdata offset.dat v(por_n) v(cal_done) v(rst_n)
+wrdata offset.dat v(por_n) v(cal_done) v(rst_n) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
 
 * DECISIONS
 * Each level is read just before the rising clock edge that evaluates it, and the decision

@@ -19,6 +19,9 @@ xcal clk por_n hit t0 t1 t2 t3 t4 t5 cal_done cal_sat vbench 0 cal_logic
 save v(diff) v(rst_n)
 run
 rusage time
+set wr_singlescale
+set wr_vecnames
+wrdata pedestal.dat v(diff) v(rst_n)
 
 * PEDESTAL
 * from 0.5 us before the rst_n edge to 10 us after it

@@ -231,6 +231,30 @@ class TripPoint(unittest.TestCase):
         table = {"time": time, "v(por_n)": por, "v(cal_done)": done}
         self.assertAlmostEqual(measure.calibration_clocks(table, VDD), 8.5, delta=0.05)
 
+    def trim_table(self, code, done=VDD, level=VDD):
+        table = {"time": [0.0, 1e-3], "v(cal_done)": [0.0, done]}
+        for bit in range(6):
+            table[f"v(t{bit})"] = [0.0, level if code >> bit & 1 else 0.0]
+        return table
+
+    def test_final_trim(self):
+        self.assertEqual(measure.final_trim(self.trim_table(37), VDD), 37)
+        self.assertEqual(measure.final_trim(self.trim_table(26), VDD), 26)
+
+    def test_final_trim_before_cal_done_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.final_trim(self.trim_table(37, done=0.0), VDD)
+
+    def test_final_trim_between_levels_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.final_trim(self.trim_table(37, level=0.9), VDD)
+
+    def test_final_trim_missing_bit_fails(self):
+        table = self.trim_table(37)
+        del table["v(t3)"]
+        with self.assertRaises(measure.MeasureError):
+            measure.final_trim(table, VDD)
+
 
 class Command(unittest.TestCase):
     def test_unset_supply_fails(self):

@@ -1,0 +1,88 @@
+// Real-number model of the kokil-hit channel, with its calibration logic.
+
+`timescale 1ns / 1ps
+
+module kokil_model #(
+  parameter real C_NODE   = 0.563e-12,  // F, whole elec node with the electrode
+  parameter real PULL     = 0.0,        // fall of the floating eref per fall of elec
+  parameter real VOS_MID  = 0.0,        // V, input offset at trim 32
+  parameter real LSB      = 0.436e-3,   // V, fall of the offset per trim code
+  parameter real PEDESTAL = 0.0,        // V, step of elec - eref as rst_n rises
+  parameter real LEAK     = 0.0,        // A, differential leakage out of elec
+  parameter real T_DECIDE = 6.0         // ns, clk rising to hit
+) (
+  input  logic       clk,
+  input  logic       por_n,
+  input  logic       rst_n,
+  input  real        iflux,     // A, drawn out of elec
+  input  real        varm,      // V, vpre - vpref
+  output logic       hit,
+  output logic [5:0] trim,
+  output logic       cal_done,
+  output logic       cal_sat,
+  output real        vdiff      // V, elec - eref at the last clock edge
+);
+
+  // CALIBRATION LOGIC
+  kokil_cal cal (
+    .clk      (clk),
+    .por_n    (por_n),
+    .hit      (hit),
+    .trim     (trim),
+    .cal_done (cal_done),
+    .cal_sat  (cal_sat)
+  );
+
+  // ELECTRODE CHARGE
+  // The flux is held piecewise constant and summed at each change, so the nodes can be
+  // read at any instant without a time step.
+  real     drawn = 0.0;   // C, out of elec by the flux since rst_n rose
+  real     flux  = 0.0;   // A, since mark
+  realtime mark  = 0.0;   // ns
+  realtime opened = 0.0;  // ns, last rising edge of rst_n
+  real     step  = 0.0;   // V, elec - eref as the nodes were released
+
+  always @(iflux) begin
+    if (rst_n) drawn = drawn + flux * ($realtime - mark) * 1e-9;
+    mark = $realtime;
+    flux = iflux;
+  end
+
+  always @(posedge rst_n) begin
+    drawn  = 0.0;
+    mark   = $realtime;
+    opened = $realtime;
+    step   = varm + PEDESTAL;
+  end
+
+  // NODES
+  // In reset elec sits on vpre and eref on vpref. Once released, elec falls at I/C and
+  // by its leakage, and eref follows the flux part by PULL.
+  function automatic real difference(realtime now);
+    real fall_flux, fall_leak;
+    if (!rst_n) return varm;
+    fall_flux = (drawn + flux * (now - mark) * 1e-9) / C_NODE;
+    fall_leak = LEAK * (now - opened) * 1e-9 / C_NODE;
+    return step - fall_flux - fall_leak + PULL * fall_flux;
+  endfunction
+
+  // The offset falls by one step per code about its value at mid-code.
+  function automatic real offset(logic [5:0] code);
+    return VOS_MID - LSB * (real'(code) - 32.0);
+  endfunction
+
+  // LATCH
+  // It decides at the rising edge and the SR stage holds hit until the next one.
+  logic decision;
+
+  always @(posedge clk) begin
+    vdiff    = difference($realtime);
+    decision = vdiff + offset(trim) < 0.0;
+    hit <= #(T_DECIDE) decision;
+  end
+
+  always @(negedge clk) vdiff = difference($realtime);
+
+  initial hit = 1'b0;
+
+endmodule

@@ -1,0 +1,40 @@
+import shutil
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
+import transient_plot  # noqa: E402
+
+
+class Transient(unittest.TestCase):
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp())
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def write(self, names):
+        rows = [[instant] + [0.95] * (len(names) - 1) for instant in (0.0, 1e-3, 2e-3)]
+        path = self.folder / "func.dat"
+        path.write_text(" ".join(names) + "\n" + "".join(" ".join(f"{v:.6e}" for v in row) + "\n" for row in rows))
+        return path
+
+    def test_difference_is_elec_less_eref(self):
+        table = {"v(elec)": [0.95, 0.93], "v(eref)": [0.93, 0.95]}
+        self.assertEqual([round(v, 6) for v in transient_plot.differential_mv(table)], [20.0, -20.0])
+
+    def test_whole_table_plots(self):
+        data = self.write(["time", "v(elec)", "v(eref)", "v(por_n)", "v(cal_done)", "v(rst_n)", "v(hit)"])
+        self.assertEqual(transient_plot.main([str(data), str(self.folder / "out.png")]), 0)
+        self.assertTrue((self.folder / "out.png").exists())
+
+    def test_missing_vector_fails(self):
+        data = self.write(["time", "v(elec)", "v(eref)", "v(hit)"])
+        self.assertEqual(transient_plot.main([str(data), str(self.folder / "out.png")]), 1)
+        self.assertFalse((self.folder / "out.png").exists())
+
+
+if __name__ == "__main__":
+    unittest.main()

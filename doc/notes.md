@@ -229,3 +229,12 @@ the channel ran on the extracted core, the patched schematic was no longer simul
 fault run reported that no item went from pass to fail. The patch now widens the switch in the
 drawing too, the fault's build redraws the core, and the pedestal reads 0.549 mV at tt and
 0.879 mV at ff_hot under it (pedestal bench, extracted core).
+
+## Calibration outputs unknown before the first clock
+
+The Icarus reset test holds por_n low from time zero with hit unknown, and it found all eight
+outputs of kokil_cal unknown until the first falling clk edge at 50 us (16 unknown bits over two
+samples, logic bench). With no edge on por_n an event-driven simulator never runs the asynchronous
+clear, and only Verilator's two-state start had hidden this. The outputs are now gated by por_n
+itself (trim reads 32, cal_done and cal_sat read 0 while por_n is low), and the same test finds no
+unknown output.
