@@ -120,14 +120,12 @@ def leakage(table, vdd, capacitance, settle=PEDESTAL_SETTLE):
     return -capacitance * slope
 
 
-def dac_step(untrimmed, residual, code, design_step):
+def dac_step(untrimmed, residual, code):
     """Offset fall per trim code, through the untrimmed offset at code 32 and the residual at the
-    code that the search chose. A search that stays on 32 leaves one point, and the step then only
-    steers the model's search, so the design step stands in. A DAC that steers the wrong way gives
-    a negative step, and the model's search then runs to an end code as the transistors' does."""
-    if code == 32:
-        return design_step
-    return (untrimmed - residual) / (code - 32)
+    code that the search chose, with the half step that follows cal_done taken as half a code.
+    A DAC that steers the wrong way gives a negative step, and the model's search then runs to an
+    end code as the transistors' does."""
+    return (untrimmed - residual) / (code - 31.5)
 
 
 def block_parameters(runs, vdd):
@@ -144,7 +142,7 @@ def block_parameters(runs, vdd):
         "C_NODE": capacitance,
         "PULL": charge["eref_pull_pct"] / 100,
         "VOS_MID": untrimmed,
-        "LSB": dac_step(untrimmed, residual, code, design_step=0.436e-3),
+        "LSB": dac_step(untrimmed, residual, code),
         "PEDESTAL": pedestal,
         "LEAK": leak,
         "trim": code,

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit was designed, by working concrete cases through it at
 the worst corner with real loads. A second reading of the plan against the specification added
 S1 and S2. The first cut was then reviewed on its committed schematics at tt,
-ss_cold, ff_hot and three crossings, which gave R16 to R23. Each finding below is a fault that was shown with a failing case. Severity is
+ss_cold, ff_hot and three crossings, which gave R16 to R23. The half-step cell, which changed the
+ports of the trim DAC, the core and the channel, was reviewed the same way once it was drawn, and
+gave R24 to R30. Each finding below is a fault that was shown with a failing case. Severity is
 *blocks* (the channel would not work at some corner), *costs margin* (a row would be met with
 little margin or by luck) or *minor*. The figures in the last column are schematic unless
 stated otherwise.
@@ -196,3 +198,54 @@ stated otherwise.
      - Every README figure comes from a bench that prints it, and ``make test`` runs the unit
        tests and every configuration.
      - .ci/run on a clean clone
+   * - R24
+     - The model had no half step. On the extracted core at tt the search now ends on code 32
+       with -0.176 mV, while the model kept +0.080 mV, and an offset of +1.0 mV that the
+       transistors trim to code 34 sent the model's search to code 33.
+     - costs margin
+     - The model lowers its offset by half a step once cal_done is high, and the model bench
+       fits the step through the untrimmed offset at code 32 and the residual at the chosen
+       code with the half step on.
+     - model_hit_2pA; a model unit test with the half step at 1 pA
+   * - R25
+     - No check looked at the half step. With its switches swapped the residual rises by half a
+       step after the search, 0.73 mV at worst on the ten seeds at ff_hot, which still passes
+       the 1.0 mV row.
+     - costs margin
+     - dac_transfer prints the move of the DAC output as th rises at code 32, in code steps, and
+       a row of our own holds it between 0.45 and 0.6 at every corner.
+     - half_step (dac_transfer at tt, ss_cold and ff_hot in CI)
+   * - R26
+     - The mid-code DNL still reaches the 0.5 mV stretch limit. A DC run of the DAC gave a step
+       of up to 1.73 codes at 31 to 32 for one of 20 seeds, which allows 0.50 to 0.54 mV after
+       the half step.
+     - costs margin
+     - None now. It takes an untrimmed offset just below that transition, and the 1.0 mV row
+       holds up to a step of 2.6 codes.
+     - residual_offset_fine (stretch); 100 seeds at tt give 0.336 mV at worst (``make
+       mismatch``, schematic); no 100-seed record at ff_hot
+   * - R27
+     - During the search the half cell sinks from outn, which moves the trim range by 0.27 step.
+       At ss_cold an offset of -13.5 mV now ends on code 0 with -1.07 mV instead of -0.96 mV.
+     - minor
+     - None. The range still covers 3.9 sigma of the plan's 3.5 mV and 7 sigma of the measured
+       1.78 mV.
+     - untrimmed_offset and residual_offset over ten seeds at each corner
+   * - R28
+     - The half cell is one island with two 6 um gates, 6.29 um wider than a unit slot, so the
+       units of its row shift by 3.15 um and the centroid of bit 1 moves 1.57 um off the
+       array centre. The core grows to 33,266 um2.
+     - minor
+     - None. DRC, LVS and extraction pass, and the residual over the seeds shows no cost.
+     - signoff/kokil_core.toml; ``make mismatch``
+   * - R29
+     - cal_cosim drove th straight from the d_cosim bridge.
+     - minor
+     - A kit buffer drives th, as in the channel fixture.
+     - reading the deck
+   * - R30
+     - The planted fault patches applied only with fuzz after the layout changed, and the
+       README still gave the old core area.
+     - minor
+     - The patches were made again from the current files, and the README follows the last run.
+     - the faults check in ``signoff run``; reading

@@ -424,10 +424,11 @@ def latch_rows():
 
 
 def dac_plan():
-    """Rows of the unit array, bottom to top: lists of 'k' (a unit of bit k), 'd' (diode) and '-' (dummy).
+    """Rows of the unit array, bottom to top: lists of 'k' (a unit of bit k), 'd' (diode), 'h' (half step)
+    and '-' (dummy).
     Groups that fill whole rows take rows in mirrored pairs, the largest outermost; the rest share
     the middle rows, placed in point-mirrored pairs from the centre out, the smallest innermost."""
-    counts = {str(k): 2 ** k for k in range(6)} | {"d": DIODE_UNITS}
+    counts = {str(k): 2 ** k for k in range(6)} | {"d": DIODE_UNITS, "h": 1}
     whole = sorted([g for g, n in counts.items() if n % (2 * DAC_COLUMNS) == 0], key=lambda g: -counts[g])
     rest = [g for g in sorted(counts, key=lambda g: counts[g]) if g not in whole]
     pairs = [g for g in whole for _ in range(counts[g] // (2 * DAC_COLUMNS))]
@@ -443,11 +444,16 @@ def dac_plan():
     slots = sorted(((r, c) for r in range(first, first + middle_rows // 2) for c in range(DAC_COLUMNS)),
                    key=lambda rc: ((rc[0] - centre[0]) ** 2 + (rc[1] - centre[1]) ** 2, rc[1]))
     for g in rest:
+        if g == "h":
+            continue
         for _ in range(math.ceil(counts[g] / 2)):
             r, c = slots.pop(0)
             grid[r][c] = g
             if counts[g] % 2 == 0 or _ < counts[g] // 2:
                 grid[rows - 1 - r][DAC_COLUMNS - 1 - c] = g
+            elif g == "0":
+                # the half step takes the place mirrored to the lone unit of bit 0
+                grid[rows - 1 - r][DAC_COLUMNS - 1 - c] = "h"
     placed = {g: sum(row.count(g) for row in grid) for g in counts}
     if placed != counts:
         raise ValueError(f"DAC plan places {placed}, not {counts}")
@@ -468,6 +474,9 @@ def dac_rows():
         for g in line:
             if g == "-":
                 items += dummy_unit()
+            elif g == "h":
+                items += [Island(["vss", "da_vgu", "da_hmid", "da_vgu", "da_hsrc"], UNIT_W, UNIT_L, name="xhs1 xhs2"),
+                          Island(["outp", "th", "da_hsrc", "da_thb", "outn"], SWITCH_W, SWITCH_L, name="xhp xhn")]
             elif g == "d":
                 items += [Island(["vss", "da_vgu", "da_vgu"], UNIT_W, UNIT_L, name="xmd"),
                           Island(["vss"] * 5, SWITCH_W, SWITCH_L, name="dummy", split=True)]
@@ -488,8 +497,10 @@ def dac_rows():
     for first in range(0, REF_STACK, REF_SPLIT):
         strips.append(Island(stack[2 * first: 2 * min(first + REF_SPLIT, REF_STACK) + 1], REF_W, REF_L, name="xmr0"))
     inverters_n = [Island(["vss", f"t{k}", f"da_t{k}b"], 0.42, 0.15, name=f"xmin{k}") for k in range(6)]
+    inverters_n.append(Island(["vss", "th", "da_thb"], 0.42, 0.15, name="xminh"))
     rows.append(Row("n", inverters_n + [1.0] + strips, "dac complements n"))
     inverters_p = [Island(["vdd", f"t{k}", f"da_t{k}b"], 0.84, 0.15, name=f"xmip{k}") for k in range(6)]
+    inverters_p.append(Island(["vdd", "th", "da_thb"], 0.84, 0.15, name="xmiph"))
     mirror = Island(["da_pref", "da_pref", "vdd", "da_pref", "da_vgu"], MIRROR_W, MIRROR_L, name="xmr1 xmr2")
     rows.append(Row("p", inverters_p + [1.0, mirror], "dac complements p"))
     return rows
@@ -497,12 +508,12 @@ def dac_rows():
 
 # SPINE SIDES
 LEFT = {"outp", "vpre", "la_dip", "la_op", "la_setb", "la_q",
-        "vbn", "da_vgu"} | {f"t{k}" for k in range(6)}
-RIGHT = {"outn", "vpref", "la_din", "la_on", "la_resetb", "la_qb", "pa_vbp", "da_pref"} | {f"da_t{k}b" for k in range(6)}
+        "vbn", "da_vgu", "th"} | {f"t{k}" for k in range(6)}
+RIGHT = {"outn", "vpref", "la_din", "la_on", "la_resetb", "la_qb", "pa_vbp", "da_pref", "da_thb"} | {f"da_t{k}b" for k in range(6)}
 # The latch's clock, tail and output nets take both sides, so that they meet la_op and la_on, and
 # outp and outn, alike.
 BOTH = {"vss", "vdd", "pa_tail", "rst_n", "clk", "la_clkb", "la_tail", "hit"}
-PORTS = ["elec", "eref", "vpre", "vpref", "rst_n", "clk", "t0", "t1", "t2", "t3", "t4", "t5", "hit", "vbn", "vdd", "vss"]
+PORTS = ["elec", "eref", "vpre", "vpref", "rst_n", "clk", "t0", "t1", "t2", "t3", "t4", "t5", "th", "hit", "vbn", "vdd", "vss"]
 # The floating nodes take no spine: their met4 buses come straight down from the sense array over
 # the preamp, and drop to each track of theirs with a via stack.
 BUSES = {"elec": "L", "eref": "R"}
@@ -510,7 +521,8 @@ BUSES = {"elec": "L", "eref": "R"}
 # la_on between vdd and rst_n, which is still while the latch decides.
 FIRST = ["vss", "outp", "vdd", "la_op", "rst_n"]
 # Nets whose spines take the same column on both sides.
-PARTNER = dict(MIRROR) | {f"t{k}": f"da_t{k}b" for k in range(6)} | {f"da_t{k}b": f"t{k}" for k in range(6)}
+PARTNER = dict(MIRROR) | {f"t{k}": f"da_t{k}b" for k in range(6)} | {f"da_t{k}b": f"t{k}" for k in range(6)} \
+    | {"th": "da_thb", "da_thb": "th"}
 
 
 def shield_key(kind, level):

@@ -6,7 +6,7 @@ module kokil_model #(
   parameter real C_NODE   = 0.563e-12,  // F, whole elec node with the electrode
   parameter real PULL     = 0.0,        // fall of the floating eref per fall of elec
   parameter real VOS_MID  = 0.0,        // V, input offset at trim 32
-  parameter real LSB      = 0.436e-3,   // V, fall of the offset per trim code
+  parameter real LSB      = 0.436e-3,   // V, fall of the offset per trim code, twice the half step
   parameter real PEDESTAL = 0.0,        // V, step of elec - eref as rst_n rises
   parameter real LEAK     = 0.0,        // A, differential leakage out of elec
   parameter real T_DECIDE = 6.0         // ns, clk rising to hit
@@ -66,9 +66,10 @@ module kokil_model #(
     return step - fall_flux - fall_leak + PULL * fall_flux;
   endfunction
 
-  // The offset falls by one step per code about its value at mid-code.
-  function automatic real offset(logic [5:0] code);
-    return VOS_MID - LSB * (real'(code) - 32.0);
+  // The offset falls by one step per code about its value at mid-code, and by half a step more
+  // once the half-step cell follows cal_done.
+  function automatic real offset(logic [5:0] code, logic half);
+    return VOS_MID - LSB * (real'(code) - 32.0 + (half ? 0.5 : 0.0));
   endfunction
 
   // LATCH
@@ -77,7 +78,7 @@ module kokil_model #(
 
   always @(posedge clk) begin
     vdiff    = difference($realtime);
-    decision = vdiff + offset(trim) < 0.0;
+    decision = vdiff + offset(trim, cal_done) < 0.0;
     hit <= #(T_DECIDE) decision;
   end
 

@@ -2,9 +2,9 @@
 
 .include "spice/kokil_core.spice"
 
-.subckt kokil_channel elec eref vpre vpref rst_n clk t0 t1 t2 t3 t4 t5 hit vdd vss
+.subckt kokil_channel elec eref vpre vpref rst_n clk t0 t1 t2 t3 t4 t5 th hit vdd vss
 
-xcore elec eref vpre vpref rst_n clk t0 t1 t2 t3 t4 t5 hit vbn vdd vss kokil_core
+xcore elec eref vpre vpref rst_n clk t0 t1 t2 t3 t4 t5 th hit vbn vdd vss kokil_core
 xbias vbn vdd vss kokil_bias
 
 * WIRE LOADS, BIAS

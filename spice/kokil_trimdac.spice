@@ -8,7 +8,7 @@ xmp ioutp bit src vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xmn ioutn bitb src vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends kokil_trimdac_unit
 
-.subckt kokil_trimdac t0 t1 t2 t3 t4 t5 ioutp ioutn vbn vdd vss
+.subckt kokil_trimdac t0 t1 t2 t3 t4 t5 th ioutp ioutn vbn vdd vss
 
 * UNIT REFERENCE
 * A series stack of eight of the tail's own 2 x 4 um units carries 111 nA at tt, so the
@@ -55,6 +55,18 @@ xmin4 t4b t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xmip4 t4b t4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmin5 t5b t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmip5 t5b t5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* HALF STEP
+* The search ends on the last code whose offset is not negative, which leaves the residual
+* between 0 and one step. th follows cal_done and then moves half a unit to ioutp, which
+* centres the residual about zero (-0.176 mV at code 32 instead of +0.432 mV at code 31, offset
+* bench, extracted core, tt). Two unit sources in series carry about half a unit.
+xhs1 hmid vgu vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhs2 hsrc vgu hmid vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhp ioutp th hsrc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhn ioutn thb hsrc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xminh thb th vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmiph thb th vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * CELL 0
 xu0_0 ioutp ioutn t0 t0b vgu vss kokil_trimdac_unit

@@ -23,7 +23,8 @@ xcal clk por_n hit t0 t1 t2 t3 t4 t5 cal_done cal_sat vdd 0 cal_logic
 
 * TRIM LOAD
 xbias vbn vdd 0 kokil_bias
-xdac t0 t1 t2 t3 t4 t5 vdd vdd vbn vdd 0 kokil_trimdac
+xbth cal_done 0 0 vdd vdd th sky130_fd_sc_hd__buf_2
+xdac t0 t1 t2 t3 t4 t5 th vdd vdd vbn vdd 0 kokil_trimdac
 
 * STAND-IN COMPARATOR
 * The RC puts the hit edge about 35 us after the trim moves, inside the next high phase of clk.

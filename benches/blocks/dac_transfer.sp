@@ -22,9 +22,11 @@ vt2 t2 0 0
 vt3 t3 0 0
 vt4 t4 0 0
 vt5 t5 0 0
+* th low, as during the search
+vth th 0 0
 vsinkp outp ioutp 0
 vsinkn outn ioutn 0
-xtrim t0 t1 t2 t3 t4 t5 ioutp ioutn vbn vdd 0 kokil_trimdac
+xtrim t0 t1 t2 t3 t4 t5 th ioutp ioutn vbn vdd 0 kokil_trimdac
 
 * One code step is near 16 nA, so the current tolerance sits far below a
 * thousandth of it.
@@ -87,11 +89,26 @@ while code lt 64
 end
 let lsb_na = 1e9 * lsb
 
+* HALF STEP
+* th high at code 32, as after the search, in code steps
+alter vt0 dc = 0
+alter vt1 dc = 0
+alter vt2 dc = 0
+alter vt3 dc = 0
+alter vt4 dc = 0
+alter vt5 dc = supply
+alter vth dc = supply
+op
+set run = $curplot
+setplot const
+let half_step_lsb = ({$run}.i(vsinkp) - {$run}.i(vsinkn) - idiff[32]) / lsb
+
 * FIGURES
 echo "lsb_na = $&lsb_na"
 echo "dnl_lsb_max = $&dnl_lsb_max"
 echo "inl_lsb_max = $&inl_lsb_max"
 echo "monotonic = $&monotonic"
+echo "half_step_lsb = $&half_step_lsb"
 .endc
 
 .end

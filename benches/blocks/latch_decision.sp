@@ -31,7 +31,10 @@ vt2 t2 0 0
 vt3 t3 0 0
 vt4 t4 0 0
 vt5 t5 0 0
-xtrim t0 t1 t2 t3 t4 t5 outp outn vbn vdda 0 kokil_trimdac
+* th follows the bits at the end codes, which gives the widest outputs that the latch sees:
+* code 0 during the search, code 63 after it.
+vth th 0 0
+xtrim t0 t1 t2 t3 t4 t5 th outp outn vbn vdda 0 kokil_trimdac
 itestp 0 outp 0
 itestn 0 outn 0
 
@@ -73,8 +76,10 @@ xload hit 0 0 vbuf vbuf hitb sky130_fd_sc_hd__inv_1
 .ic v(xdut.q)=0
 
 * The default reltol lets the integration error outweigh the 0.1 mV input, so the
-* decision followed the time step. Tighten it to make the input decide.
-.option reltol=1e-5
+* decision followed the time step. Tighten it to make the input decide. No node floats here,
+* and with the project's gmin of 1e-15 every operating point at ss_cold fell back to a
+* transient one once the DAC had its half-step cell, so this bench takes 1e-12.
+.option reltol=1e-5 gmin=1e-12
 
 .control
 save v(vdd) v(outp) v(outn)
@@ -100,6 +105,7 @@ foreach code 0 63
   alter vt3 dc = level
   alter vt4 dc = level
   alter vt5 dc = level
+  alter vth dc = level
   alter itestp dc = 0
   alter itestn dc = 0
   op

@@ -32,7 +32,9 @@ vt2 t2 0 0
 vt3 t3 0 0
 vt4 t4 0 0
 vt5 t5 0 0
-xtrim t0 t1 t2 t3 t4 t5 outp outn vbn vdd 0 kokil_trimdac
+* th low, as during the search
+vth th 0 0
+xtrim t0 t1 t2 t3 t4 t5 th outp outn vbn vdd 0 kokil_trimdac
 
 * OUTPUT RESISTANCE
 itestp 0 outp 0

@@ -32,6 +32,8 @@ vt2 t2 0 0
 vt3 t3 0 0
 vt4 t4 0 0
 vt5 t5 0 {vdd}
+* th high, as after the search
+vth th 0 {vdd}
 
 * ELECTRODE
 * 5 fF to the substrate and 20 fF to the protective metal on vdd, as in the channel benches.
@@ -44,7 +46,7 @@ iqelec elec 0 pulse(0 {qtest / 1u} {tq1} 10n 10n 990n 1)
 iqeref eref 0 pulse(0 {qtest / 1u} {tq2} 10n 10n 990n 1)
 
 * CORE
-xcore elec eref vpre vpref rst_n clk t0 t1 t2 t3 t4 t5 hit vbn vdd 0 kokil_core
+xcore elec eref vpre vpref rst_n clk t0 t1 t2 t3 t4 t5 th hit vbn vdd 0 kokil_core
 
 .tran 10n {tstop} 0 20n
 .csparam qtest = {qtest}

@@ -69,9 +69,13 @@ iqtest qtest_node 0 pulse(0 {qtest / 10u} {tcpulse} 100n 100n {10u - 100n} 1)
 * itself. signoff renames the inner nodes of an extracted cell (xcore.xlatch.q becomes
 * xcore.xlatch_q) only where the deck places that cell. tests/unit/test_channel_placement.py
 * holds these lines to spice/kokil_channel.spice.
-xcore elec eref vpre vpref rst_n clk t0 t1 t2 t3 t4 t5 hit vbn vdd_channel 0 kokil_core
+xcore elec eref vpre vpref rst_n clk t0 t1 t2 t3 t4 t5 th hit vbn vdd_channel 0 kokil_core
 xbias vbn vdd_channel 0 kokil_bias
 cwvbn vbn 0 15f
+
+* HALF STEP
+* th follows cal_done through a kit buffer, as the trim bits do.
+xbth cal_done 0 0 vbench vbench th sky130_fd_sc_hd__buf_2
 
 * HIT LOAD
 xhitload hit 0 0 vbench vbench hit_counter sky130_fd_sc_hd__inv_1

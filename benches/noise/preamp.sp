@@ -40,6 +40,8 @@ vt2 t2 0 0
 vt3 t3 0 0
 vt4 t4 0 0
 vt5 t5 0 {vdd}
+* th high, as after the search
+vth th 0 {vdd}
 
 * ELECTRODE
 * 5 fF to the substrate and 20 fF to the protective metal on vdd, as in the channel benches.
@@ -58,7 +60,7 @@ iaceref 0 eref dc 0 ac 0
 iacout 0 xcore.outp dc 0 ac 0
 
 * CORE
-xcore elec eref vpre vpref rst_n clk t0 t1 t2 t3 t4 t5 hit vbn vdd 0 kokil_core
+xcore elec eref vpre vpref rst_n clk t0 t1 t2 t3 t4 t5 th hit vbn vdd 0 kokil_core
 
 .control
 set sqrnoise

@@ -80,14 +80,15 @@ class Parameters(unittest.TestCase):
             model.leakage(cut, 1.8, 0.5e-12)
 
     def test_dac_step(self):
-        # -2 mV at code 32 trimmed to +0.1 mV at code 28: 0.525 mV a code
-        self.assertAlmostEqual(model.dac_step(-2e-3, 0.1e-3, 28, 0.436e-3), 0.525e-3)
-        self.assertAlmostEqual(model.dac_step(3e-3, 0.2e-3, 38, 0.436e-3), 0.4667e-3, delta=1e-7)
-        self.assertAlmostEqual(model.dac_step(0.2e-3, 0.2e-3, 32, 0.436e-3), 0.436e-3)
+        # +0.08 mV at code 32 and -0.176 mV once the half step is on: 0.512 mV a code
+        self.assertAlmostEqual(model.dac_step(0.08e-3, -0.176e-3, 32), 0.512e-3)
+        # 3 mV at code 32 trimmed to +0.128 mV at code 38 with the half step: 6.5 codes
+        self.assertAlmostEqual(model.dac_step(3e-3, 0.128e-3, 38), 0.44185e-3, delta=1e-8)
+        self.assertAlmostEqual(model.dac_step(-3e-3, -0.1e-3, 25), 0.44615e-3, delta=1e-8)
 
     def test_dac_steering_the_wrong_way(self):
         # -2 mV at code 32 driven to -5 mV at code 28
-        self.assertAlmostEqual(model.dac_step(-2e-3, -5e-3, 28, 0.436e-3), -0.75e-3)
+        self.assertAlmostEqual(model.dac_step(-2e-3, -5e-3, 28), -0.857143e-3, delta=1e-8)
 
 
 class Model(unittest.TestCase):
@@ -114,11 +115,18 @@ class Model(unittest.TestCase):
 
     def test_pedestal_and_offset_raise_the_threshold(self):
         self.assertAlmostEqual(self.hit(PEDESTAL=1e-3)["hit_us"], 1060.006, delta=0.01)
-        # -3 mV at code 32 trims to code 25, leaving +0.052 mV, so 20.052 mV takes 1002.6 us
+        # -3 mV at code 32 trims to code 25, leaving +0.052 mV, and -0.166 mV with the half step
         result = self.hit(VOS_MID=-3e-3)
         self.assertEqual(result["trim"], 25)
         self.assertAlmostEqual(result["hit_us"], 1010.006, delta=0.01)
-        self.assertAlmostEqual(self.hit(VOS_MID=-3e-3, PEDESTAL=0.2e-3)["hit_us"], 1060.006, delta=0.01)
+        self.assertAlmostEqual(self.hit(VOS_MID=-3e-3, PEDESTAL=0.5e-3)["hit_us"], 1060.006, delta=0.01)
+
+    def test_half_step_after_the_search(self):
+        # 1 pA on 0.5 pF falls 0.1 mV a clock. The half step leaves -0.218 mV at code 32, so
+        # 19.782 mV take 9891 us; without it the hit would come at 10010 us, and reversed at 10110.
+        result = self.hit(flux=1e-12)
+        self.assertEqual(result["trim"], 32)
+        self.assertAlmostEqual(result["hit_us"], 9910.006, delta=0.01)
 
     def test_pull_and_leakage(self):
         # eref following 5% of the fall leaves 20 mV / 0.95 = 1052.6 us

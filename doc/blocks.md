@@ -8,29 +8,29 @@ The preamp runs on its real bias, trim DAC and latch, with both inputs at 0.95 V
 
 | figure | meaning | unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| `gain` | differential gain at code 32 |  | 8.985 | 8.081 | 10.04 |
-| `lsb_mv` | code step at the input, mean of the 63 | mV | 0.4363 | 0.3982 | 0.4894 |
+| `gain` | differential gain at code 32 |  | 8.973 | 8.071 | 10.02 |
+| `lsb_mv` | code step at the input, mean of the 63 | mV | 0.4363 | 0.3982 | 0.4893 |
 | `range_mv` | half the span of the 64 codes at the input | mV | 13.74 | 12.54 | 15.41 |
-| `code0_pair_inp_vds_mv` | Vds of the inp device at code 0 | mV | 453.8 | 234.3 | 654.7 |
-| `code0_pair_inn_vds_mv` | Vds of the inn device at code 0 | mV | 577.9 | 335.9 | 810.6 |
+| `code0_pair_inp_vds_mv` | Vds of the inp device at code 0 | mV | 452.9 | 233.5 | 653.5 |
+| `code0_pair_inn_vds_mv` | Vds of the inn device at code 0 | mV | 577.9 | 335.9 | 810.5 |
 | `code0_tail_vds_mv` | tail Vds at code 0 | mV | 312 | 288.1 | 340.5 |
-| `code0_outp_v` | outp at code 0 | V | 0.8899 | 0.624 | 1.151 |
-| `code0_outn_v` | outn at code 0 | V | 0.7658 | 0.5224 | 0.9952 |
-| `code63_pair_inp_vds_mv` | Vds of the inp device at code 63 | mV | 577.9 | 335.9 | 810.6 |
-| `code63_pair_inn_vds_mv` | Vds of the inn device at code 63 | mV | 453.8 | 234.3 | 654.7 |
+| `code0_outp_v` | outp at code 0 | V | 0.8899 | 0.6239 | 1.151 |
+| `code0_outn_v` | outn at code 0 | V | 0.7649 | 0.5216 | 0.9941 |
+| `code63_pair_inp_vds_mv` | Vds of the inp device at code 63 | mV | 576.6 | 334.9 | 808.9 |
+| `code63_pair_inn_vds_mv` | Vds of the inn device at code 63 | mV | 453.8 | 234.3 | 654.6 |
 | `code63_tail_vds_mv` | tail Vds at code 63 | mV | 312 | 288.1 | 340.5 |
-| `code63_outp_v` | outp at code 63 | V | 0.7658 | 0.5224 | 0.9952 |
-| `code63_outn_v` | outn at code 63 | V | 0.8899 | 0.624 | 1.151 |
-| `code0_outp_rout_kohm` | output resistance of outp at code 0 | kOhm | 337.7 | 335.7 | 335.2 |
-| `code0_outn_rout_kohm` | output resistance of outn at code 0 | kOhm | 242.5 | 251.1 | 231 |
-| `code63_outp_rout_kohm` | output resistance of outp at code 63 | kOhm | 242.5 | 251.1 | 231 |
-| `code63_outn_rout_kohm` | output resistance of outn at code 63 | kOhm | 337.7 | 335.7 | 335.2 |
+| `code63_outp_v` | outp at code 63 | V | 0.7658 | 0.5223 | 0.9952 |
+| `code63_outn_v` | outn at code 63 | V | 0.8886 | 0.6229 | 1.149 |
+| `code0_outp_rout_kohm` | output resistance of outp at code 0 | kOhm | 337.7 | 335.6 | 335.2 |
+| `code0_outn_rout_kohm` | output resistance of outn at code 0 | kOhm | 241.9 | 250.6 | 230.5 |
+| `code63_outp_rout_kohm` | output resistance of outp at code 63 | kOhm | 242.4 | 251 | 231 |
+| `code63_outn_rout_kohm` | output resistance of outn at code 63 | kOhm | 336.5 | 334.6 | 333.8 |
 | `pair_ua` | current of one pair device at code 32 | uA | 1.482 | 1.214 | 1.927 |
-| `diode_ua` | current of one diode load at code 32 | uA | 0.8263 | 0.7282 | 0.9898 |
+| `diode_ua` | current of one diode load at code 32 | uA | 0.83 | 0.7312 | 0.9946 |
 | `bleeder_ua` | current of one side's two bleeders | uA | 0.8788 | 0.6669 | 1.226 |
 | `dac_reference_na` | trim DAC reference stack | nA | 110.9 | 92.77 | 140.3 |
-| `dac_unit_na` | one trim DAC unit | nA | 7.202 | 5.835 | 9.313 |
-| `pole_mhz` | output pole, from the impedance of outp | MHz | 1.349 | 1.181 | 1.565 |
+| `dac_unit_na` | one trim DAC unit | nA | 7.201 | 5.834 | 9.312 |
+| `pole_mhz` | output pole, from the impedance of outp | MHz | 1.348 | 1.18 | 1.564 |
 
 ## sense_settle
 
@@ -48,13 +48,13 @@ The 64 codes are operating points with the trim bits at 0 and vdd, the DAC sinki
 | figure | meaning | unit | tt |
 |---|---|---|---|
 | `lsb_na` | mean code step | nA | 14.32 |
-| `dnl_lsb_max` | largest DNL | LSB | 0.0009114 |
-| `inl_lsb_max` | largest INL | LSB | 0.005719 |
+| `dnl_lsb_max` | largest DNL | LSB | 0.0009277 |
+| `inl_lsb_max` | largest INL | LSB | 0.005902 |
 | `monotonic` | monotonic, 1 or 0 |  | 1 |
-| `code0_idiff_na` | current at code 0 | nA | -451 |
-| `code31_idiff_na` | current at code 31 | nA | -7.156 |
-| `code32_idiff_na` | current at code 32 | nA | 7.156 |
-| `code63_idiff_na` | current at code 63 | nA | 451 |
+| `code0_idiff_na` | current at code 0 | nA | -454.8 |
+| `code31_idiff_na` | current at code 31 | nA | -10.99 |
+| `code32_idiff_na` | current at code 32 | nA | 3.317 |
+| `code63_idiff_na` | current at code 63 | nA | 447.1 |
 
 ## latch_decision
 
@@ -62,12 +62,12 @@ The latch decides 0.1 mV at four common-mode levels, from the lowest to the high
 
 | figure | meaning | unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| `preamp_low_v` | lowest preamp output | V | 0.7658 | 0.5224 | 0.9952 |
-| `preamp_high_v` | highest preamp output | V | 0.8899 | 0.624 | 1.151 |
-| `rsource_kohm` | source resistance, largest of the four | kOhm | 337.7 | 335.7 | 335.2 |
-| `decision_ns_worst` | slowest decision | ns | 3 | 5.84 | 2.2 |
+| `preamp_low_v` | lowest preamp output | V | 0.7648 | 0.5216 | 0.994 |
+| `preamp_high_v` | highest preamp output | V | 0.8899 | 0.6239 | 1.151 |
+| `rsource_kohm` | source resistance, largest of the four | kOhm | 337.7 | 335.6 | 335.1 |
+| `decision_ns_worst` | slowest decision | ns | 3 | 5.74 | 2.1 |
 | `wrong_decisions` | wrong decisions of the 8 |  | 0 | 0 | 0 |
-| `ivdd_na` | mean supply current | nA | 2.458 | 2.08 | 3.986 |
-| `leak_na` | largest leakage in a held phase | nA | 0.01877 | 0.01224 | 1.978 |
-| `kickback_mv` | kickback on the preamp output inp | mV | 75.1 | 58.59 | 99.97 |
-| `kickback_diff_mv` | differential kickback on the preamp outputs | mV | 6.958 | 4.573 | 8.219 |
+| `ivdd_na` | mean supply current | nA | 2.474 | 2.093 | 4.005 |
+| `leak_na` | largest leakage in a held phase | nA | 0.04029 | 0.03226 | 2.002 |
+| `kickback_mv` | kickback on the preamp output inp | mV | 72.22 | 55.12 | 97.97 |
+| `kickback_diff_mv` | differential kickback on the preamp outputs | mV | 6.963 | 4.575 | 8.238 |

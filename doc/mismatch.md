@@ -7,8 +7,8 @@ These figures are schematic, from `make mismatch`, which runs `signoff sim signo
 
 | figure | seeds | mean | sigma | worst | limit |
 |---|---|---|---|---|---|
-| untrimmed offset | 100 | -0.452 mV | 1.780 mV | -4.528 mV | reported |
-| residual offset | 100 | +0.249 mV | 0.134 mV | +0.528 mV | 1 mV, 0.5 mV (stretch) |
+| untrimmed offset | 100 | -0.323 mV | 1.784 mV | +4.528 mV | reported |
+| residual offset | 100 | -0.027 mV | 0.145 mV | +0.336 mV | 1 mV, 0.5 mV (stretch) |
 | calibration | 100 | 7.800 clocks | 0.000 clocks | 7.800 clocks | 16 clocks |
 
 Mean and sigma are taken over the signed offsets, and worst is the offset of largest magnitude. The signed offset is minus the V(elec) - V(eref) at which the decision flips.
@@ -17,10 +17,6 @@ Mean and sigma are taken over the signed offsets, and worst is the offset of lar
 
 ## Failing seeds
 
-Every seed that misses a row or printed no figures is listed (1 of 100).
-
-| seed | untrimmed | residual | clocks | missed |
-|---|---|---|---|---|
-| 36 | +1.904 mV | +0.528 mV | 7.80 | residual_offset_fine (0.5 mV, stretch) |
+No seed misses a row.
 
 `signoff sim signoff/kokil.toml offset --corner tt --schematic --samples K` runs seeds 1 to K, and seed K lies in the run folder tt_sample_K.

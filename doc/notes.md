@@ -148,8 +148,22 @@ settled one code away, and the residual stayed one-sided: 0.112 to 0.464 mV with
 and 0.048 to 0.432 mV with it on outn, against 0.08 to 0.40 mV without it (offset bench, tt, seeds
 1 to 10, schematic). A shift that is present during the search moves the trip and the trim alike.
 To centre the residual, the half step must switch on only after the last decision, which needs a
-control line from the logic (cal_done) into the trim DAC and a new port on kokil_channel. Until the
-ports change, the row residual_one_sided stands in the open list.
+control line from the logic (cal_done) into the trim DAC and a new port on kokil_channel.
+
+A smaller step was the second attempt. A reference stack of nine units instead of eight gave steps
+of 0.388, 0.354 and 0.435 mV at tt, ss_cold and ff_hot (preamp_probe bench, schematic), and the
+residual over the same 100 seeds stayed within 0.464 mV (`make mismatch`, schematic, tt). The range
+at ss_cold fell to +-11.1 mV, below the +-12.25 mV that the offset budget needs, and the ff_hot step
+still leaves no margin for DNL, so we kept eight units.
+
+The third attempt is the fix. The trim DAC has a half-step cell (two unit sources in series) on a new
+input th, which the column drives from cal_done. During the search th is low. Once cal_done rises,
+the half unit moves to outp and lowers the offset by about half a step, so the residual straddles
+zero. On the extracted core at tt without mismatch the search now ends on code 32 with -0.176 mV
+instead of code 31 with +0.432 mV (offset bench). Over the 100 seeds the residual is -0.027 mV on
+average with a sigma of 0.145 mV, and 0.336 mV at worst (`make mismatch`, schematic, tt). The new
+port runs through kokil_trimdac, kokil_core and kokil_channel, and the layout places the cell in the
+spare slot point-mirrored to the unit of bit 0.
 
 ## Latch bench off the preamp's output range
 
@@ -238,3 +252,12 @@ samples, logic bench). With no edge on por_n an event-driven simulator never run
 clear, and only Verilator's two-state start had hidden this. The outputs are now gated by por_n
 itself (trim reads 32, cal_done and cal_sat read 0 while por_n is low), and the same test finds no
 unknown output.
+
+## Latch bench operating points at ss_cold
+
+Once the trim DAC had its half-step cell, every operating point of the latch_decision bench at
+ss_cold fell back to a transient one, and code 63 no longer mirrored code 0 (0.612 and 0.628 V on
+the outputs where 0.522 and 0.624 V were due). The bench's own check voided the run. No node floats
+in that bench, so it now takes gmin of 1e-12 instead of the project's 1e-15, and every operating
+point converges again at tt and ss_cold. th follows the bits at the end codes there, so the end
+codes are exact mirrors.
