@@ -73,6 +73,7 @@ BENCHES = {
             ("dnl_lsb_max", "largest DNL", "LSB"),
             ("inl_lsb_max", "largest INL", "LSB"),
             ("monotonic", "monotonic, 1 or 0", ""),
+            ("half_step_lsb", "move as th rises at code 32", "LSB"),
             ("code0_idiff_na", "current at code 0", "nA"),
             ("code31_idiff_na", "current at code 31", "nA"),
             ("code32_idiff_na", "current at code 32", "nA"),

@@ -64,7 +64,10 @@ def write_record(path, parameters_by_corner, points_by_corner):
              "the schematic bias at that corner. The error is the hit time against C * 20 mV / I, "
              "with C the model's node capacitance.", "",
              "## Parameters", "",
-             "| corner | C (pF) | eref pull (%) | offset at 32 (mV) | step (mV) | trim | pedestal (mV) | leakage (fA) |",
+             "The step is fitted through the offset at code 32 and the residual at the code that the search "
+             "chose, with the half step after the search taken as half a code. Where the search stays on "
+             "code 32 the fit is twice the half step.", "",
+             "| corner | C (pF) | eref pull (%) | offset at 32 (mV) | fitted step (mV) | trim | pedestal (mV) | leakage (fA) |",
              "|---|---|---|---|---|---|---|---|"]
     for corner in corners:
         p = parameters_by_corner[corner]

@@ -51,6 +51,7 @@ The 64 codes are operating points with the trim bits at 0 and vdd, the DAC sinki
 | `dnl_lsb_max` | largest DNL | LSB | 0.0009277 |
 | `inl_lsb_max` | largest INL | LSB | 0.005902 |
 | `monotonic` | monotonic, 1 or 0 |  | 1 |
+| `half_step_lsb` | move as th rises at code 32 | LSB | 0.5362 |
 | `code0_idiff_na` | current at code 0 | nA | -454.8 |
 | `code31_idiff_na` | current at code 31 | nA | -10.99 |
 | `code32_idiff_na` | current at code 32 | nA | 3.317 |

@@ -54,36 +54,36 @@ for comparison.
 
 | figure | unit | tt | ss_cold | ff_hot | ss_1v62_0c | ff_1v62_70c | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|---|
-| differential gain at code 32 (`gain`) |  | 8.985 | 8.081 | 10.04 | 8.473 | 9.778 | 9.482 | 8.881 |
-| code step at the input (`lsb_mv`) | mV | 0.4363 | 0.3982 | 0.4894 | 0.3978 | 0.4699 | 0.4315 | 0.444 |
+| differential gain at code 32 (`gain`) |  | 8.973 | 8.071 | 10.02 | 8.462 | 9.763 | 9.47 | 8.867 |
+| code step at the input (`lsb_mv`) | mV | 0.4363 | 0.3982 | 0.4893 | 0.3977 | 0.4699 | 0.4315 | 0.444 |
 | half the trim span at the input (`range_mv`) | mV | 13.74 | 12.54 | 15.41 | 12.53 | 14.8 | 13.59 | 13.99 |
-| least pair Vds at the end codes (`pair_vds_min_mv`) | mV | 453.8 | 234.3 | 654.7 | 202.5 | 302.6 | 317.3 | 568.2 |
-| least tail Vds at the end codes (`tail_vds_min_mv`) | mV | 312 | 288.1 | 340.5 | 282.2 | 339.4 | 288.2 | 333.7 |
-| lower output at code 0 (`code0_outn_v`) | V | 0.7658 | 0.5224 | 0.9952 | 0.4846 | 0.642 | 0.6055 | 0.9019 |
-| higher output at code 0 (`code0_outp_v`) | V | 0.8899 | 0.624 | 1.151 | 0.591 | 0.7876 | 0.7348 | 1.027 |
-| output resistance, higher output (`code0_outp_rout_kohm`) | kOhm | 337.7 | 335.7 | 335.2 | 303.2 | 330.1 | 275.9 | 414.7 |
-| output resistance, lower output (`code0_outn_rout_kohm`) | kOhm | 242.5 | 251.1 | 231 | 227.6 | 231.8 | 207.9 | 285.1 |
+| least pair Vds at the end codes (`pair_vds_min_mv`) | mV | 452.9 | 233.5 | 653.5 | 201.7 | 301.5 | 316.3 | 567.3 |
+| least tail Vds at the end codes (`tail_vds_min_mv`) | mV | 312 | 288.1 | 340.5 | 282.2 | 339.3 | 288.2 | 333.7 |
+| lower output at code 0 (`code0_outn_v`) | V | 0.7649 | 0.5216 | 0.9941 | 0.4838 | 0.6409 | 0.6045 | 0.901 |
+| higher output at code 0 (`code0_outp_v`) | V | 0.8899 | 0.6239 | 1.151 | 0.5909 | 0.7876 | 0.7348 | 1.027 |
+| output resistance, higher output (`code0_outp_rout_kohm`) | kOhm | 337.7 | 335.6 | 335.2 | 303.2 | 330 | 275.9 | 414.7 |
+| output resistance, lower output (`code0_outn_rout_kohm`) | kOhm | 241.9 | 250.6 | 230.5 | 227.1 | 231.2 | 207.5 | 284.4 |
 
 ### latch
 
 | figure | unit | tt | ss_cold | ff_hot | ss_1v62_0c | ff_1v62_70c | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|---|
-| lowest preamp output of the end codes (`preamp_low_v`) | V | 0.7658 | 0.5224 | 0.9952 | 0.4847 | 0.642 | 0.6055 | 0.9019 |
-| highest preamp output of the end codes (`preamp_high_v`) | V | 0.8899 | 0.624 | 1.151 | 0.591 | 0.7876 | 0.7348 | 1.027 |
-| source resistance (`rsource_kohm`) | kOhm | 337.7 | 335.7 | 335.2 | 303.2 | 330.1 | 275.9 | 414.7 |
-| slowest decision at 0.1 mV (`decision_ns_worst`) | ns | 3 | 5.84 | 2.2 | 5.85 | 3.46 | 3.4 | 2.8 |
+| lowest preamp output of the end codes (`preamp_low_v`) | V | 0.7648 | 0.5216 | 0.994 | 0.4838 | 0.6408 | 0.6045 | 0.9009 |
+| highest preamp output of the end codes (`preamp_high_v`) | V | 0.8899 | 0.6239 | 1.151 | 0.5909 | 0.7875 | 0.7347 | 1.027 |
+| source resistance (`rsource_kohm`) | kOhm | 337.7 | 335.6 | 335.1 | 303.1 | 330 | 275.9 | 414.6 |
+| slowest decision at 0.1 mV (`decision_ns_worst`) | ns | 3 | 5.74 | 2.1 | 5.77 | 3.43 | 3.4 | 2.8 |
 | wrong decisions of the 8 (`wrong_decisions`) |  | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| kickback on the preamp output (`kickback_mv`) | mV | 75.1 | 58.59 | 99.97 | 68.83 | 97.64 | 90.62 | 64.03 |
-| differential kickback on the preamp outputs (`kickback_diff_mv`) | mV | 6.958 | 4.573 | 8.219 | 5.115 | 7.647 | 7.464 | 5.825 |
-| largest leakage in a held phase (`leak_na`) | nA | 0.01877 | 0.01224 | 1.978 | 0.01206 | 1.406 | 0.01411 | 0.1767 |
+| kickback on the preamp output (`kickback_mv`) | mV | 72.22 | 55.12 | 97.97 | 64.86 | 93.98 | 87.14 | 61.82 |
+| differential kickback on the preamp outputs (`kickback_diff_mv`) | mV | 6.963 | 4.575 | 8.238 | 5.114 | 7.646 | 7.464 | 5.839 |
+| largest leakage in a held phase (`leak_na`) | nA | 0.04029 | 0.03226 | 2.002 | 0.03212 | 1.424 | 0.03649 | 0.1984 |
 
 ### trim DAC
 
 | figure | unit | tt | ss_cold | ff_hot | ss_1v62_0c | ff_1v62_70c | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|---|
-| mean code step (`lsb_na`) | nA | 14.32 | 11.6 | 18.51 | 13.47 | 17.53 | 17.87 | 12.03 |
-| largest DNL (`dnl_lsb_max`) | LSB | 0.0009114 | 0.0007426 | 0.001078 | 0.0007516 | 0.0009886 | 0.0008063 | 0.001004 |
-| largest INL (`inl_lsb_max`) | LSB | 0.005719 | 0.00467 | 0.006751 | 0.004729 | 0.006201 | 0.005065 | 0.006312 |
+| mean code step (`lsb_na`) | nA | 14.32 | 11.6 | 18.51 | 13.47 | 17.53 | 17.87 | 12.02 |
+| largest DNL (`dnl_lsb_max`) | LSB | 0.0009277 | 0.0007561 | 0.001097 | 0.0007653 | 0.001007 | 0.0008208 | 0.001022 |
+| largest INL (`inl_lsb_max`) | LSB | 0.005902 | 0.004821 | 0.006966 | 0.004881 | 0.006403 | 0.005228 | 0.006513 |
 | monotonic, 1 or 0 (`monotonic`) |  | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 
 ### bias
@@ -94,25 +94,25 @@ for comparison.
 | start-up, 1 ms ramp (`settle_us`) | us | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | mirrored unit current (`iref_ua`) | uA | 1.001 | 0.8223 | 1.298 | 0.9698 | 1.273 | 1.297 | 0.8114 |
 
-A start-up of 0 us means that the current was already within 2% when the supply reached 90%.
-
 ## What held
 
 Every block works at every crossing. The only row that these benches measure, bias_startup
 (100 us), is met at each of them, so no row was added and nothing was listed.
 
 - The latch decided all eight 0.1 mV cases at each crossing, over the whole range of the preamp
-  outputs and through their own resistance, within 5.85 ns. At ff, 1.62 V and 70 C the outputs lie
-  at 0.642 to 0.788 V, between the ss_cold and tt ranges.
-- The slow and cold crossing is the tightest for the preamp. The least pair Vds falls to 202.5 mV
-  and the lower output to 0.485 V, against 234.3 mV and 0.522 V at ss_cold, and the gain stays
+  outputs and through their own resistance, within 5.77 ns. At ff, 1.62 V and 70 C the outputs lie
+  at 0.641 to 0.788 V, between the ss_cold and tt ranges.
+- The slow and cold crossing is the tightest for the preamp. The least pair Vds falls to 201.7 mV
+  and the lower output to 0.484 V, against 233.5 mV and 0.522 V at ss_cold, and the gain stays
   at 8.5.
 - The trim range is +-12.53 mV there, just above the +-12.25 mV that 3.5 sigma of the untrimmed
   offset needs. The code step stays within 0.47 mV at every crossing.
 - The DAC is monotonic, and its DNL and INL stay below 0.007 of a step. The bias starts within
   1.33 us from the fast ramp.
 - ff with res and cap high gives the largest output resistance, 415 kOhm. The kickback on the
-  preamp output stays within the 58.6 to 100 mV of the corners.
+  preamp output stays within the 55.1 to 98.0 mV of the corners.
+- These runs include the half-step cell of the trim DAC, held low as during the search, except
+  that the latch bench raises it with the bits at code 63.
 
 ## Passive crossings at the supply and temperature ends
 
@@ -121,7 +121,7 @@ devices is worst for the PMOS latch input at high supply and hot. We ran ss_rc_l
 0 C and ff_rc_high at 1.98 V and 70 C once with `signoff sim benches/crossings/kokil_crossings.toml
 BENCH --corner CORNER --at vdd=V --at temp=T` (schematic). These runs are not part of
 `make crossings`. They were made with 5.4 fF of neutralisation in the preamp, where the core now
-has 5.8 fF. At the corners that change moved the sense settling by less than 0.01 us and left
+has 5.8 fF, and before the trim DAC had its half-step cell, which the other tables include. At the corners that change moved the sense settling by less than 0.01 us and left
 the other figures here as they were.
 
 | figure | unit | ss_rc_low, 1.62 V, 0 C | ff_rc_high, 1.98 V, 70 C |
