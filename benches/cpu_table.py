@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
-"""CPU time of every ngspice run of a signoff run, from the 'Total analysis time' that each deck
-prints with rusage."""
+"""CPU time of every run of a signoff run: for a deck, the 'Total analysis time' that it prints with
+rusage; for a command bench, the cpu_s that the command prints for its own simulations."""
 
 import re
 import sys
 from pathlib import Path
 
 TIME_LINE = re.compile(r"^Total analysis time \(seconds\) = (\S+)")
+COMMAND_LINE = re.compile(r"^cpu_s = (\S+)")
 
 
 def analysis_seconds(log):
@@ -14,10 +15,21 @@ def analysis_seconds(log):
     return sum(seconds) if seconds else None
 
 
+def command_seconds(log):
+    seconds = [float(match[1]) for match in map(COMMAND_LINE.match, log.read_text(errors="replace").splitlines()) if match]
+    return seconds[-1] if seconds else None
+
+
 def table(spec_folder):
     rows = []
-    for log in sorted(Path(spec_folder).glob("*/*/run.log")):
-        rows.append((log.parent.parent.name, log.parent.name, analysis_seconds(log)))
+    for run in sorted(path.parent for path in Path(spec_folder).glob("*/*/*.log")
+                      if path.name in ("run.log", "command.log")):
+        if any(row[:2] == (run.parent.name, run.name) for row in rows):
+            continue
+        if (run / "run.log").is_file():
+            rows.append((run.parent.name, run.name, analysis_seconds(run / "run.log")))
+        else:
+            rows.append((run.parent.name, run.name, command_seconds(run / "command.log")))
     return rows
 
 

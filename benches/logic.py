@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -114,6 +115,8 @@ def main():
     relay(reports(reset_text, BENCHES["cal_reset_tb"]["reports"]), folder / "cal_reset_tb.log")
     print(f"reset test: {reset['sampled_bits']} output bits sampled")
     print(f"unknown_outputs = {reset['unknown_outputs']}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0
 
 

@@ -5,6 +5,7 @@ block simulations of the same netlists at the same corner, in the same command."
 import json
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -183,6 +184,11 @@ def environment():
     return [os.environ[name] for name in names]
 
 
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main():
     try:
         folder, header, netlist, vdd_text = environment()
@@ -219,6 +225,7 @@ def main():
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {child_cpu_seconds():.1f}")
     return 0
 
 

@@ -2,6 +2,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -265,6 +266,11 @@ def estimate(settings):
     }
 
 
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main():
     try:
         figures = estimate(environment())
@@ -275,6 +281,7 @@ def main():
     print(BAND_NOTE)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {child_cpu_seconds():.1f}")
     return 0
 
 

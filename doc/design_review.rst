@@ -56,7 +56,8 @@ stated otherwise.
      - 30 to 60 fF on each preamp output leaves the preamp noise near 0.2 mV rms.
      - costs margin
      - A 0.29 pF MIM capacitor on each output.
-     - threshold_noise, not built yet and on the open list
+     - threshold_noise (stretch), an estimate from .noise and kT/C: 0.151, 0.139 and 0.168 mV
+       at tt, ss_cold and ff_hot, the preamp's share 0.08 mV (noise bench, extracted core)
    * - R7
      - The MIM density spread moves the node from 0.47 to 0.59 pF over the corners.
      - minor
@@ -67,19 +68,22 @@ stated otherwise.
        be a whole step away from the transistors.
      - costs margin
      - The model takes the signed residual from a block simulation in the same command.
-     - model_hit_2pA, not built yet and on the open list
+     - model_hit_2pA: the model is +0.91% from the transistors at tt (model bench), +1.61% and
+       +1.02% at ss_cold and ff_hot (``make linearity``)
    * - R9
      - Planted faults rerun their rows at every corner, and a fault on a long row takes CI past
        30 minutes.
      - costs margin
      - Circuit faults aim at short rows.
-     - CI prints its wall time; the circuit fault unequal_reset_switches reruns pedestal_10us
-       (about 18 s of CPU a corner), the layout fault sense_unit_on_eref only LVS
+     - CI prints its wall time (739 s); the circuit faults rerun pedestal_10us (about 17 s of
+       CPU a corner) and function_tt (72 s), the logic fault the logic bench (7 s), the layout
+       fault only LVS
    * - R10
      - An offset beyond the range leaves the SAR on an end code and cal_done rises anyway.
      - costs margin
      - kokil_cal raises cal_sat when the search ends on code 0 or 63.
-     - cal_cosim bench; the logic bench is not built yet and stands in the open list
+     - logic_bench: cal_sat checked at both end codes and beyond the range in 909 cases, no
+       failure; the planted fault cal_sat_from_trim is caught
    * - R11
      - With a 1 ms supply ramp, a por_n released at a fixed time lets the SAR decide before the
        bias is up.
@@ -100,7 +104,8 @@ stated otherwise.
        hit comes late by as much.
      - costs margin
      - Kept in the hit budget. Offset and pedestal are designed well inside their rows.
-     - hit prints eref_pull_pct beside err_pct; model_hit_2pA is not built yet
+     - hit prints eref_pull_pct beside err_pct; the model takes the pull from a 50 pA hit run
+       at the same corner (model_hit_2pA)
    * - R14
      - hit toggles during calibration, so a measure counted from time zero returns a
        calibration edge.

@@ -109,6 +109,7 @@ echo "dnl_lsb_max = $&dnl_lsb_max"
 echo "inl_lsb_max = $&inl_lsb_max"
 echo "monotonic = $&monotonic"
 echo "half_step_lsb = $&half_step_lsb"
+rusage time
 .endc
 
 .end

@@ -7,8 +7,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
 import cpu_table  # noqa: E402
 
 
-def write_log(folder, bench, run, text):
-    path = Path(folder) / bench / run / "run.log"
+def write_log(folder, bench, run, text, name="run.log"):
+    path = Path(folder) / bench / run / name
     path.parent.mkdir(parents=True)
     path.write_text(text)
 
@@ -25,6 +25,20 @@ class CpuTable(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             write_log(folder, "quiet", "ff_hot", "Error: no such vector\n")
             self.assertEqual(cpu_table.table(folder), [("quiet", "ff_hot", None)])
+
+    def test_command_bench_reports_its_own_time(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_log(folder, "model", "tt", "err_pct = 0.9\ncpu_s = 281.5\n", "command.log")
+            write_log(folder, "hit", "tt_iflux_2e-12", "Total analysis time (seconds) = 117.5\n")
+            write_log(folder, "logic", "tt", "failures = 0\n", "command.log")
+            rows = cpu_table.table(folder)
+        self.assertEqual(rows, [("hit", "tt_iflux_2e-12", 117.5), ("logic", "tt", None), ("model", "tt", 281.5)])
+
+    def test_garbled_command_time_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_log(folder, "flow", "tt", "cpu_s = a while\n", "command.log")
+            with self.assertRaises(ValueError):
+                cpu_table.table(folder)
 
     def test_no_logs_fails(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -6,59 +6,68 @@ electron microscopes, in SKY130 at 1.8 V (1.62 to 1.98 V) over 0 to 70 C. A floa
 reset feedthrough and supply coupling cancel in one phase. The reference precharges 20 mV lower, and
 a StrongARM latch clocked at 20 kHz flags the hit once the electrode has lost 20 mV. A 6-bit current
 trim DAC in the preamp loads, set at power-up by a successive-approximation search in SystemVerilog,
-nulls the offset. A beta multiplier biases the channel.
+nulls the offset, and a half step switched on after the search centres the residual. A beta
+multiplier biases the channel.
 
 ```
  elec --[Cs]--+--> preamp --> StrongARM + SR --> hit
  eref --[Cr]--+      ^  ^           ^ clk
-   reset switches    |  +-- trim DAC <-- t0..t5 <-- kokil_cal (SAR)
+   reset switches    |  +-- trim DAC <-- t0..t5, th <-- kokil_cal (SAR)
                      +----- bias (beta multiplier)
 ```
+
+The datasheet, doc/datasheet.md, gives the pins, the operating conditions and every result with
+its view and run.
 
 ## Results
 
 The channel runs whole on transistors, with the trim logic in ngspice through d_cosim. The core
 (sense capacitors, preamp, latch and trim DAC) is drawn by layout/kokil_core.py and simulated from
 its extraction (capacitance only). The bias is still a schematic, and signoff labels such mixed runs
-"met on the schematic". The view column says which netlist each figure comes from. Every figure
-comes from `signoff run signoff/kokil.toml` in .ci/run on a clean clone (commit 56b1b1e), with ten
-fixed seeds of mismatch for the offset rows, unless the run column says otherwise. Open rows and
-parts stand in signoff/pending.
+"met on the schematic". The real-number model (model/kokil_model.sv) runs the same logic and takes
+its parameters from block simulations at the same corner. Every figure below comes from `signoff
+run` in .ci/run on a clean clone of commit 65a5ef9, where both configurations ended SIGNOFF PASS,
+with ten fixed seeds of mismatch for the offset rows. signoff/pending holds what is still open.
 
-| figure | tt | ss_cold | ff_hot | limit | view | run |
+| figure | tt | ss_cold | ff_hot | limit | view | bench |
 |---|---|---|---|---|---|---|
-| threshold, electrode drop at the hit | 21.10 mV | 21.18 mV | 20.66 mV | 17 to 23 mV | extracted core | func |
-| hit time error at 2 pA | +0.55% | +0.53% | +1.37% | within 15% | extracted core | hit |
-| hit time error at 10 pA | +3.03% | +3.54% | +1.17% | within 15% | extracted core | hit |
-| node capacitance | 0.563 pF | 0.633 pF | 0.499 pF | | extracted core | hit, charge step |
-| pull of eref, share of the fall of elec, 2 pA | -0.31% | -0.93% | +0.41% | 1.5% (plan) | extracted core | hit |
-| residual offset after trim, worst of 10 seeds | 0.400 mV | 0.368 mV | 0.464 mV | 1.0 mV (0.5 mV stretch) | extracted core | offset |
-| offset before trim, worst of 10 seeds | 3.95 mV | 4.11 mV | 4.05 mV | reported | extracted core | offset |
+| threshold, electrode drop at the hit | 20.19 mV | 20.36 mV | 20.65 mV | 17 to 23 mV | extracted core | func |
+| hit time error at 2 pA | -2.11% | -1.83% | -2.63% | within 15% | extracted core | hit |
+| hit time error at 10 pA | -1.40% | -0.41% | +1.18% | within 15% | extracted core | hit |
+| model against the transistors at 2 pA | +0.91% | | | within 5% | model | model |
+| residual offset after trim, worst of 10 seeds | 0.208 mV | 0.208 mV | 0.240 mV | 1.0 mV (0.5 mV stretch) | extracted core | offset |
+| offset before trim, worst of 10 seeds | 4.98 mV | 5.39 mV | 4.66 mV | reported | extracted core | offset |
 | calibration | 7.8 clocks | 7.8 clocks | 7.8 clocks | 16 clocks | extracted core | offset |
+| half step after the search | 0.536 code | 0.539 code | 0.537 code | 0.45 to 0.6 code (own row) | schematic | dac_transfer |
 | hits in 5 ms at zero flux | | | 0 | 0 | extracted core | quiet |
-| drift of elec - eref over 5 ms at zero flux | | | -0.058 mV | | extracted core | quiet |
 | pedestal 10 us after reset | 0.023 mV | 0.025 mV | 0.026 mV | 0.5 mV | extracted core | pedestal |
-| supply current | 6.11 uA | 4.99 uA | 8.06 uA | 20 uA at tt | extracted core | func |
+| supply current | 6.11 uA | 4.99 uA | 8.01 uA | 20 uA at tt | extracted core | func |
 | bias start-up, 1 us ramp | 1.27 us | 1.32 us | 1.18 us | 100 us | schematic | startup |
-| elec - eref after a 100 mV supply step | 0.053 mV | 0.003 mV | 0.069 mV | 0.1 mV (own row) | extracted core | supply |
-| capacitance of eref against elec | -0.07% | -0.04% | -0.10% | 1% (own row) | extracted core | core, signoff/kokil_core.toml |
-| core area | 30,769 um2 | | | | layout | signoff/kokil_core.toml |
+| elec - eref after a 100 mV supply step | 0.054 mV | 0.001 mV | 0.070 mV | 0.1 mV (own row) | extracted core | supply |
+| threshold noise with kT/C, estimate from .noise | 0.151 mV | 0.139 mV | 0.168 mV | 0.2 mV (stretch) | extracted core | noise |
+| capacitance of eref against elec | -0.09% | -0.05% | -0.12% | 1% (own row) | extracted core | core, signoff/kokil_core.toml |
+| failed checks of the logic bench, unknown outputs after reset | 0, 0 | | | 0, 0 | model (RTL) | logic |
+| setup and hold slack, slow and fast corners, 5% derate | 997.4 ns, 0.275 ns | | | 0 or more | routed logic | flow |
+| routing, DRC and antenna violations of the logic | 0 | | | 0 | routed logic | flow |
+| core area | 33,266 um2 | | | | layout | signoff/kokil_core.toml |
 
 With a 1 ms supply ramp, func and offset at tt give the same figures as with the 1 us ramp: a
-threshold of 21.10 mV, 6.11 uA, an untrimmed offset of 0.048 mV and a residual of 0.432 mV without
-mismatch (`signoff sim signoff/kokil.toml BENCH --corner tt --at tramp=1e-3`, extracted core).
-Over 100 seeds at tt the residual reaches 0.528 mV for one seed, above the 0.5 mV stretch limit,
-because the search leaves the residual on one side (doc/mismatch.md, schematic). The block benches
-and their figures are in doc/blocks.md, the crossings in doc/crossings.md, and the review findings
-with the run that covers each in doc/design_review.rst. The core's layout is pictured in
-doc/kokil_core_layout.png.
+threshold of 20.19 mV, 6.11 uA, an untrimmed offset of 0.080 mV and a residual of -0.176 mV without
+mismatch (`signoff sim signoff/kokil.toml BENCH --corner tt --at tramp=1e-3`, extracted core, at
+commit 65a5ef9). Over 100 seeds at tt the residual is 0.336 mV at worst and -0.027 mV on average,
+with a sigma of 0.145 mV (doc/mismatch.md, schematic). `make linearity` runs the model from 0.5 to
+100 pA at each corner (doc/linearity.md). The block benches and their figures are in
+doc/blocks.md, the crossings in doc/crossings.md, and the review findings with the run that covers
+each in doc/design_review.rst.
 
-CI takes about 8 minutes of wall time on 8 cores and 50 minutes of CPU. The longest run is the
-2 pA hit at tt, 192 s of CPU. .ci/run prints the CPU time of every bench and corner.
+CI takes about 12 minutes of wall time on 8 cores and about an hour of CPU. The longest run is the
+model bench at tt (about 280 s of CPU, four ngspice runs in one command), beside the 2 pA hit at
+ff_hot (216 s). .ci/run prints the CPU time of every bench and corner.
 
 ## Use
 
-On a new machine with the image's ngspice, Verilator, sky130A kit and `signoff`:
+On a new machine with the image's ngspice, Verilator, Icarus Verilog, Magic, netgen, KLayout,
+OpenROAD with its flow scripts in $FLOW_HOME, the sky130A kit and `signoff`:
 
     make          # builds the logic for d_cosim, then runs the whole channel at tt: hit time and offset
     make test     # unit tests of the bench measures, then signoff run on each configuration
@@ -74,6 +83,12 @@ It is not part of `make test` either.
 `signoff run signoff/kokil_core.toml` checks it: Magic's and KLayout's DRC, LVS, extraction and the
 match of the two nodes' capacitances. `make layout-png` redraws doc/kokil_core_layout.png.
 
+`make linearity` (best with `make -j3`) runs the model bench at each corner and then the model
+alone from 0.5 to 100 pA, and writes doc/linearity.md and doc/hit_vs_flux.png (about 15 minutes of
+CPU). `make transient-png` redraws doc/calibration_hit.png from one func run, and `make flow` takes
+rtl/kokil_cal.sv through the stock OpenROAD flow into build/flow. These three need matplotlib or
+OpenROAD and are not part of `make test`.
+
 `signoff` is a tool that the project needs. Only its last line SIGNOFF PASS means signed off.
 While rows stand in signoff/pending, a run ends SIGNOFF OPEN.
 
@@ -88,6 +103,11 @@ While rows stand in signoff/pending, a run ends SIGNOFF OPEN.
 | pedestal | benches/pedestal.sp | pedestal_mv |
 | supply | benches/supply_step.sp | step_mv, common_step_mv |
 | startup | benches/startup.sp | settle_us at both ramps |
+| dac_transfer | benches/blocks/dac_transfer.sp | half_step_lsb, and the DAC's step, DNL and INL |
+| model | benches/model.py | err_pct of the model against the transistors at 2 pA, with the model's parameters |
+| noise | benches/noise.py | threshold_noise_mv, an estimate from .noise and kT/C |
+| logic | benches/logic.py | failures of the self-checking bench, unknown_outputs of the reset test |
+| flow | flow/run_flow.py | setup_slack_ns, hold_slack_ns, violations of the routed logic |
 
 The channel decks share benches/include/channel_bench.inc. It powers the channel from a ramped
 supply, drives clk, rst_n and por_n through kit buffers and the precharge levels through 2 kOhm,
@@ -96,3 +116,11 @@ the bias has settled. The node capacitance is measured by a 10 fC charge step wh
 before calibration. Every hit measure and count starts at the rst_n edge that opens the integration.
 The offset deck finds the trip point with a binary search of its own on V(elec) - V(eref), before
 por_n and after cal_done, with both nodes held in reset.
+
+The model bench is one command. At its corner it runs the offset deck, the pedestal deck with a
+longer zero-flux window and the hit deck at 50 pA on the same netlists as the rows, and takes from
+them the node capacitance, the pull of eref, the offset at code 32 and after the search, the
+pedestal and the differential leakage. It then runs the model in Icarus and the hit deck at 2 pA,
+and prints both hit times. The logic bench runs kokil_cal inside the model over 909 cases of offset,
+step and hit timing, with por_n falling during searches, and the reset test holds por_n low from
+time zero with hit unknown.

@@ -1,0 +1,172 @@
+# kokil-hit datasheet
+
+kokil-hit is one electron-hit channel of a direct-detection pixel chip for scanning electron
+microscopes, in SKY130 at 1.8 V. Each pixel electrode floats on a 0.5 pF MIM capacitor and is read
+against a matched, shielded reference capacitor by one NMOS pair. Both capacitors are precharged
+together, so reset feedthrough and supply coupling cancel in a single phase. The reference is
+precharged 20 mV lower, and a StrongARM latch clocked at 20 kHz flags the hit once the electrode
+has lost 20 mV. At power-up a successive-approximation search in the calibration logic sets a
+6-bit current trim in the preamp loads, which nulls the channel offset, and a half step switched
+on after the search centres what is left. A beta multiplier biases the channel.
+
+```
+                vpre      vpref     rst_n
+                  |         |         |
+              +-----------------------------+
+ elec ---+--- |  reset switches (PMOS lvt)  | --- eref ---+
+         |    +-----------------------------+             |
+        Cs to vss                                        Cr to vss, shielded, with the dummy electrode
+         |                                                |
+         +-------> inp  +---------------+  outp  +-------------------+
+                        | NMOS pair,    | -----> | StrongARM latch   |
+  eref --------> inn    | lvt diodes    | -----> | + SR              | ---> hit
+                        +---------------+  outn  +-------------------+
+                          ^          ^                   ^ clk
+                          | vbn      | trim currents
+                 +--------+--+   +---+-------------+
+                 | beta-mult.|   | trim DAC, 6 bit |<--- t0..t5, th
+                 | bias      |   | + half step     |
+                 +-----------+   +-----------------+
+                                          ^ trim[5:0], th = cal_done
+                   clk, por_n, hit --> kokil_cal (SAR logic) --> cal_done, cal_sat
+```
+
+## Pins
+
+The analog channel (kokil_channel, spice/kokil_channel.spice) and its calibration logic
+(kokil_cal, rtl/kokil_cal.sv) are separate blocks. The column joins them: trim drives t0 to t5,
+cal_done drives th, and hit goes back to the logic.
+
+| pin | block | direction | description |
+|---|---|---|---|
+| elec | channel | analog | the pixel electrode, the floating sense node |
+| eref | channel | analog | the reference node, for probing only |
+| vpre | channel | analog input | precharge level of elec, 0.95 V |
+| vpref | channel | analog input | precharge level of eref, vpre during calibration and vpre - 20 mV after it |
+| rst_n | channel | input | low precharges both nodes, high integrates |
+| clk | channel, logic | input | 20 kHz; the latch decides while clk is high |
+| t0 .. t5 | channel | input | trim code from the logic |
+| th | channel | input | half step of the trim, driven from cal_done |
+| hit | channel, logic | output, input | decision of the latch, held until the next rising clk edge |
+| vdd, vss | channel | supply | 1.62 to 1.98 V |
+| por_n | logic | input | power-on reset, active low; starts a new search when it rises |
+| trim[5:0] | logic | output | trim code, 32 while por_n is low |
+| cal_done | logic | output | high once the search has ended |
+| cal_sat | logic | output | high when the search ended on code 0 or 63 |
+
+## Operating conditions
+
+| parameter | value |
+|---|---|
+| supply | 1.62 to 1.98 V, 1.8 V typical |
+| temperature | 0 to 70 C |
+| clock | 20 kHz, 50% duty |
+| precharge levels | vpre 0.95 V, driven through 2 kOhm or less |
+| threshold step | vpre - vpref = 20 mV after calibration |
+| power-on reset | por_n rises 100 us or more after the supply has settled |
+| electrode | 5 fF to the substrate and 20 fF to the protective metal on vdd, as the core's dummy |
+
+## Operation
+
+After power-up the bias settles within a few microseconds. por_n then rises with both nodes held
+at vpre, and the logic waits two clocks before it makes six decisions, one bit a clock, from code
+32. The latch decides while clk is high, and the logic samples hit on the falling edge, so the trim
+has half a period to settle. cal_done rises after eight clocks, and with it th. The bench then
+lowers vpref by 20 mV and releases rst_n. The electrode falls at I/C, and hit rises at the first
+rising clock edge after elec - eref + offset goes negative. Every hit count starts at the rst_n
+edge that opens the integration, because hit also toggles during calibration.
+
+## Results
+
+Every figure is marked with its view:
+
+- *extracted*: the core (sense capacitors, preamp, latch, trim DAC) extracted from its layout with
+  capacitance, and the bias as a schematic. signoff labels such runs "met on the schematic"
+  because the bias is not drawn yet.
+- *schematic*: every block as its schematic.
+- *model*: the real-number model (model/kokil_model.sv) or the RTL in Icarus.
+- *routed*: the calibration logic after the stock OpenROAD flow, with its extracted parasitics.
+
+The run *CI* is `signoff run signoff/kokil.toml` and `signoff run signoff/kokil_core.toml` as
+.ci/run makes them on a clean clone of commit 65a5ef9. Both ended SIGNOFF PASS. The offset rows
+take ten fixed mismatch seeds at each corner, and the other CI figures are nominal. The bench that
+prints each figure is named after the run.
+
+| figure | tt | ss_cold | ff_hot | limit | view | run |
+|---|---|---|---|---|---|---|
+| threshold, drop of elec - eref at the hit | 20.19 mV | 20.36 mV | 20.65 mV | 17 to 23 mV | extracted | CI, func |
+| hit time against C·20 mV/I, 2 pA | -2.11% | -1.83% | -2.63% | within 15% | extracted | CI, hit |
+| hit time against C·20 mV/I, 10 pA | -1.40% | -0.41% | +1.18% | within 15% | extracted | CI, hit |
+| model hit time against the transistors, 2 pA | +0.91% | +1.61% | +1.02% | within 5% at tt | model | CI (tt), `make linearity` (all), model |
+| node capacitance C of elec | 0.563 pF | 0.633 pF | 0.499 pF | | extracted | CI, hit (10 fC charge step) |
+| fall of eref as a share of the fall of elec, 2 pA | -0.36% | -0.93% | +1.61% | | extracted | CI, hit |
+| residual offset after trim, worst of 10 seeds | 0.208 mV | 0.208 mV | 0.240 mV | 1.0 mV (0.5 mV stretch) | extracted | CI, offset |
+| residual offset after trim, 100 seeds, mean and sigma | -0.027 mV, 0.145 mV | | | | schematic | `make mismatch`, offset |
+| residual offset after trim, worst of 100 seeds | 0.336 mV | | | 1.0 mV (0.5 mV stretch) | schematic | `make mismatch`, offset |
+| offset before trim, worst of 10 seeds | 4.98 mV | 5.39 mV | 4.66 mV | reported | extracted | CI, offset |
+| offset before trim, sigma of 100 seeds | 1.78 mV | | | | schematic | `make mismatch`, offset |
+| calibration, por_n to cal_done | 7.8 clocks | 7.8 clocks | 7.8 clocks | 16 clocks | extracted | CI, offset |
+| half step after the search | 0.536 code | 0.539 code | 0.537 code | 0.45 to 0.6 code (own row) | schematic | CI, dac_transfer |
+| code step at the input | 0.436 mV | 0.398 mV | 0.489 mV | | schematic | `make blocks`, preamp_probe |
+| trim range at the input | +-13.7 mV | +-12.5 mV | +-15.4 mV | | schematic | `make blocks`, preamp_probe |
+| hits in 5 ms at zero flux | | | 0 | 0 | extracted | CI, quiet |
+| drift of elec - eref over 5 ms at zero flux | | | -0.058 mV | | extracted | CI, quiet |
+| pedestal, 10 us after rst_n rises | 0.023 mV | 0.025 mV | 0.026 mV | 0.5 mV | extracted | CI, pedestal |
+| elec - eref after a 100 mV supply step | 0.054 mV | 0.001 mV | 0.070 mV | 0.1 mV (own row) | extracted | CI, supply |
+| supply current | 6.11 uA | 4.99 uA | 8.01 uA | 20 uA at tt | extracted | CI, func |
+| bias start-up, 1 us supply ramp | 1.27 us | 1.32 us | 1.18 us | 100 us | schematic | CI, startup |
+| threshold noise with kT/C, estimate | 0.151 mV | 0.139 mV | 0.168 mV | 0.2 mV (stretch) | extracted | CI, noise |
+| kT/C of both nodes | 0.122 mV | 0.110 mV | 0.139 mV | | extracted | CI, noise |
+| latch decision at 0.1 mV, slowest | 3.0 ns | 5.74 ns | 2.1 ns | | schematic | `make blocks`, latch_decision |
+| C(eref) - C(elec) | -0.09% | -0.05% | -0.12% | 1% (own row) | extracted | CI, core (kokil_core) |
+| core area | 33,266 um2 | | | | layout | CI, kokil_core |
+| failed checks of the logic's self-checking bench | 0 of 175,125 | | | 0 | model | CI, logic |
+| unknown outputs after reset | 0 of 344 bits | | | 0 | model | CI, logic (Icarus) |
+| setup slack, slow and fast corners, 5% derate | 997.4 ns | | | 0 or more | routed | CI, flow |
+| hold slack, slow and fast corners, 5% derate | 0.275 ns | | | 0 or more | routed | CI, flow |
+| routing, DRC and antenna violations | 0 | | | 0 | routed | CI, flow |
+| logic cells and area | 131 cells, 991 um2 | | | | routed | CI, flow |
+| logic power, typical Liberty, default activity | 0.020 uW | | | | routed | CI, flow |
+
+The logic's power comes from OpenROAD's estimate at the typical Liberty corner with default
+switching activity. It is not in the simulated supply current, because the logic runs as a model
+in ngspice. The fall of eref at 2 pA holds the settling of both nodes in the first 100 us after
+rst_n rises, about 0.25 mV at ff_hot, which is common to both and does not move elec - eref. The
+model figures at ss_cold and ff_hot come from `make linearity`, which runs the same model bench at
+those corners.
+
+## Plots
+
+![Hit time of the model against flux at each corner, with C·20 mV/I dotted, make linearity](hit_vs_flux.png)
+
+The model's hit time from 0.5 to 100 pA at each corner's parameters (`make linearity`, model). The
+full table and the points outside 15% are in doc/linearity.md.
+
+![Offset before and after trim over 100 seeds at tt, make mismatch](offset_histogram.png)
+
+The untrimmed offset and the residual after trim over 100 mismatch seeds at tt (`make mismatch`,
+schematic).
+
+![One calibration and one hit at 10 pA, tt, make transient-png](calibration_hit.png)
+
+One calibration and one hit at 10 pA at tt (`make transient-png`, the func bench, extracted core).
+hit toggles while the search runs, and the short spikes on the logic lines are clock coupling on
+the buffered lines.
+
+![Layout of kokil_core](kokil_core_layout.png)
+
+The core as drawn by layout/kokil_core.py (`make layout-png`): the sense capacitors in common
+centroid at the top, then the preamp, the latch and the trim DAC array.
+
+## Limits of this data
+
+- The bias is a schematic. Only the core is drawn and extracted.
+- The model's hit at 2 pA comes one or two clocks after the transistors'. In the 2 pA run elec
+  falls about 1.6% faster than I/C with C from the charge step, which the block simulations do not
+  show (doc/notes.md).
+- Above about 50 pA the 50 us clock is a large part of the hit time, and the model's error passes
+  15% (doc/linearity.md).
+- The residual offset can reach the 0.5 mV stretch limit for a seed whose untrimmed offset sits
+  just below the mid-code step, where the DAC's DNL is largest (doc/design_review.rst, R26).
+- The threshold noise is an estimate from .noise and kT/C, because ngspice has no periodic noise
+  analysis.
