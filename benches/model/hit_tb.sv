@@ -16,10 +16,9 @@ module hit_tb;
   parameter real VARM     = 20e-3;  // V
 
   // TIMING
-  // the same instants as benches/include/channel_bench.inc with tramp = 1 us, tpre = 100 us
+  // The instants of benches/include/channel_bench.inc with tramp = 1 us and tpre = 100 us: por_n
+  // rises 10 us after the first clock period that ends past 111 us.
   localparam realtime TCLK      = 50_000.0;
-  localparam realtime TSETTLED  = 11_000.0;
-  localparam realtime TPRE      = 100_000.0;
   localparam realtime TPOR      = 160_000.0;
   localparam realtime TARM      = TPOR + 9 * TCLK;
   localparam realtime TINT      = TARM + TCLK + 5_000.0;

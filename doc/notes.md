@@ -257,7 +257,7 @@ unknown output.
 
 Once the trim DAC had its half-step cell, every operating point of the latch_decision bench at
 ss_cold fell back to a transient one, and code 63 no longer mirrored code 0 (0.612 and 0.628 V on
-the outputs where 0.522 and 0.624 V were due). The bench's own check voided the run. No node floats
+the outputs where 0.522 and 0.624 V were due, schematic). The bench's own check voided the run. No node floats
 in that bench, so it now takes gmin of 1e-12 instead of the project's 1e-15, and every operating
 point converges again at tt and ss_cold. th follows the bits at the end codes there, so the end
 codes are exact mirrors.
@@ -265,7 +265,8 @@ codes are exact mirrors.
 ## Model later than the transistors at 2 pA
 
 The model's hit at 2 pA comes one or two clocks after the transistors' at every corner (+1.8% at
-tt before the half step, model bench). In the transistor run at tt, elec fell 20.07 mV between
+tt before the half step, model bench). In the bench's 2 pA hit deck at tt (extracted core, before
+the half step), elec fell 20.07 mV between
 100 us and 5650 us after rst_n rose, where 2 pA on the 0.5629 pF of the charge step gives 19.72 mV,
 and eref followed by its pull only. The extra 0.35 mV is a current of about 32 fA, or a capacitance
 1.6% smaller than the charge step reads. At zero flux the differential leakage over 500 us is only
@@ -278,5 +279,7 @@ With the patch trim_steering_crossed applied, the model bench's offset deck at t
 and a residual of +14.608 mV (untrimmed +0.464 mV), where the design gives code 32 and -0.176 mV, so
 the fitted step turns to -0.45 mV. The bench's 50 pA and 2 pA hit decks then end before the hit,
 because their windows reach 26 mV of drop and the threshold is now about 34 mV, and the command stops
-with an error. The fault is therefore caught by function_tt, whose func deck runs long enough to show
-thresholds up to 41 mV, and not by the model row.
+with an error. The fault is therefore aimed at function_tt and not at the model row. Its first run
+was not counted as caught either: the func deck ended 1.4 ms after rst_n rose, saw no hit, and a
+run that prints no figure does not turn a row from pass to fail. The func deck now runs 2.6 ms, which
+shows thresholds up to 41 mV at ss_cold, and the fault reads 34.8 mV at tt (faults check in CI).
