@@ -12,7 +12,7 @@ CONFIGS        := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # the whole channel at tt: calibration, hit time at both fluxes, offset before and after trim
 all: channel
 
-channel: cosim
+channel: cosim layout
 	$(SIGNOFF) sim $(SIGNOFF_CONFIG) hit --corner tt
 	$(SIGNOFF) sim $(SIGNOFF_CONFIG) offset --corner tt --samples 0
 
@@ -36,36 +36,52 @@ clean:
 	rm -rf $(BUILD_DIR)
 
 # LAYOUT
-# The core's GDS, drawn by layout/kokil_core.py with KLayout's Python module; signoff/kokil_core.toml
-# reads it from build/gds. layout-png redraws the picture in doc/.
+# The core's and the bias's GDS, drawn by layout/kokil_core.py and layout/kokil_bias.py with KLayout's
+# Python module; signoff/kokil_core.toml and signoff/kokil_bias.toml read them from build/gds. The
+# bias is drawn with the core's rows and spines, so it follows kokil_core.py too. layout-png and
+# bias-layout-png redraw the pictures in doc/.
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CORE_GDS      := $(BUILD_DIR)/gds/kokil_core.gds
+BIAS_GDS      := $(BUILD_DIR)/gds/kokil_bias.gds
 
-.PHONY: layout layout-png
+.PHONY: layout layout-png bias-layout-png
 
-layout: $(CORE_GDS)
+layout: $(CORE_GDS) $(BIAS_GDS)
 
 $(CORE_GDS): layout/kokil_core.py
 	@mkdir -p $(dir $@)
 	$(LAYOUT_PYTHON) layout/kokil_core.py $@
 
+$(BIAS_GDS): layout/kokil_bias.py layout/kokil_core.py
+	@mkdir -p $(dir $@)
+	$(LAYOUT_PYTHON) layout/kokil_bias.py $@
+
 layout-png: $(CORE_GDS)
 	$(LAYOUT_PYTHON) layout/kokil_core.py $(CORE_GDS) --png doc/kokil_core_layout.png
 
+bias-layout-png: $(BIAS_GDS)
+	$(LAYOUT_PYTHON) layout/kokil_bias.py $(BIAS_GDS) --png doc/kokil_bias_layout.png
+
 # MISMATCH RECORD
-# 100 seeds of the offset bench at tt on the schematics, four runs at a time, outside make test.
+# 100 seeds of the offset bench on the extracted netlists at each corner of MISMATCH_CORNERS, one
+# corner after the other, four runs at a time, outside make test.
 # signoff sim exits 1 when a seed misses a row, and the record lists such seeds, so that status
 # does not stop the record. The record itself fails on any seed that printed no figures.
-MISMATCH_DIR   := $(BUILD_DIR)/mismatch
-MISMATCH_SEEDS := 100
+MISMATCH_DIR     := $(BUILD_DIR)/mismatch
+MISMATCH_SEEDS   ?= 100
+MISMATCH_CORNERS ?= tt ff_hot
+MISMATCH_JOBS    := 4
 
 .PHONY: mismatch
 
-mismatch: cosim
-	$(SIGNOFF) sim $(SIGNOFF_CONFIG) offset --corner tt --schematic --samples $(MISMATCH_SEEDS) -j 4 \
-		--out $(MISMATCH_DIR) || echo "mismatch: signoff sim ended with an error, see the record"
-	$(PYTHON) benches/mismatch_record.py $(MISMATCH_DIR) --seeds $(MISMATCH_SEEDS) \
-		--write doc/mismatch.md --plot doc/offset_histogram.png
+mismatch: cosim layout
+	@for corner in $(MISMATCH_CORNERS); do \
+		echo "$(SIGNOFF) sim $(SIGNOFF_CONFIG) offset --corner $$corner --samples $(MISMATCH_SEEDS) -j $(MISMATCH_JOBS) --out $(MISMATCH_DIR)/$$corner"; \
+		$(SIGNOFF) sim $(SIGNOFF_CONFIG) offset --corner $$corner --samples $(MISMATCH_SEEDS) -j $(MISMATCH_JOBS) \
+			--out $(MISMATCH_DIR)/$$corner || echo "mismatch: signoff sim at $$corner ended with an error, see the record"; \
+	done
+	$(PYTHON) benches/mismatch_record.py $(addprefix $(MISMATCH_DIR)/,$(MISMATCH_CORNERS)) --seeds $(MISMATCH_SEEDS) \
+		--jobs $(MISMATCH_JOBS) --write doc/mismatch.md --plot doc/offset_histogram.png
 
 # FLOW
 # The calibration logic through the stock OpenROAD flow on sky130hd, into build/flow.

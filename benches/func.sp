@@ -1,8 +1,7 @@
 kokil-hit whole channel, calibration and one hit at 10 pA
 
 * PARAMETERS
-* The run shows thresholds up to 41 mV at ss_cold, so a search that ends on an end code still
-* gives a figure.
+* The run shows thresholds up to 25 mV at the largest node, above the row's 23 mV.
 .param tramp = 1u
 .param tpre = 100u
 .param iflux = 10p
@@ -11,15 +10,21 @@ kokil-hit whole channel, calibration and one hit at 10 pA
 .param varm = 20m
 .param window = 0
 .param integrate = 1
-.param tstop = {tint + 2.6m}
+.param tstop = {tint + 1.6m}
 
 * FIXTURE
 .include "benches/include/channel_bench.inc"
 xcal clk por_n hit t0 t1 t2 t3 t4 t5 cal_done cal_sat vbench 0 cal_logic
 
 .control
-save v(elec) v(eref) v(rst_n) v(clk) v(hit) v(por_n) v(cal_done) v(cal_sat) i(viflux) i(vidd)
+* The run ends two falling clock edges after the hit, which show the dips of hit and rst_n.
+save v(elec) v(eref) v(rst_n) v(clk) v(hit) v(por_n) v(cal_done) v(cal_sat) i(viflux) i(vidd) v(hit_late)
+stop when v(hit_late) > 0.9
 run
+let tend = time[length(time) - 1] + 2 * 50u
+delete all
+stop when time > $&tend
+resume
 rusage time
 set wr_singlescale
 set wr_vecnames

@@ -1,7 +1,7 @@
 kokil-hit whole channel, hit time against C * 20 mV / I
 
 * PARAMETERS
-* The run ends 30% past C * 20 mV / I at the largest node of the corners, 0.63 pF.
+* The run ends 30% past C * 20 mV / I at 0.65 pF, above the largest node of the corners.
 .param tramp = 1u
 .param tpre = 100u
 .param iflux = 10p
@@ -10,14 +10,16 @@ kokil-hit whole channel, hit time against C * 20 mV / I
 .param varm = 20m
 .param window = 1
 .param integrate = 1
-.param tstop = {tint + 1.3 * 0.63p * 20m / iflux + 2 * tclk}
+.param tstop = {tint + 1.3 * 0.65p * 20m / iflux + 2 * tclk}
 
 * FIXTURE
 .include "benches/include/channel_bench.inc"
 xcal clk por_n hit t0 t1 t2 t3 t4 t5 cal_done cal_sat vbench 0 cal_logic
 
 .control
-save v(elec) v(eref) v(rst_n) v(clk) v(hit) i(viflux) i(vqtest) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
+* tstop only bounds a late hit, and the run ends at the hit.
+save v(elec) v(eref) v(rst_n) v(clk) v(hit) i(viflux) i(vqtest) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(hit_late)
+stop when v(hit_late) > 0.9
 run
 rusage time
 set wr_singlescale

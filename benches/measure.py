@@ -8,6 +8,8 @@ import sys
 from pathlib import Path
 
 CLOCK_PERIOD = 50e-6
+CLOCK_CLEARANCE = 1e-6    # s, least time between a node reading and a clock edge
+DIP_WINDOW = 0.2e-6       # s after a falling clock edge, where the dip on hit and rst_n lies
 SEARCH_SPREAD = 0.15e-3   # V, widest span of levels read both ways that still gives one trip
 SEARCH_LINE = re.compile(r"^search phase=(\w+) vd=(\S+) hit=(\S+)\s*$")
 
@@ -120,6 +122,22 @@ def check_hit_low(table, vdd, instant):
         raise MeasureError(f"hit is high ({level:.3f} V) at the rst_n edge, {instant * 1e6:.2f} us")
 
 
+def clock_edges(table, vdd):
+    time, clk = column(table, "time"), column(table, "v(clk)")
+    return sorted(crossings(time, clk, vdd / 2, True) + crossings(time, clk, vdd / 2, False))
+
+
+def check_clear_of_clock(table, vdd, *instants, clearance=CLOCK_CLEARANCE):
+    """The latch kicks both floating nodes for about a microsecond after each rising clock edge,
+    so a node reading closer than that to an edge fails."""
+    edges = clock_edges(table, vdd)
+    for instant in instants:
+        near = [edge for edge in edges if abs(edge - instant) < clearance - 1e-9]
+        if near:
+            raise MeasureError(f"the reading at {instant * 1e6:.2f} us lies {abs(near[0] - instant) * 1e6:.2f} us"
+                               f" from the clock edge at {near[0] * 1e6:.2f} us")
+
+
 def differential(table, instant):
     time = column(table, "time")
     return value_at(time, column(table, "v(elec)"), instant) - value_at(time, column(table, "v(eref)"), instant)
@@ -137,18 +155,27 @@ def hit_edge(table, vdd):
     return start, hits[0]
 
 
-def threshold(table, vdd):
-    """Electrode drop, V(elec) - V(eref), from the rst_n edge to the clock edge that flags the hit."""
-    start, hit = hit_edge(table, vdd)
+def decision_reading(table, vdd, start, hit):
+    """1 us before the rising clock edge that flags the hit."""
     clocks = crossings(column(table, "time"), column(table, "v(clk)"), vdd / 2, True, start=start, stop=hit)
     if not clocks:
         raise MeasureError("no clock edge between the rst_n edge and the hit")
-    return {"threshold_mv": (differential(table, start) - differential(table, clocks[-1])) * 1e3,
+    return clocks[-1] - CLOCK_CLEARANCE
+
+
+def threshold(table, vdd):
+    """Electrode drop, V(elec) - V(eref), from the rst_n edge to 1 us before the clock edge that
+    flags the hit."""
+    start, hit = hit_edge(table, vdd)
+    end = decision_reading(table, vdd, start, hit)
+    check_clear_of_clock(table, vdd, start, end)
+    return {"threshold_mv": (differential(table, start) - differential(table, end)) * 1e3,
             "hit_us": (hit - start) * 1e6}
 
 
 def node_capacitance(table, vdd):
-    """C from the charge step of the test pulse, taken while the node floats before the integration."""
+    """C of elec alone from the charge step of the test pulse, taken while both nodes float before
+    the integration, and the charge over the change of elec - eref beside it."""
     time, pulse = column(table, "time"), column(table, "i(vqtest)")
     peak = max(abs(value) for value in pulse)
     if peak == 0:
@@ -158,17 +185,21 @@ def node_capacitance(table, vdd):
     before, after = time[max(first - 1, 0)], time[min(last + 1, len(time) - 1)]
     charge = sum((time[index] - time[index - 1]) * (pulse[index] + pulse[index - 1]) / 2
                  for index in range(max(first, 1), last + 2) if index < len(time))
+    check_clear_of_clock(table, vdd, before, after)
     elec = column(table, "v(elec)")
     step = value_at(time, elec, before) - value_at(time, elec, after)
     if step * charge <= 0:
         raise MeasureError("the electrode did not move with the charge pulse")
-    return abs(charge) / abs(step)
+    step_diff = differential(table, before) - differential(table, after)
+    if step_diff * charge <= 0:
+        raise MeasureError("elec - eref did not move with the charge pulse")
+    return abs(charge) / abs(step), abs(charge) / abs(step_diff)
 
 
 def hit_error(table, vdd, drop=20e-3):
     """Hit time against C * 20 mV / I, with C from the charge step and I from the flux source."""
     start, hit = hit_edge(table, vdd)
-    capacitance = node_capacitance(table, vdd)
+    capacitance, capacitance_diff = node_capacitance(table, vdd)
     time, flux = column(table, "time"), column(table, "i(viflux)")
     window = [value for instant, value in zip(time, flux) if start <= instant <= hit]
     current = abs(sum(window) / len(window))
@@ -176,23 +207,55 @@ def hit_error(table, vdd, drop=20e-3):
         raise MeasureError("no flux current")
     ideal = capacitance * drop / current
     return {"err_pct": 100 * ((hit - start) / ideal - 1), "c_node_pf": capacitance * 1e12,
+            "c_diff_pf": capacitance_diff * 1e12,
             "hit_us": (hit - start) * 1e6, "ideal_us": ideal * 1e6, "iflux_pa": current * 1e12,
             "eref_pull_pct": eref_pull(table, vdd)}
 
 
 def eref_pull(table, vdd, settle=10e-6):
     """Fall of the floating eref as a share of the fall of elec, from 10 us after the rst_n edge
-    to the clock edge that flags the hit, so the reset pedestal stays out of it."""
+    to 1 us before the clock edge that flags the hit, so the reset pedestal stays out of it."""
     start, hit = hit_edge(table, vdd)
-    time = column(table, "time")
-    clocks = crossings(time, column(table, "v(clk)"), vdd / 2, True, start=start + settle, stop=hit)
-    if not clocks:
+    first, end = start + settle, decision_reading(table, vdd, start, hit)
+    if end <= first:
         raise MeasureError("no clock edge between the settled integration and the hit")
+    check_clear_of_clock(table, vdd, first, end)
+    time = column(table, "time")
     elec, eref = column(table, "v(elec)"), column(table, "v(eref)")
-    fall = value_at(time, elec, start + settle) - value_at(time, elec, clocks[-1])
+    fall = value_at(time, elec, first) - value_at(time, elec, end)
     if fall <= 0:
         raise MeasureError("elec did not fall during the integration")
-    return 100 * (value_at(time, eref, start + settle) - value_at(time, eref, clocks[-1])) / fall
+    return 100 * (value_at(time, eref, first) - value_at(time, eref, end)) / fall
+
+
+def edge_dips(table, vdd, name, start, falling=True, window=DIP_WINDOW):
+    """Largest dip of a high signal below its level just before each clock edge after start,
+    within window of the edge. Edges at which the signal is low are passed over."""
+    time, values = column(table, "time"), column(table, name)
+    clk = column(table, "v(clk)")
+    edges = crossings(time, clk, vdd / 2, not falling, start=start)
+    edges = [edge for edge in edges if edge + window <= time[-1] and edge - window >= time[0]]
+    dips = []
+    for edge in edges:
+        level = value_at(time, values, edge - window)
+        if level < vdd / 2:
+            continue
+        inside = [value for instant, value in zip(time, values) if edge <= instant <= edge + window]
+        lowest = min(inside + [value_at(time, values, edge), value_at(time, values, edge + window)])
+        dips.append((level - lowest, lowest))
+    if not dips:
+        raise MeasureError(f"{name} is never high at a clock edge after {start * 1e6:.2f} us")
+    return max(dips)
+
+
+def edge_coupling(table, vdd, input_high=0.7):
+    """Dips of hit and rst_n at the falling clock edges of the integration, when the logic samples
+    hit, with the margin that the lowest hit keeps above the logic's input threshold."""
+    start = integration_edge(table, vdd)
+    hit_dip, hit_lowest = edge_dips(table, vdd, "v(hit)", start)
+    reset_dip, reset_lowest = edge_dips(table, vdd, "v(rst_n)", start)
+    return {"hit_dip_mv": hit_dip * 1e3, "hit_margin_v": hit_lowest - input_high * vdd,
+            "rst_dip_mv": reset_dip * 1e3, "rst_lowest_v": reset_lowest}
 
 
 def quiet(table, vdd):
@@ -202,6 +265,7 @@ def quiet(table, vdd):
     time = column(table, "time")
     hits = crossings(time, column(table, "v(hit)"), vdd / 2, True, start=start)
     end = time[-1]
+    check_clear_of_clock(table, vdd, start, end)
     elec, eref = column(table, "v(elec)"), column(table, "v(eref)")
     common = [(value_at(time, elec, instant) + value_at(time, eref, instant)) / 2 for instant in (start, end)]
     return {"hits": len(hits), "cm_drift_mv": (common[1] - common[0]) * 1e3,
@@ -276,7 +340,7 @@ def figures(bench, folder, vdd):
     folder = Path(folder)
     table = read_table(folder / f"{bench}.dat")
     if bench == "func":
-        return threshold(table, vdd)
+        return {**threshold(table, vdd), **edge_coupling(table, vdd)}
     if bench == "hit":
         return {**hit_error(table, vdd), **threshold(table, vdd)}
     if bench == "quiet":

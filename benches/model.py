@@ -28,7 +28,7 @@ PEDESTAL_SETTLE = 10e-6   # s, as in the pedestal deck
 
 RUNS = {
     "offset": ("benches/offset.sp", {}),
-    "pedestal": ("benches/pedestal.sp", {"tstop": f"{{tint + {LEAK_WINDOW + 2 * PEDESTAL_SETTLE:g}}}"}),
+    "pedestal": ("benches/pedestal.sp", {"tstop": f"{{tint + {LEAK_WINDOW + 1.5 * PEDESTAL_SETTLE:g}}}"}),
     "charge": ("benches/hit.sp", {"iflux": f"{PARAMETER_FLUX:g}"}),
     "hit": ("benches/hit.sp", {"iflux": f"{MODEL_FLUX:g}"}),
 }
@@ -109,14 +109,16 @@ def printed(log, name):
 
 # PARAMETERS
 
-def leakage(table, vdd, capacitance, settle=PEDESTAL_SETTLE):
-    """Differential leakage out of elec, from the slope of elec - eref at zero flux between the
-    settled pedestal and the end of the run."""
+def leakage(table, vdd, capacitance, settle=PEDESTAL_SETTLE, window=LEAK_WINDOW):
+    """Differential leakage out of elec, from the slope of elec - eref at zero flux over window
+    from the settled pedestal. Both readings lie a whole number of clock periods apart, so the
+    latch's kicks come alike into both."""
     start = measure.integration_edge(table, vdd) + settle
     time, diff = measure.column(table, "time"), measure.column(table, "v(diff)")
-    end = time[-1]
-    if end - start < 10 * settle:
-        raise MeasureError(f"the zero-flux window is only {(end - start) * 1e6:.1f} us")
+    end = start + window
+    if end > time[-1]:
+        raise MeasureError(f"the zero-flux window is only {(time[-1] - start) * 1e6:.1f} us, not {window * 1e6:.0f} us")
+    measure.check_clear_of_clock(table, vdd, start, end)
     slope = (measure.value_at(time, diff, end) - measure.value_at(time, diff, start)) / (end - start)
     return -capacitance * slope
 

@@ -94,12 +94,32 @@ def check_contributions(values, name):
         raise NoiseError(f"{name}: the output noise is zero")
 
 
-def bias_resistor_noise(values):
-    """Output noise power of the poly resistors in kokil_bias, which must not be silent."""
+def shorted_bias_resistors(netlist_text):
+    """Resistors of kokil_bias with both ends on one net. The drawn bias has dummy strips so tied,
+    and they can make no noise."""
+    inside, found = False, set()
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "kokil_bias"
+        elif head == ".ends":
+            inside = False
+        elif inside and len(words) >= 4 and words[1] == words[2] \
+                and any(word.lower().startswith("sky130_fd_pr__res_") for word in words[3:]):
+            found.add(head)
+    return found
+
+
+def bias_resistor_noise(values, shorted=frozenset()):
+    """Output noise power of the poly resistors in kokil_bias, which must not be silent, less the
+    shorted dummies."""
     devices = {}
     for key, value in values.items():
         match = BIAS_RESISTOR.match(key)
-        if match and match[2] is None:
+        if match and match[2] is None and match[1].split(".")[2] not in shorted:
             devices[match[1]] = value
     if not devices:
         raise NoiseError("no noise contribution of the bias resistors in the .noise output")
@@ -229,7 +249,7 @@ def estimate(settings):
     check_contributions(contributions, "preamp")
     if not math.isclose(contributions["onoise_total"], preamp["preamp_out_v2"], rel_tol=1e-3):
         raise NoiseError("preamp: the contributions file and the log disagree on onoise_total")
-    resistors_v2 = bias_resistor_noise(contributions)
+    resistors_v2 = bias_resistor_noise(contributions, shorted_bias_resistors(Path(netlist).read_text(errors="replace")))
 
     # LATCH
     log = simulate(folder, "latch", write_deck("latch.sp", header, netlist, {

@@ -35,7 +35,7 @@ set wr_vecnames
 wrdata offset.dat v(por_n) v(cal_done) v(rst_n) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
 
 * DECISIONS
-* Each level is read just before the rising clock edge that evaluates it, and the decision
+* Each level is read 1 us before the rising clock edge that evaluates it, and the decision
 * just before the falling edge that samples it.
 let half = v(por_n)[length(time) - 1] / 2
 let vdiff = v(elec) - v(eref)
@@ -49,7 +49,7 @@ while k lt 22
     set phase = trimmed
     let tedge = tpor + 465u + 50u * (k - 11)
   end
-  let tlevel = tedge - 0.5u
+  let tlevel = tedge - 1u
   let tdecide = tedge + 24u
   meas tran vd find vdiff at=$&tlevel
   meas tran decision find v(hit) at=$&tdecide

@@ -16,12 +16,12 @@ kokil-hit whole channel, differential move 10 us after reset opens at zero flux
 xcal clk por_n hit t0 t1 t2 t3 t4 t5 cal_done cal_sat vbench 0 cal_logic
 
 .control
-save v(diff) v(rst_n)
+save v(diff) v(rst_n) v(clk)
 run
 rusage time
 set wr_singlescale
 set wr_vecnames
-wrdata pedestal.dat v(diff) v(rst_n)
+wrdata pedestal.dat v(diff) v(rst_n) v(clk)
 
 * PEDESTAL
 * from 0.5 us before the rst_n edge to 10 us after it

@@ -16,12 +16,12 @@ kokil-hit whole channel, 5 ms at zero flux
 xcal clk por_n hit t0 t1 t2 t3 t4 t5 cal_done cal_sat vbench 0 cal_logic
 
 .control
-save v(elec) v(eref) v(rst_n) v(hit)
+save v(elec) v(eref) v(rst_n) v(hit) v(clk)
 run
 rusage time
 set wr_singlescale
 set wr_vecnames
-wrdata quiet.dat v(elec) v(eref) v(rst_n) v(hit)
+wrdata quiet.dat v(elec) v(eref) v(rst_n) v(hit) v(clk)
 .endc
 
 .end

@@ -29,6 +29,17 @@ xref7 stack6 vbn stack7 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.5
 xref8 stack7 vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbleed tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* START-UP LEG COPIES
+* An extracted bias has its devices renumbered, so the leg's current is read from copies of
+* xmkick and xmstart outside it. Their terminals follow the bias's nodes through B sources,
+* which load none of them. The copy's well is on vdd ahead of vsense, so ibias_ua stays the
+* bias's own.
+bcopy_vbn copy_vbn 0 v=v(vbn)
+bcopy_vbp copy_vbp 0 v=v(xbias.vbp)
+bcopy_kick copy_kick 0 v=v(xbias.kick)
+xcopy_kick copy_kick copy_vbn copy_vbp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcopy_start copy_vbp copy_kick 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * ANALYSIS
 * Gear integration, because the trapezoidal rule leaves a sample-to-sample ringing
 * of 0.6% on the tail current after the fast ramp.
@@ -36,7 +47,7 @@ xbleed tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2
 .tran 10n {tramp+400u} 0 0.2u
 
 .control
-save v(vdd) v(xbias.vbp) v(xbias.src) i(vmeas) i(vsense) @m.xbias.xmkick.msky130_fd_pr__pfet_01v8[id] @m.xbias.xmstart.msky130_fd_pr__nfet_01v8[id]
+save v(vdd) v(xbias.vbp) v(xbias.src) v(xbias.kick) i(vmeas) i(vsense) @m.xcopy_kick.msky130_fd_pr__pfet_01v8[id] @m.xcopy_start.msky130_fd_pr__nfet_01v8[id]
 run
 rusage time
 
@@ -50,10 +61,11 @@ wrdata startup.dat v(vdd) iref
 let last = length(time) - 1
 let iref_ua = 1e6*iref[last]
 let ibias_ua = 1e6*i(vsense)[last]
-let startup_na = 1e9*(abs(@m.xbias.xmkick.msky130_fd_pr__pfet_01v8[id][last]) + abs(@m.xbias.xmstart.msky130_fd_pr__nfet_01v8[id][last]))
+let startup_na = 1e9*(abs(@m.xcopy_kick.msky130_fd_pr__pfet_01v8[id][last]) + abs(@m.xcopy_start.msky130_fd_pr__nfet_01v8[id][last]))
+let kick_mv = 1e3*v(xbias.kick)[last]
 let vbp_v = v(xbias.vbp)[last]
 let degeneration_mv = 1e3*v(xbias.src)[last]
-print iref_ua ibias_ua startup_na vbp_v degeneration_mv
+print iref_ua ibias_ua startup_na kick_mv vbp_v degeneration_mv
 .endc
 
 .end

@@ -21,11 +21,11 @@ run
 rusage time
 
 * DIFFERENTIAL MOVE
-* from 1 us before the step, 100 us after the rst_n edge, to 20 us after it
+* from 1 us before the step, 90 us after the rst_n edge, to 20 us after it
 let half = v(rst_n)[length(time) - 1] / 2
 meas tran topen when v(rst_n)=$&half rise=1
-let tbefore = topen + 99u
-let tafter = topen + 120u
+let tbefore = topen + 89u
+let tafter = topen + 110u
 meas tran before find v(diff) at=$&tbefore
 meas tran after find v(diff) at=$&tafter
 meas tran common_before find v(common) at=$&tbefore

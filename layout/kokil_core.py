@@ -34,10 +34,17 @@ TRACK_PITCH = 0.5      # met2 tracks, 0.3 wide
 SPINE_PITCH = 0.9      # met3 spines, 0.4 wide
 M4_PITCH = 0.9         # met4 lines above the stack, 0.4 wide
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("kokil_core")
+layout = top = None
 _index = {}
+
+
+def start(name):
+    """A new layout with the top cell that the drawing helpers below draw into."""
+    global layout, top, _index
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(name)
+    _index = {}
 
 
 def snap(value):
@@ -863,6 +870,7 @@ def draw_capacitors(stack_top, xs, bus_low):
 
 
 def main(path, png=None):
+    start("kokil_core")
     rows = dac_rows() + latch_rows() + preamp_rows() + sense_rows()
     top_nets = {}
     for level, net, x in top_points():

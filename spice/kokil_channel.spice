@@ -8,7 +8,7 @@ xcore elec eref vpre vpref rst_n clk t0 t1 t2 t3 t4 t5 th hit vbn vdd vss kokil_
 xbias vbn vdd vss kokil_bias
 
 * WIRE LOADS, BIAS
-* vbn runs along the column to the core
+* Core and bias are drawn. vbn runs along the column between them and stays an estimate.
 cwvbn vbn vss 15f
 
 .ends kokil_channel

@@ -8,20 +8,24 @@
 * TIMING
 * Clock edges rise at 25 us and every 50 us after, so every falling edge lies on a multiple of
 * the period. por_n rises 10 us into a low phase, 100 us or more after the bias has settled.
+* The integration opens 5 us after a falling edge, off the clock grid, because the latch kicks
+* both floating nodes for about a microsecond after each rising edge.
 .param tclk = 50u
 .param vpre = 0.95
 .param tsettled = {tramp + 10u}
 .param tpor = {tclk * ceil((tsettled + tpre) / tclk) + 10u}
 .param tarm = {tpor + 9 * tclk}
-.param tint = {tarm + tclk + 5u}
-.param tstep = {tint + 100u}
+.param tcopen = {tarm + tclk}
+.param tint = {tcopen + 2 * tclk - 5u}
+.param tstep = {tint + 90u}
 
 * C WINDOW
-* With window = 1 the nodes float for 60 us before calibration, and a 10 us charge pulse
-* measures C apart from the run that it judges.
-.param tcopen = {tsettled + 10u}
-.param tcpulse = {tcopen + 20u}
-.param tcclose = {tcopen + 60u}
+* With window = 1 the nodes float for 20 us after calibration, with vpref already 20 mV low, and
+* a 10 us charge pulse sweeps elec - eref from +20 mV towards zero as a hit does. The pulse ends
+* 2.8 us before the next rising clock edge. The flux starts once the window has closed.
+.param tcpulse = {tcopen + 2u}
+.param tcclose = {tcopen + 20u}
+.param tflux = {tcclose + 5u}
 
 * SUPPLIES
 * The channel supply carries a step for the supply-coupling run (dstep, 0 elsewhere).
@@ -53,10 +57,10 @@ xbpor por_src 0 0 vbench vbench por_n sky130_fd_sc_hd__buf_2
 xbrst rst_src 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2
 
 * ELECTRODE
-* Current out of elec from the arm instant, 5 fF to the substrate and 20 fF to the protective
+* Current out of elec from tflux, 5 fF to the substrate and 20 fF to the protective
 * metal on vdd. The dummy in kokil_core uses the same two elements.
 viflux elec flux_node 0
-iflux flux_node 0 pwl(0 0 {tarm} 0 {tarm + 1u} {iflux})
+iflux flux_node 0 pwl(0 0 {tflux} 0 {tflux + 1u} {iflux})
 xcelsub elec 0 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
 xcelpm vdd elec sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
 
@@ -68,7 +72,8 @@ iqtest qtest_node 0 pulse(0 {qtest / 10u} {tcpulse} 100n 100n {10u - 100n} 1)
 * The two blocks of kokil_channel and its vbn load are placed here rather than kokil_channel
 * itself. signoff renames the inner nodes of an extracted cell (xcore.xlatch.q becomes
 * xcore.xlatch_q) only where the deck places that cell. tests/unit/test_channel_placement.py
-* holds these lines to spice/kokil_channel.spice.
+* holds these lines to spice/kokil_channel.spice. Both blocks are drawn and extracted, and the
+* vbn wire between them is the one estimate left, 15 fF.
 xcore elec eref vpre vpref rst_n clk t0 t1 t2 t3 t4 t5 th hit vbn vdd_channel 0 kokil_core
 xbias vbn vdd_channel 0 kokil_bias
 cwvbn vbn 0 15f
@@ -88,6 +93,12 @@ bcommon common 0 v = (v(elec) + v(eref)) / 2
 * The SR latch has no reset input, so it starts from a defined state.
 .ic v(xcore.xlatch.q)=0
 
+* HIT AFTER THE OPENING
+* 1 once hit is high after rst_n has opened the integration, for the decks that stop at the hit
+bhitlate hit_late 0 v = (time > {tint}) * v(hit) / {vdd}
+
 * ANALYSIS
 * Steps of 1 us or more let the latch settle on the wrong side, so the largest step is 500 ns.
+* KLU takes a sixth off the run time of these transients.
+.option klu
 .tran 100n {tstop} 0 500n

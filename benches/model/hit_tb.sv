@@ -21,7 +21,7 @@ module hit_tb;
   localparam realtime TCLK      = 50_000.0;
   localparam realtime TPOR      = 160_000.0;
   localparam realtime TARM      = TPOR + 9 * TCLK;
-  localparam realtime TINT      = TARM + TCLK + 5_000.0;
+  localparam realtime TINT      = TARM + 3 * TCLK - 5_000.0;
 
   logic       clk = 1'b0;
   logic       por_n = 1'b0;

@@ -27,11 +27,12 @@ def clock(instant):
 
 
 def channel_run(drop_rate=20.0, threshold=20e-3, start=210e-6, calibration_edge=True,
-                pulse=None, end=3e-3, step=0.5e-6, capacitance=0.5e-12, pull=0.0):
+                pulse=None, end=3e-3, step=0.5e-6, capacitance=0.5e-12, pull=0.0, window_pull=0.0):
     """A channel as the benches see it: a falling electrode, a latch that flags at the clock edge.
 
     pulse = (first, last, charge) adds a trapezoidal charge step while the node floats before
-    the integration, with rst_n high from 2 us before it until 150 us."""
+    the integration, with rst_n high from 2 us before it until 150 us. eref follows the fall of
+    elec by window_pull there, and by pull during the integration."""
     time, elec, eref, reset, clk, hit, flux, qtest = [], [], [], [], [], [], [], []
     decided, level, charge, previous = False, 0.0, 0.0, 0.0
     instant = 0.0
@@ -51,6 +52,8 @@ def channel_run(drop_rate=20.0, threshold=20e-3, start=210e-6, calibration_edge=
         else:
             node = 1.0
         reference = 1.0 - 20e-3 - (pull * drop_rate * (instant - start) if integrating else 0.0)
+        if window and not integrating:
+            reference -= window_pull * charge / capacitance
         if clock(instant) > 0 and clock(instant - step) == 0:
             if calibration_edge and 50e-6 < instant < 130e-6:
                 level = VDD - level
@@ -129,14 +132,19 @@ class Edges(unittest.TestCase):
 
 class Threshold(unittest.TestCase):
     def test_known_threshold(self):
-        # 20 V/s from 210 us: the drop passes 20 mV at 1.21 ms, the next clock edge is 1.225 ms
+        # 20 V/s from 210 us: the drop passes 20 mV at 1.21 ms, the next clock edge is 1.225 ms,
+        # and the drop is read 1 us before it
         figures = measure.threshold(channel_run(), VDD)
-        self.assertAlmostEqual(figures["threshold_mv"], 20.3, delta=0.02)
+        self.assertAlmostEqual(figures["threshold_mv"], 20.28, delta=0.005)
         self.assertAlmostEqual(figures["hit_us"], 1015, delta=1)
 
     def test_lower_threshold_is_seen(self):
         figures = measure.threshold(channel_run(threshold=10e-3), VDD)
-        self.assertAlmostEqual(figures["threshold_mv"], 10.3, delta=0.02)
+        self.assertAlmostEqual(figures["threshold_mv"], 10.28, delta=0.005)
+
+    def test_integration_opening_on_a_clock_edge_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.threshold(channel_run(start=225e-6), VDD)
 
     def test_calibration_edges_before_reset_are_ignored(self):
         with_edges = measure.threshold(channel_run(calibration_edge=True), VDD)
@@ -145,11 +153,11 @@ class Threshold(unittest.TestCase):
 
     def test_recorded_case_with_calibration_edge(self):
         # rst_n crosses 0.9 V at 665.0 us and hit at 1875.0 us, read off the trace. The hit edge
-        # at 25 us belongs to the calibration and must not count.
+        # at 25 us belongs to the calibration and must not count. The drop is read at 1874 us.
         table = measure.read_table(CASES / "hit_after_calibration.dat")
         figures = measure.threshold(table, 1.8)
         self.assertAlmostEqual(figures["hit_us"], 1210.0, delta=0.5)
-        self.assertAlmostEqual(figures["threshold_mv"], 20.75, delta=0.05)
+        self.assertAlmostEqual(figures["threshold_mv"], 20.73, delta=0.05)
 
     def test_hit_high_at_reset_edge_fails(self):
         table = channel_run()
@@ -165,20 +173,90 @@ class Threshold(unittest.TestCase):
 class HitTime(unittest.TestCase):
     def test_known_error(self):
         # a 50 fC step over 0.5 pF, then 10 pA (20 V/s): ideal 1000 us, flagged 1015 us after reset
-        table = channel_run(pulse=(100e-6, 102e-6, 50e-15))
+        table = channel_run(pulse=(105e-6, 107e-6, 50e-15))
         figures = measure.hit_error(table, VDD)
         self.assertAlmostEqual(figures["c_node_pf"], 0.5, delta=0.005)
+        self.assertAlmostEqual(figures["c_diff_pf"], 0.5, delta=0.005)
         self.assertAlmostEqual(figures["err_pct"], 1.5, delta=0.2)
 
+    def test_capacitance_from_elec_alone(self):
+        # eref follows 5% of the step: C from elec stays 0.5 pF, the charge over the change of
+        # elec - eref reads 0.5 / 0.95 pF
+        figures = measure.hit_error(channel_run(pulse=(105e-6, 107e-6, 50e-15), window_pull=0.05), VDD)
+        self.assertAlmostEqual(figures["c_node_pf"], 0.5, delta=0.005)
+        self.assertAlmostEqual(figures["c_diff_pf"], 0.5263, delta=0.005)
+
+    def test_charge_step_on_a_clock_edge_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.hit_error(channel_run(pulse=(100e-6, 102e-6, 50e-15)), VDD)
+
     def test_known_pull_of_eref(self):
-        table = channel_run(pulse=(100e-6, 102e-6, 50e-15), pull=0.04)
+        table = channel_run(pulse=(105e-6, 107e-6, 50e-15), pull=0.04)
         self.assertAlmostEqual(measure.hit_error(table, VDD)["eref_pull_pct"], 4.0, delta=0.01)
-        table = channel_run(pulse=(100e-6, 102e-6, 50e-15))
+        table = channel_run(pulse=(105e-6, 107e-6, 50e-15))
         self.assertAlmostEqual(measure.hit_error(table, VDD)["eref_pull_pct"], 0.0, delta=0.01)
 
     def test_no_charge_pulse_fails(self):
         with self.assertRaises(measure.MeasureError):
             measure.hit_error(channel_run(), VDD)
+
+
+def dip_run(hit_dips, reset_dip=0.2, rising_dip=0.0, step=10e-9):
+    """clk, hit and rst_n around the edges of a few periods. rst_n rises at 30 us and hit at the
+    rising edge at 125 us. hit dips by hit_dips[k] at the k-th falling edge after that and by
+    rising_dip at each later rising edge, and rst_n dips by reset_dip at every falling edge after
+    30 us, each dip a triangle of 40 ns from the edge."""
+    time, clk, hit, reset = [], [], [], []
+    falling = [150e-6 + 50e-6 * k for k in range(len(hit_dips))]
+    rising = [175e-6 + 50e-6 * k for k in range(len(hit_dips))]
+    end = falling[-1] + 20e-6
+
+    def triangle(instant, edges, depths):
+        for edge, depth in zip(edges, depths):
+            if edge <= instant <= edge + 40e-9:
+                return depth * (1 - abs(instant - edge - 20e-9) / 20e-9)
+        return 0.0
+
+    instant = 0.0
+    while instant <= end:
+        time.append(instant)
+        clk.append(clock(instant))
+        high = VDD if instant >= 125e-6 else 0.0
+        hit.append(high - triangle(instant, falling, hit_dips) - triangle(instant, rising, [rising_dip] * len(rising)))
+        all_falling = [50e-6 * k for k in range(1, int(end / 50e-6) + 1)]
+        reset.append((VDD if instant >= 30e-6 else 0.0) - triangle(instant, all_falling, [reset_dip] * len(all_falling)))
+        # fine steps near the edges only
+        instant += step if (instant % 25e-6) < 0.3e-6 or (instant % 25e-6) > 24.7e-6 else 0.1e-6
+    return {"time": time, "v(clk)": clk, "v(hit)": hit, "v(rst_n)": reset}
+
+
+class EdgeCoupling(unittest.TestCase):
+    def test_known_dips(self):
+        figures = measure.edge_coupling(dip_run([0.2, 0.4, 0.3], reset_dip=0.2), VDD)
+        self.assertAlmostEqual(figures["hit_dip_mv"], 400, delta=5)
+        self.assertAlmostEqual(figures["hit_margin_v"], VDD - 0.4 - 0.7 * VDD, delta=0.005)
+        self.assertAlmostEqual(figures["rst_dip_mv"], 200, delta=5)
+        self.assertAlmostEqual(figures["rst_lowest_v"], VDD - 0.2, delta=0.005)
+
+    def test_largest_dip_in_both_orders(self):
+        for dips in ([0.1, 0.35], [0.35, 0.1]):
+            self.assertAlmostEqual(measure.edge_coupling(dip_run(dips), VDD)["hit_dip_mv"], 350, delta=5)
+
+    def test_dip_at_rising_edge_is_not_counted(self):
+        figures = measure.edge_coupling(dip_run([0.1, 0.1], rising_dip=0.8), VDD)
+        self.assertAlmostEqual(figures["hit_dip_mv"], 100, delta=5)
+
+    def test_hit_never_high_fails(self):
+        table = dip_run([0.1, 0.1])
+        table["v(hit)"] = [0.0] * len(table["time"])
+        with self.assertRaises(measure.MeasureError):
+            measure.edge_coupling(table, VDD)
+
+    def test_missing_clock_fails(self):
+        table = dip_run([0.1, 0.1])
+        del table["v(clk)"]
+        with self.assertRaises(measure.MeasureError):
+            measure.edge_coupling(table, VDD)
 
 
 class Quiet(unittest.TestCase):

@@ -66,7 +66,8 @@ class Parameters(unittest.TestCase):
         time = [index * 1e-6 for index in range(700)]
         reset = [1.8 if instant >= 100e-6 else 0.0 for instant in time]
         diff = [20e-3 + (slope * (instant - 100e-6) if instant >= 100e-6 else 0.0) for instant in time]
-        return {"time": time, "v(rst_n)": reset, "v(diff)": diff}
+        clk = [1.8 if instant >= 25e-6 and (instant - 25e-6) % 50e-6 < 25e-6 else 0.0 for instant in time]
+        return {"time": time, "v(rst_n)": reset, "v(diff)": diff, "v(clk)": clk}
 
     def test_leakage_sign_and_size(self):
         # elec - eref falling by 1 mV/ms on 0.5 pF is 0.5 pA out of elec
@@ -93,7 +94,7 @@ class Parameters(unittest.TestCase):
 
 class Model(unittest.TestCase):
     """The model's hit falls on the first clock edge after elec - eref + offset goes negative.
-    With 10 pA on 0.5 pF, 20 mV takes 1000 us, and edges fall 10 us after rst_n rises and every
+    With 10 pA on 0.5 pF, 20 mV takes 1000 us, and edges fall 20 us after rst_n rises and every
     50 us after."""
 
     def setUp(self):
@@ -107,33 +108,35 @@ class Model(unittest.TestCase):
 
     def test_nominal(self):
         result = self.hit()
-        self.assertAlmostEqual(result["hit_us"], 1010.006, delta=0.01)
+        self.assertAlmostEqual(result["hit_us"], 1020.006, delta=0.01)
         self.assertEqual(result["trim"], 32)
 
     def test_capacitance_doubled(self):
-        self.assertAlmostEqual(self.hit(C_NODE=1e-12)["hit_us"], 2010.006, delta=0.01)
+        self.assertAlmostEqual(self.hit(C_NODE=1e-12)["hit_us"], 2020.006, delta=0.01)
 
     def test_pedestal_and_offset_raise_the_threshold(self):
-        self.assertAlmostEqual(self.hit(PEDESTAL=1e-3)["hit_us"], 1060.006, delta=0.01)
+        self.assertAlmostEqual(self.hit(PEDESTAL=1e-3)["hit_us"], 1070.006, delta=0.01)
         # -3 mV at code 32 trims to code 25, leaving +0.052 mV, and -0.166 mV with the half step
         result = self.hit(VOS_MID=-3e-3)
         self.assertEqual(result["trim"], 25)
-        self.assertAlmostEqual(result["hit_us"], 1010.006, delta=0.01)
-        self.assertAlmostEqual(self.hit(VOS_MID=-3e-3, PEDESTAL=0.5e-3)["hit_us"], 1060.006, delta=0.01)
+        self.assertAlmostEqual(result["hit_us"], 1020.006, delta=0.01)
+        # with 0.5 mV of pedestal the crossing moves to 1016.7 us, still before the edge at 1020 us
+        self.assertAlmostEqual(self.hit(VOS_MID=-3e-3, PEDESTAL=0.5e-3)["hit_us"], 1020.006, delta=0.01)
+        self.assertAlmostEqual(self.hit(VOS_MID=-3e-3, PEDESTAL=0.8e-3)["hit_us"], 1070.006, delta=0.01)
 
     def test_half_step_after_the_search(self):
         # 1 pA on 0.5 pF falls 0.1 mV a clock. The half step leaves -0.218 mV at code 32, so
-        # 19.782 mV take 9891 us; without it the hit would come at 10010 us, and reversed at 10110.
+        # 19.782 mV take 9891 us; without it the hit would come at 10020 us, and reversed at 10120.
         result = self.hit(flux=1e-12)
         self.assertEqual(result["trim"], 32)
-        self.assertAlmostEqual(result["hit_us"], 9910.006, delta=0.01)
+        self.assertAlmostEqual(result["hit_us"], 9920.006, delta=0.01)
 
     def test_pull_and_leakage(self):
         # eref following 5% of the fall leaves 20 mV / 0.95 = 1052.6 us
-        self.assertAlmostEqual(self.hit(PULL=0.05)["hit_us"], 1060.006, delta=0.01)
-        self.assertAlmostEqual(self.hit(PULL=-0.05)["hit_us"], 960.006, delta=0.01)
+        self.assertAlmostEqual(self.hit(PULL=0.05)["hit_us"], 1070.006, delta=0.01)
+        self.assertAlmostEqual(self.hit(PULL=-0.05)["hit_us"], 970.006, delta=0.01)
         # 0.5 pA more out of elec: 952 us
-        self.assertAlmostEqual(self.hit(LEAK=0.5e-12)["hit_us"], 960.006, delta=0.01)
+        self.assertAlmostEqual(self.hit(LEAK=0.5e-12)["hit_us"], 970.006, delta=0.01)
 
     def test_offset_beyond_range_saturates(self):
         self.assertEqual(self.hit(VOS_MID=20e-3)["trim"], 63)

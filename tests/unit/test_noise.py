@@ -173,6 +173,26 @@ class KnownAnswer(unittest.TestCase):
     def test_bias_resistor_sum(self):
         self.assertAlmostEqual(noise.bias_resistor_noise(contributions(resistor=1e-13)), 2e-13, delta=1e-20)
 
+    def test_shorted_dummies_found_in_the_netlist(self):
+        netlist = textwrap.dedent("""\
+            .subckt kokil_bias vbn vdd vss
+            X4 vss vss vss sky130_fd_pr__res_high_po_0p35 l=45.5
+            X7 vss mid vss sky130_fd_pr__res_high_po_0p35 l=45.5
+            X9 src mid vss sky130_fd_pr__res_high_po_0p35 l=45.5
+            X3 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=4
+            .ends kokil_bias
+            .subckt other a b
+            X1 a a b sky130_fd_pr__res_high_po_0p35 l=10
+            .ends other
+            """)
+        self.assertEqual(noise.shorted_bias_resistors(netlist), {"x4"})
+
+    def test_silent_shorted_dummy_is_passed_over(self):
+        values = contributions(extra={"onoise_total_r.xbias.x4.x0.rbody": 0.0})
+        self.assertAlmostEqual(noise.bias_resistor_noise(values, {"x4"}), 2e-13, delta=1e-20)
+        with self.assertRaises(noise.NoiseError):
+            noise.bias_resistor_noise(values)
+
 
 class Failures(unittest.TestCase):
 

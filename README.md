@@ -21,10 +21,13 @@ its view and run.
 
 ## Results
 
-The channel runs whole on transistors, with the trim logic in ngspice through d_cosim. The core
-(sense capacitors, preamp, latch and trim DAC) is drawn by layout/kokil_core.py and simulated from
-its extraction (capacitance only). The bias is still a schematic, and signoff labels such mixed runs
-"met on the schematic". The real-number model (model/kokil_model.sv) runs the same logic and takes
+The channel runs whole on transistors, with the trim logic in ngspice through d_cosim. Both of its
+blocks are drawn: the core (sense capacitors, preamp, latch and trim DAC) by layout/kokil_core.py
+and the bias by layout/kokil_bias.py. Every channel deck simulates their extractions (capacitance
+only), and only the vbn wire between them stays an estimate (15 fF). The bench's kit cells (the
+buffers that drive clk, rst_n, por_n, th and the trim bits, and the inverter that loads hit) come
+from the kit's own layouts, extracted too. The threshold-noise estimate alone runs the latch from its
+schematic, in a deck of its own. The real-number model (model/kokil_model.sv) runs the same logic and takes
 its parameters from block simulations at the same corner. Every figure below comes from `signoff
 run` in .ci/run on a clean clone of commit 65a5ef9, where both configurations ended SIGNOFF PASS,
 with ten fixed seeds of mismatch for the offset rows. signoff/pending holds what is still open.
@@ -112,8 +115,13 @@ While rows stand in signoff/pending, a run ends SIGNOFF OPEN.
 The channel decks share benches/include/channel_bench.inc. It powers the channel from a ramped
 supply, drives clk, rst_n and por_n through kit buffers and the precharge levels through 2 kOhm,
 models the electrode with its current source and couplings, and releases por_n 100 us or more after
-the bias has settled. The node capacitance is measured by a 10 fC charge step while both nodes float
-before calibration. Every hit measure and count starts at the rst_n edge that opens the integration.
+the bias has settled. The node capacitance C is taken from elec alone by a 10 fC charge step while
+both nodes float after calibration, with vpref already 20 mV low, so that elec - eref sweeps from
++20 mV towards zero as in a hit. The flux starts once that window has closed. Every hit measure and
+count starts at the rst_n edge that opens the integration, 5 us after a falling clock edge. The
+latch kicks both floating nodes for about a microsecond after each rising edge, so measure.py fails
+any node reading that lies within 1 us of a clock edge. The hit and func decks stop at the hit
+(func two falling edges later), and tstop only bounds a late one.
 The offset deck finds the trip point with a binary search of its own on V(elec) - V(eref), before
 por_n and after cal_done, with both nodes held in reset.
 

@@ -264,14 +264,16 @@ codes are exact mirrors.
 
 ## Model later than the transistors at 2 pA
 
-The model's hit at 2 pA comes one or two clocks after the transistors' at every corner (+1.8% at
-tt before the half step, model bench). In the bench's 2 pA hit deck at tt (extracted core, before
-the half step), elec fell 20.07 mV between
-100 us and 5650 us after rst_n rose, where 2 pA on the 0.5629 pF of the charge step gives 19.72 mV,
-and eref followed by its pull only. The extra 0.35 mV is a current of about 32 fA, or a capacitance
-1.6% smaller than the charge step reads. At zero flux the differential leakage over 500 us is only
-6.2 fA (pedestal deck in the model bench), so the block simulations do not show it. We have not
-found its cause. The model row is met with it.
+The model's hit at 2 pA came one or two clocks after the transistors' at every corner (+0.91% at
+tt, model bench in the CI run of 65a5ef9). In the 2 pA hit deck at tt, elec fell 20.07 mV between
+100 us and 5650 us after rst_n rose, where 2 pA on the 0.5629 pF of the charge step gives 19.72 mV.
+The cause was where C was read. The charge step was taken before calibration with both nodes at
+vpre, so elec - eref swept from 0 to -18 mV, the side of the preamp's transfer that a hit never
+visits. There the pair's common source follows elec less, so elec sees more of the gate
+capacitance of its device, and C read 2% above the 0.5517 pF that the integration sees. The step is
+now taken after calibration with vpref already 20 mV low, so elec - eref sweeps from +20 mV
+towards zero as in a hit. C reads 0.5520 pF at tt, and the model's hit lands on the same clock as
+the transistors' (5520 us both, model bench at tt, extracted core with the bias still a schematic).
 
 ## Planted DAC fault under the model bench
 
@@ -279,7 +281,33 @@ With the patch trim_steering_crossed applied, the model bench's offset deck at t
 and a residual of +14.608 mV (untrimmed +0.464 mV), where the design gives code 32 and -0.176 mV, so
 the fitted step turns to -0.45 mV. The bench's 50 pA and 2 pA hit decks then end before the hit,
 because their windows reach 26 mV of drop and the threshold is now about 34 mV, and the command stops
-with an error. The fault is therefore aimed at function_tt and not at the model row. Its first run
+with an error. The fault was therefore aimed at function_tt and not at the model row. Its first run
 was not counted as caught either: the func deck ended 1.4 ms after rst_n rose, saw no hit, and a
-run that prints no figure does not turn a row from pass to fail. The func deck now runs 2.6 ms, which
-shows thresholds up to 41 mV at ss_cold, and the fault reads 34.8 mV at tt (faults check in CI).
+run that prints no figure does not turn a row from pass to fail. The func deck then ran 2.6 ms to
+show thresholds up to 41 mV, which cost a millisecond of simulation at every corner. The fault is
+now aimed at half_step, a DC row. The half-step cell is not crossed, so under the fault it moves
+the DAC output against the code step and dac_transfer reads -0.536 code at tt. The func deck runs
+1.6 ms again.
+
+## Bias resistors extracted under their width's name
+
+Magic extracts each 0.35 um strip of the drawn bias as sky130_fd_pr__res_high_po_0p35 with its l
+and no w, not as the schematic's res_high_po. netgen matches the two, and the kit's combined
+library defines the 0p35 device as the generic model at w = 0.35 um, so the extracted reference
+current equals the schematic's (1.0007 uA at tt, startup bench).
+
+## Start-up leg probes on the extracted bias
+
+The startup deck read the start-up leg's current from the device probes of xmkick and xmstart.
+An extracted bias has its devices renumbered, and the probes failed. The deck now places copies of
+the two devices outside the bias, whose terminals follow vbn, vbp and kick through B sources that
+load none of them, and reads the copies. On the schematic this gives the old figure (7.68e-5 nA at
+tt). The deck also prints kick_mv, the gate of xmstart.
+
+## Dummy strips read as silent resistors
+
+The noise bench checks that every poly resistor of the bias makes noise, because a resistor model
+that goes silent in .noise would hide its share. With the bias drawn, the extraction keeps the two
+dummy strips, each with both ends on vss, and the check failed on them (r.xbias.x4 and r.xbias.x10,
+noise bench at tt). noise.py now reads the netlist and passes over the bias resistors whose two
+ends share a net. The two real segments give 3.3e-13 V2 each at the preamp output.
