@@ -91,7 +91,7 @@ flow:
 	$(PYTHON) flow/run_flow.py
 
 # DATASHEET TRANSIENT
-# One calibration and one hit at 10 pA, tt, extracted core, for doc/calibration_hit.png.
+# One calibration and one hit at 10 pA, tt, extracted channel, for doc/calibration_hit.png.
 TRANSIENT_DIR := $(BUILD_DIR)/transient
 
 .PHONY: transient-png
@@ -100,7 +100,7 @@ transient-png: cosim layout
 	rm -rf $(TRANSIENT_DIR)
 	$(SIGNOFF) sim $(SIGNOFF_CONFIG) func --corner tt --out $(TRANSIENT_DIR)
 	$(PYTHON) benches/transient_plot.py $$(find $(TRANSIENT_DIR) -name func.dat) doc/calibration_hit.png \
-		--title "func bench, 10 pA, tt, extracted core (make transient-png)"
+		--title "func bench, 10 pA, tt, extracted channel (make transient-png)"
 
 # FLUX LINEARITY
 # The model bench at each corner (make -j3 runs the three together), then the model alone from

@@ -230,7 +230,8 @@ def eref_pull(table, vdd, settle=10e-6):
 
 def edge_dips(table, vdd, name, start, falling=True, window=DIP_WINDOW):
     """Largest dip of a high signal below its level just before each clock edge after start,
-    within window of the edge. Edges at which the signal is low are passed over."""
+    within window of the edge, and the lowest level there. Edges at which the signal is low are
+    passed over."""
     time, values = column(table, "time"), column(table, name)
     clk = column(table, "v(clk)")
     edges = crossings(time, clk, vdd / 2, not falling, start=start)
@@ -245,7 +246,7 @@ def edge_dips(table, vdd, name, start, falling=True, window=DIP_WINDOW):
         dips.append((level - lowest, lowest))
     if not dips:
         raise MeasureError(f"{name} is never high at a clock edge after {start * 1e6:.2f} us")
-    return max(dips)
+    return max(dip for dip, _ in dips), min(lowest for _, lowest in dips)
 
 
 def edge_coupling(table, vdd, input_high=0.7):

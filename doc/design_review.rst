@@ -6,7 +6,9 @@ the worst corner with real loads. A second reading of the plan against the speci
 S1 and S2. The first cut was then reviewed on its committed schematics at tt,
 ss_cold, ff_hot and three crossings, which gave R16 to R23. The half-step cell, which changed the
 ports of the trim DAC, the core and the channel, was reviewed the same way once it was drawn, and
-gave R24 to R30. Each finding below is a fault that was shown with a failing case. Severity is
+gave R24 to R30. The signed-off channel was then tried as a new user would, on a fresh clone with
+an empty HOME, and its benches and extracted core were read and simulated at the three corners,
+which gave R31 to R36. Each finding below is a fault that was shown with a failing case. Severity is
 *blocks* (the channel would not work at some corner), *costs margin* (a row would be met with
 little margin or by luck) or *minor*. The figures in the last column are schematic unless
 stated otherwise.
@@ -51,7 +53,7 @@ stated otherwise.
      - blocks
      - The untrimmed sigma is budgeted at 2.6 mV, and the range must cover 3.5 sigma at ss_cold.
      - untrimmed_offset beside residual_offset over ten seeds at each corner; 100 seeds at tt in
-       doc/mismatch.md (``make mismatch``): 1.78 mV sigma untrimmed, schematic
+       doc/mismatch.md (``make mismatch``): 2.19 mV sigma untrimmed, extracted channel
    * - R6
      - 30 to 60 fF on each preamp output leaves the preamp noise near 0.2 mV rms.
      - costs margin
@@ -174,10 +176,12 @@ stated otherwise.
      - Two minutes of CPU a simulated millisecond put the 2 pA run at ss_cold near 14 minutes.
      - blocks
      - The decks run trapezoidal with a 500 ns largest step (longer steps made the latch decide
-       wrongly), reltol 1e-4 only in the offset search, save only what they measure, and end
-       the hit window 30% past the ideal time at the largest node.
-     - .ci/run prints the CPU table per bench and corner and its wall time; the longest run is
-       the 2 pA hit at ss_cold, under two minutes
+       wrongly), reltol 1e-4 only in the offset search, and save only what they measure. They
+       solve with KLU, and the hit deck stops at the hit, with tstop 30% past the ideal time at
+       the largest node as a bound.
+     - .ci/run prints the CPU table per bench and corner and its wall time. On the machine of the
+       CI run of 38a64e5 the 2 pA hit at ss_cold took 458 s and the model bench 692 s, over the
+       plan's six minutes (doc/notes.md, whole channel over the CPU budget)
    * - R21
      - Sizing comments disagreed with the devices (the DAC reference ratio, the output pole, the
        bleeder currents, the node capacitance).
@@ -227,14 +231,14 @@ stated otherwise.
      - costs margin
      - None now. It takes an untrimmed offset just below that transition, and the 1.0 mV row
        holds up to a step of 2.6 codes.
-     - residual_offset_fine (stretch); 100 seeds at tt give 0.336 mV at worst (``make
-       mismatch``, schematic); no 100-seed record at ff_hot
+     - residual_offset_fine (stretch); 100 seeds at tt give 0.272 mV at worst (``make
+       mismatch``, extracted channel); no 100-seed record at ff_hot
    * - R27
      - During the search the half cell sinks from outn, which moves the trim range by 0.27 step.
        At ss_cold an offset of -13.5 mV now ends on code 0 with -1.07 mV instead of -0.96 mV.
      - minor
-     - None. The range still covers 3.9 sigma of the plan's 3.5 mV and 7 sigma of the measured
-       1.78 mV.
+     - None. The range still covers 3.9 sigma of the plan's 3.5 mV and 5.7 sigma of the 2.19 mV
+       measured over 100 seeds at tt on the extracted channel.
      - untrimmed_offset and residual_offset over ten seeds at each corner
    * - R28
      - The half cell is one island with two 6 um gates, 6.29 um wider than a unit slot, so the
@@ -254,3 +258,54 @@ stated otherwise.
      - minor
      - The patches were made again from the current files, and the README follows the last run.
      - the faults check in ``signoff run``; reading
+   * - R31
+     - On a fresh clone ``make`` stopped at once, because the channel target built the logic but
+       not the core's GDS.
+     - blocks
+     - The channel target depends on everything that it simulates, the logic and both layouts.
+     - the README's two commands on a fresh clone with nothing built and an empty HOME
+   * - R32
+     - On a fresh machine with an empty HOME, .ci/run failed in the unit tests, because a test
+       of the transient plot imports matplotlib and nothing installed it.
+     - blocks
+     - .ci/run installs matplotlib 3.10.8 with pip before the build.
+     - .ci/run on a fresh clone with an empty HOME
+   * - R33
+     - C was taken from a charge step before calibration, where elec - eref swept from 0 to
+       -18 mV, the side of the preamp's transfer that a hit never visits. It read 0.563 pF at
+       tt where the integration sees 0.552 pF, so every hit error came out about 2% early and
+       the model a clock late.
+     - costs margin
+     - The charge step is taken after calibration with vpref already 20 mV low, and the flux
+       starts once the window has closed. C is from elec alone. hit prints the charge over the
+       change of elec - eref and the pull of eref beside it.
+     - hit at every corner (C 0.552, 0.623 and 0.488 pF, error at 2 pA -0.00, -0.18 and -0.23%,
+       extracted channel); model_hit_2pA
+   * - R34
+     - The integration opened 10 us before a rising clock edge, so the pedestal, the start of
+       the eref pull and the model's leakage were read inside the latch's kick.
+     - costs margin
+     - The integration opens 5 us after a falling edge. measure.py and the model bench fail any
+       node reading within 1 us of a clock edge, and the threshold and the pull end 1 us before
+       the deciding edge. The supply step falls 90 us after the opening, and the leakage is read
+       over ten whole periods.
+     - pedestal, hit, func, quiet and supply at every corner; unit tests of the clearance check.
+       The model's leakage is still of the wrong sign at ss_cold, -19.8 fA (``make
+       linearity``, doc/notes.md)
+   * - R35
+     - Sizing comments quoted figures that the last runs did not give (the pull, the gain, the
+       latch decision), and the hit window was sized for 0.63 pF where ss_cold measured
+       0.633 pF.
+     - minor
+     - Each comment gives the last run's figure and names the bench and run. The hit window
+       covers 0.65 pF.
+     - reading each block against its bench
+   * - R36
+     - On the extracted core each falling clk edge dips hit by about 0.4 V and rst_n by 0.2 V
+       for a few nanoseconds, at the instant the logic samples hit.
+     - costs margin
+     - The dip is printed with its margin. The lowest hit at a falling edge stays 0.14 V or more
+       above the 0.7 vdd at which the logic reads a one, and a row of our own holds it there.
+       rst_n stays at 1.43 V or more, far above the switches' turn-on near vpre less their
+       threshold.
+     - hit_edge_margin (func at every corner)

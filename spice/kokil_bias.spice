@@ -6,7 +6,7 @@ xm1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4
 
 * K = 8 BRANCH
 * eight repeated reference units, which keeps R short and the pair offset small against
-* 93 mV of dVgs at tt (startup bench)
+* 93 mV of dVgs at tt (startup bench, extracted bias)
 xm2a vbp vbn src vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2b vbp vbn src vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2c vbp vbn src vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -18,12 +18,13 @@ xm2h vbp vbn src vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=
 
 * DEGENERATION
 * two equal segments, about 92 kOhm in all at tt, for 1.00 uA (0.82 uA at ss_cold,
-* 1.30 uA at ff_hot, startup bench)
+* 1.30 uA at ff_hot, startup bench, extracted bias)
 xr1 src mid vss sky130_fd_pr__res_high_po w=0.35 l=45.5
 xr2 mid vss vss sky130_fd_pr__res_high_po w=0.35 l=45.5
 
 * PMOS MIRROR
-* long for line rejection, W=4 to hold vbp at 0.41 V at ss_cold for the K branch
+* long for line rejection, W=4 to hold vbp at 0.41 V at ss_cold for the K branch (startup
+* bench, extracted bias)
 xm3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm4 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -13,7 +13,7 @@ xmtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 
 * INPUT PAIR
 * lvt keeps Vsg above threshold up to the preamp's highest output, 1.15 V at ff_hot,
-* where 0.1 mV is decided in 2.2 ns (latch_decision bench). 5 um2 each is sized for about
+* where 0.1 mV is decided in 2.1 ns (latch_decision bench, make blocks). 5 um2 each is sized for about
 * 2.2 mV sigma, a hand estimate that the preamp's gain divides. The well sits on the tail
 * node to avoid body effect.
 xminp dip inp tail tail sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -1,7 +1,7 @@
 * kokil_trimdac: 6-bit offset-binary current trim into the preamp loads
 
 .subckt kokil_trimdac_unit ioutp ioutn bit bitb vgu vss
-* 6 um2 source for matching at 7.2 nA at tt (preamp_probe bench); the switches steer it
+* 6 um2 source for matching at 7.2 nA at tt (preamp_probe bench, make blocks); the switches steer it
 * to one side or the other
 xms src vgu vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp ioutp bit src vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -14,7 +14,7 @@ xmn ioutn bitb src vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * A series stack of eight of the tail's own 2 x 4 um units carries 111 nA at tt, so the
 * unit current tracks the pair current. The PMOS mirror copies it 1:1 into a diode of
 * 16 unit sources. The code step is 0.436 mV at tt, 0.398 mV at ss_cold and 0.489 mV at
-* ff_hot (preamp_probe bench).
+* ff_hot (preamp_probe bench, make blocks).
 xmr0a pref vbn ref1 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmr0b ref1 vbn ref2 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmr0c ref2 vbn ref3 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -60,7 +60,8 @@ xmip5 t5b t5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 * The search ends on the last code whose offset is not negative, which leaves the residual
 * between 0 and one step. th follows cal_done and then moves half a unit to ioutp, which
 * centres the residual about zero (-0.176 mV at code 32 instead of +0.432 mV at code 31, offset
-* bench, extracted core, tt). Two unit sources in series carry about half a unit.
+* run of the model bench without mismatch, extracted channel, tt, signoff run). Two unit
+* sources in series carry about half a unit.
 xhs1 hmid vgu vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhs2 hsrc vgu hmid vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhp ioutp th hsrc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -61,7 +61,7 @@ def write_record(path, parameters_by_corner, points_by_corner):
              f"Run by `{COMMAND}`: the model bench at each corner, then the model alone at each flux. "
              "Every figure here is from the real-number model (model/kokil_model.sv), with the "
              "parameters that the model bench took from block simulations of the extracted core and "
-             "the schematic bias at that corner. The error is the hit time against C * 20 mV / I, "
+             "bias at that corner. The error is the hit time against C * 20 mV / I, "
              "with C the model's node capacitance.", "",
              "## Parameters", "",
              "The step is fitted through the offset at code 32 and the residual at the code that the search "

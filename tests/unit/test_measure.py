@@ -242,6 +242,15 @@ class EdgeCoupling(unittest.TestCase):
         for dips in ([0.1, 0.35], [0.35, 0.1]):
             self.assertAlmostEqual(measure.edge_coupling(dip_run(dips), VDD)["hit_dip_mv"], 350, delta=5)
 
+    def test_lowest_level_taken_apart_from_the_largest_dip(self):
+        # the second high level sits 0.3 V lower, so its smaller dip reaches the lowest level
+        table = dip_run([0.4, 0.2])
+        table["v(hit)"] = [value - 0.3 if instant > 190e-6 and value > 0.9 else value
+                           for instant, value in zip(table["time"], table["v(hit)"])]
+        figures = measure.edge_coupling(table, VDD)
+        self.assertAlmostEqual(figures["hit_dip_mv"], 400, delta=5)
+        self.assertAlmostEqual(figures["hit_margin_v"], VDD - 0.5 - 0.7 * VDD, delta=0.005)
+
     def test_dip_at_rising_edge_is_not_counted(self):
         figures = measure.edge_coupling(dip_run([0.1, 0.1], rising_dip=0.8), VDD)
         self.assertAlmostEqual(figures["hit_dip_mv"], 100, delta=5)

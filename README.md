@@ -29,62 +29,85 @@ buffers that drive clk, rst_n, por_n, th and the trim bits, and the inverter tha
 from the kit's own layouts, extracted too. The threshold-noise estimate alone runs the latch from its
 schematic, in a deck of its own. The real-number model (model/kokil_model.sv) runs the same logic and takes
 its parameters from block simulations at the same corner. Every figure below comes from `signoff
-run` in .ci/run on a clean clone of commit 65a5ef9, where both configurations ended SIGNOFF PASS,
-with ten fixed seeds of mismatch for the offset rows. signoff/pending holds what is still open.
+run` in .ci/run on a clean clone of commit 38a64e5, where all three configurations ended SIGNOFF
+PASS, with ten fixed seeds of mismatch for the offset rows. signoff/pending holds what is still
+open.
 
 | figure | tt | ss_cold | ff_hot | limit | view | bench |
 |---|---|---|---|---|---|---|
-| threshold, electrode drop at the hit | 20.19 mV | 20.36 mV | 20.65 mV | 17 to 23 mV | extracted core | func |
-| hit time error at 2 pA | -2.11% | -1.83% | -2.63% | within 15% | extracted core | hit |
-| hit time error at 10 pA | -1.40% | -0.41% | +1.18% | within 15% | extracted core | hit |
-| model against the transistors at 2 pA | +0.91% | | | within 5% | model | model |
-| residual offset after trim, worst of 10 seeds | 0.208 mV | 0.208 mV | 0.240 mV | 1.0 mV (0.5 mV stretch) | extracted core | offset |
-| offset before trim, worst of 10 seeds | 4.98 mV | 5.39 mV | 4.66 mV | reported | extracted core | offset |
-| calibration | 7.8 clocks | 7.8 clocks | 7.8 clocks | 16 clocks | extracted core | offset |
+| threshold, electrode drop at the hit | 20.35 mV | 20.51 mV | 20.84 mV | 17 to 23 mV | extracted channel | func |
+| hit time error at 2 pA | -0.00% | -0.18% | -0.23% | within 15% | extracted channel | hit |
+| hit time error at 10 pA | +1.45% | +1.91% | +4.48% | within 15% | extracted channel | hit |
+| node capacitance C, elec alone | 0.552 pF | 0.623 pF | 0.488 pF | | extracted channel | hit |
+| pull of eref, 2 pA and 10 pA | -0.32%, -0.21% | -0.93%, -0.71% | +0.38%, +0.42% | | extracted channel | hit |
+| model against the transistors at 2 pA | -0.91% | | | within 5% | model | model |
+| residual offset after trim, worst of 10 seeds | 0.240 mV | 0.208 mV | 0.208 mV | 1.0 mV (0.5 mV stretch) | extracted channel | offset |
+| offset before trim, worst of 10 seeds | 4.94 mV | 5.38 mV | 4.66 mV | reported | extracted channel | offset |
+| calibration | 7.8 clocks | 7.8 clocks | 7.8 clocks | 16 clocks | extracted channel | offset |
 | half step after the search | 0.536 code | 0.539 code | 0.537 code | 0.45 to 0.6 code (own row) | schematic | dac_transfer |
-| hits in 5 ms at zero flux | | | 0 | 0 | extracted core | quiet |
-| pedestal 10 us after reset | 0.023 mV | 0.025 mV | 0.026 mV | 0.5 mV | extracted core | pedestal |
-| supply current | 6.11 uA | 4.99 uA | 8.01 uA | 20 uA at tt | extracted core | func |
-| bias start-up, 1 us ramp | 1.27 us | 1.32 us | 1.18 us | 100 us | schematic | startup |
-| elec - eref after a 100 mV supply step | 0.054 mV | 0.001 mV | 0.070 mV | 0.1 mV (own row) | extracted core | supply |
-| threshold noise with kT/C, estimate from .noise | 0.151 mV | 0.139 mV | 0.168 mV | 0.2 mV (stretch) | extracted core | noise |
+| hits in 5 ms at zero flux | | | 0 | 0 | extracted channel | quiet |
+| pedestal 10 us after reset | 0.023 mV | 0.020 mV | 0.026 mV | 0.5 mV | extracted channel | pedestal |
+| supply current | 6.11 uA | 4.99 uA | 8.01 uA | 20 uA at tt | extracted channel | func |
+| bias start-up, 1 us ramp | 1.46 us | 1.98 us | 1.17 us | 100 us | extracted bias | startup |
+| elec - eref after a 100 mV supply step | 0.054 mV | 0.000 mV | 0.070 mV | 0.1 mV (own row) | extracted channel | supply |
+| dip of hit and rst_n at the falling clk edge | 380, 198 mV | 349, 194 mV | 416, 212 mV | | extracted channel | func |
+| lowest hit at that edge above 0.7 vdd | 0.160 V | 0.137 V | 0.178 V | 0 V or more (own row) | extracted channel | func |
+| threshold noise with kT/C, estimate from .noise | 0.151 mV | 0.139 mV | 0.168 mV | 0.2 mV (stretch) | extracted channel, latch schematic | noise |
 | capacitance of eref against elec | -0.09% | -0.05% | -0.12% | 1% (own row) | extracted core | core, signoff/kokil_core.toml |
 | failed checks of the logic bench, unknown outputs after reset | 0, 0 | | | 0, 0 | model (RTL) | logic |
 | setup and hold slack, slow and fast corners, 5% derate | 997.4 ns, 0.275 ns | | | 0 or more | routed logic | flow |
 | routing, DRC and antenna violations of the logic | 0 | | | 0 | routed logic | flow |
-| core area | 33,266 um2 | | | | layout | signoff/kokil_core.toml |
+| core and bias area | 33,266 um2, 1,729 um2 | | | | layout | signoff/kokil_core.toml, signoff/kokil_bias.toml |
+
+C is taken from elec alone with vpref already 20 mV low, where the integration runs. The charge
+over the change of elec - eref is printed beside it (0.552, 0.620 and 0.491 pF). The dips of hit
+and rst_n come from the clock spine of the drawn core at the falling edge where the logic samples
+hit, and the lowest hit there stays above the logic's input level at every corner.
 
 With a 1 ms supply ramp, func and offset at tt give the same figures as with the 1 us ramp: a
-threshold of 20.19 mV, 6.11 uA, an untrimmed offset of 0.080 mV and a residual of -0.176 mV without
-mismatch (`signoff sim signoff/kokil.toml BENCH --corner tt --at tramp=1e-3`, extracted core, at
-commit 65a5ef9). Over 100 seeds at tt the residual is 0.336 mV at worst and -0.027 mV on average,
-with a sigma of 0.145 mV (doc/mismatch.md, schematic). `make linearity` runs the model from 0.5 to
-100 pA at each corner (doc/linearity.md). The block benches and their figures are in
-doc/blocks.md, the crossings in doc/crossings.md, and the review findings with the run that covers
-each in doc/design_review.rst.
+threshold of 20.35 mV, 6.11 uA, an untrimmed offset of 0.080 mV and a residual of -0.176 mV without
+mismatch (`signoff sim signoff/kokil.toml BENCH --corner tt --at tramp=1e-3`, extracted channel, at
+commit 38a64e5). Over 100 seeds at tt the residual is 0.272 mV at worst and -0.033 mV on average,
+with a sigma of 0.139 mV, and the untrimmed offset has a sigma of 2.19 mV (doc/mismatch.md,
+extracted channel, `make mismatch MISMATCH_CORNERS=tt`). No 100-seed record has been made at
+ff_hot.
+`make linearity` runs the model from 0.5 to 100 pA at each corner (doc/linearity.md). The block
+benches and their figures are in doc/blocks.md, the crossings in doc/crossings.md, and the review
+findings with the run that covers each in doc/design_review.rst.
 
-CI takes about 12 minutes of wall time on 8 cores and about an hour of CPU. The longest run is the
-model bench at tt (about 280 s of CPU, four ngspice runs in one command), beside the 2 pA hit at
-ff_hot (216 s). .ci/run prints the CPU time of every bench and corner.
+The CI run of 38a64e5 took 1946 s of wall time on 8 cores and 166 minutes of CPU, over the
+20 minutes that we aim at. The offset rows take 100 minutes of that, thirty runs of about 200 s.
+The longest runs are the model bench at tt (692 s of CPU, four ngspice runs in one command), the
+2 pA hit at ss_cold (458 s) and quiet (438 s), which are over the plan's six minutes a run on that
+machine (doc/notes.md). The benches now start longest first. .ci/run prints the CPU time of every
+bench and corner, and its own wall time.
 
 ## Use
 
 On a new machine with the image's ngspice, Verilator, Icarus Verilog, Magic, netgen, KLayout,
 OpenROAD with its flow scripts in $FLOW_HOME, the sky130A kit and `signoff`:
 
-    make          # builds the logic for d_cosim, then runs the whole channel at tt: hit time and offset
+    make          # builds the logic for d_cosim and both layouts, then runs the whole channel at tt: hit time and offset
     make test     # unit tests of the bench measures, then signoff run on each configuration
+
+`make` needs nothing beyond the image. `make test` also needs matplotlib for one unit test, which
+.ci/run installs (`python3 -m pip install matplotlib==3.10.8`).
 
 `make blocks` runs the block benches and writes doc/blocks.md. `signoff sim signoff/kokil.toml
 BENCH --corner tt` runs one bench at one corner. `make mismatch` runs the offset bench over 100 seeds
-at tt (about an hour of CPU, four runs at a time) and writes doc/mismatch.md with its histogram. It
-is not part of `make test`, and it needs matplotlib (`python3 -m pip install matplotlib`).
+on the extracted channel at each corner of MISMATCH_CORNERS (tt and ff_hot unless set, four runs at
+a time) and writes doc/mismatch.md with its histogram. The 100 runs at tt took 11.8 hours of CPU
+on the machine of the CI run above, with other runs beside them. It is not part of `make test`, and
+it needs matplotlib.
 `make crossings` runs the shortest bench of each block at the three corners and at the four
 crossings of the ranges (about 4 minutes of CPU) and prints the tables that doc/crossings.md keeps.
 It is not part of `make test` either.
-`make layout` draws the core (layout/kokil_core.py) into build/gds/kokil_core.gds, and
-`signoff run signoff/kokil_core.toml` checks it: Magic's and KLayout's DRC, LVS, extraction and the
-match of the two nodes' capacitances. `make layout-png` redraws doc/kokil_core_layout.png.
+`make layout` draws the core (layout/kokil_core.py) and the bias (layout/kokil_bias.py, with the
+core's rows and spines) into build/gds. `signoff run signoff/kokil_core.toml` checks the core:
+Magic's and KLayout's DRC, LVS, extraction and the match of the two nodes' capacitances.
+`signoff run signoff/kokil_bias.toml` checks the bias the same way, with its start-up row on the
+extracted bias alone. `make layout-png` and `make bias-layout-png` redraw doc/kokil_core_layout.png
+and doc/kokil_bias_layout.png.
 
 `make linearity` (best with `make -j3`) runs the model bench at each corner and then the model
 alone from 0.5 to 100 pA, and writes doc/linearity.md and doc/hit_vs_flux.png (about 15 minutes of
@@ -99,13 +122,13 @@ While rows stand in signoff/pending, a run ends SIGNOFF OPEN.
 
 | bench | deck | what it prints |
 |---|---|---|
-| func | benches/func.sp | threshold_mv, idd_ua |
-| hit | benches/hit.sp | err_pct, c_node_pf, eref_pull_pct at 2 pA and 10 pA |
+| func | benches/func.sp | threshold_mv, idd_ua, hit_dip_mv, hit_margin_v, rst_dip_mv, rst_lowest_v |
+| hit | benches/hit.sp | err_pct, c_node_pf, c_diff_pf, eref_pull_pct at 2 pA and 10 pA |
 | offset | benches/offset.sp | untrimmed_mv, residual_mv, cal_clocks, over ten seeds |
 | quiet | benches/quiet.sp | hits, cm_drift_mv, diff_drift_mv over 5 ms |
 | pedestal | benches/pedestal.sp | pedestal_mv |
 | supply | benches/supply_step.sp | step_mv, common_step_mv |
-| startup | benches/startup.sp | settle_us at both ramps |
+| startup | benches/startup.sp | settle_us at both ramps, iref_ua, startup_na, kick_mv |
 | dac_transfer | benches/blocks/dac_transfer.sp | half_step_lsb, and the DAC's step, DNL and INL |
 | model | benches/model.py | err_pct of the model against the transistors at 2 pA, with the model's parameters |
 | noise | benches/noise.py | threshold_noise_mv, an estimate from .noise and kT/C |

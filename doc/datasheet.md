@@ -80,46 +80,53 @@ edge that opens the integration, because hit also toggles during calibration.
 
 Every figure is marked with its view:
 
-- *extracted*: the core (sense capacitors, preamp, latch, trim DAC) extracted from its layout with
-  capacitance, and the bias as a schematic. signoff labels such runs "met on the schematic"
-  because the bias is not drawn yet.
-- *schematic*: every block as its schematic.
+- *extracted*: the core (sense capacitors, preamp, latch, trim DAC) and the bias, each extracted
+  from its layout with capacitance. Only the vbn wire between them is an estimate, 15 fF. The
+  bench's kit buffers and the inverter on hit come from the kit's layouts, extracted too.
+- *schematic*: the blocks as their schematics.
 - *model*: the real-number model (model/kokil_model.sv) or the RTL in Icarus.
 - *routed*: the calibration logic after the stock OpenROAD flow, with its extracted parasitics.
 
-The run *CI* is `signoff run signoff/kokil.toml` and `signoff run signoff/kokil_core.toml` as
-.ci/run makes them on a clean clone of commit 65a5ef9. Both ended SIGNOFF PASS. The offset rows
-take ten fixed mismatch seeds at each corner, and the other CI figures are nominal. The bench that
-prints each figure is named after the run.
+The run *CI* is `signoff run` on signoff/kokil.toml, signoff/kokil_core.toml and
+signoff/kokil_bias.toml as .ci/run makes them on a clean clone of commit 38a64e5. All three ended
+SIGNOFF PASS. The offset rows take ten fixed mismatch seeds at each corner, and the other CI figures
+are nominal. The bench that prints each figure is named after the run.
 
 | figure | tt | ss_cold | ff_hot | limit | view | run |
 |---|---|---|---|---|---|---|
-| threshold, drop of elec - eref at the hit | 20.19 mV | 20.36 mV | 20.65 mV | 17 to 23 mV | extracted | CI, func |
-| hit time against C·20 mV/I, 2 pA | -2.11% | -1.83% | -2.63% | within 15% | extracted | CI, hit |
-| hit time against C·20 mV/I, 10 pA | -1.40% | -0.41% | +1.18% | within 15% | extracted | CI, hit |
-| model hit time against the transistors, 2 pA | +0.91% | +1.61% | +1.02% | within 5% at tt | model | CI (tt), `make linearity` (all), model |
-| node capacitance C of elec | 0.563 pF | 0.633 pF | 0.499 pF | | extracted | CI, hit (10 fC charge step) |
-| fall of eref as a share of the fall of elec, 2 pA | -0.36% | -0.93% | +1.61% | | extracted | CI, hit |
-| residual offset after trim, worst of 10 seeds | 0.208 mV | 0.208 mV | 0.240 mV | 1.0 mV (0.5 mV stretch) | extracted | CI, offset |
-| residual offset after trim, 100 seeds, mean and sigma | -0.027 mV, 0.145 mV | | | | schematic | `make mismatch`, offset |
-| residual offset after trim, worst of 100 seeds | 0.336 mV | | | 1.0 mV (0.5 mV stretch) | schematic | `make mismatch`, offset |
-| offset before trim, worst of 10 seeds | 4.98 mV | 5.39 mV | 4.66 mV | reported | extracted | CI, offset |
-| offset before trim, sigma of 100 seeds | 1.78 mV | | | | schematic | `make mismatch`, offset |
+| threshold, drop of elec - eref at the hit | 20.35 mV | 20.51 mV | 20.84 mV | 17 to 23 mV | extracted | CI, func |
+| hit time against C·20 mV/I, 2 pA | -0.00% | -0.18% | -0.23% | within 15% | extracted | CI, hit |
+| hit time against C·20 mV/I, 10 pA | +1.45% | +1.91% | +4.48% | within 15% | extracted | CI, hit |
+| model hit time against the transistors, 2 pA | -0.91% | -0.00% | -0.00% | within 5% at tt | model | CI (tt), `make linearity` (all), model |
+| node capacitance C of elec | 0.552 pF | 0.623 pF | 0.488 pF | | extracted | CI, hit (10 fC charge step) |
+| charge over the change of elec - eref | 0.552 pF | 0.620 pF | 0.491 pF | | extracted | CI, hit |
+| fall of eref as a share of the fall of elec, 2 pA | -0.32% | -0.93% | +0.38% | | extracted | CI, hit |
+| fall of eref as a share of the fall of elec, 10 pA | -0.21% | -0.71% | +0.42% | | extracted | CI, hit |
+| residual offset after trim, worst of 10 seeds | 0.240 mV | 0.208 mV | 0.208 mV | 1.0 mV (0.5 mV stretch) | extracted | CI, offset |
+| residual offset after trim, 100 seeds, mean and sigma | -0.033 mV, 0.139 mV | | | | extracted | `make mismatch`, offset |
+| residual offset after trim, worst of 100 seeds | 0.272 mV | | | 1.0 mV (0.5 mV stretch) | extracted | `make mismatch`, offset |
+| offset before trim, worst of 10 seeds | 4.94 mV | 5.38 mV | 4.66 mV | reported | extracted | CI, offset |
+| offset before trim, sigma of 100 seeds | 2.19 mV | | | | extracted | `make mismatch`, offset |
 | calibration, por_n to cal_done | 7.8 clocks | 7.8 clocks | 7.8 clocks | 16 clocks | extracted | CI, offset |
 | half step after the search | 0.536 code | 0.539 code | 0.537 code | 0.45 to 0.6 code (own row) | schematic | CI, dac_transfer |
 | code step at the input | 0.436 mV | 0.398 mV | 0.489 mV | | schematic | `make blocks`, preamp_probe |
 | trim range at the input | +-13.7 mV | +-12.5 mV | +-15.4 mV | | schematic | `make blocks`, preamp_probe |
 | hits in 5 ms at zero flux | | | 0 | 0 | extracted | CI, quiet |
-| drift of elec - eref over 5 ms at zero flux | | | -0.058 mV | | extracted | CI, quiet |
-| pedestal, 10 us after rst_n rises | 0.023 mV | 0.025 mV | 0.026 mV | 0.5 mV | extracted | CI, pedestal |
-| elec - eref after a 100 mV supply step | 0.054 mV | 0.001 mV | 0.070 mV | 0.1 mV (own row) | extracted | CI, supply |
+| drift of elec - eref over 5 ms at zero flux | | | -0.056 mV | | extracted | CI, quiet |
+| pedestal, 10 us after rst_n rises | 0.023 mV | 0.020 mV | 0.026 mV | 0.5 mV | extracted | CI, pedestal |
+| elec - eref after a 100 mV supply step | 0.054 mV | 0.000 mV | 0.070 mV | 0.1 mV (own row) | extracted | CI, supply |
+| dip of hit at the falling clk edge | 380 mV | 349 mV | 416 mV | | extracted | CI, func |
+| lowest hit there, above 0.7 vdd | 0.160 V | 0.137 V | 0.178 V | 0 V or more (own row) | extracted | CI, func |
+| dip of rst_n at the falling clk edge | 198 mV | 194 mV | 212 mV | | extracted | CI, func |
 | supply current | 6.11 uA | 4.99 uA | 8.01 uA | 20 uA at tt | extracted | CI, func |
-| bias start-up, 1 us supply ramp | 1.27 us | 1.32 us | 1.18 us | 100 us | schematic | CI, startup |
-| threshold noise with kT/C, estimate | 0.151 mV | 0.139 mV | 0.168 mV | 0.2 mV (stretch) | extracted | CI, noise |
+| bias start-up, 1 us supply ramp | 1.46 us | 1.98 us | 1.17 us | 100 us | extracted | CI, startup |
+| bias reference current | 1.00 uA | 0.82 uA | 1.30 uA | | extracted | CI, startup |
+| threshold noise with kT/C, estimate | 0.151 mV | 0.139 mV | 0.168 mV | 0.2 mV (stretch) | extracted, latch schematic | CI, noise |
 | kT/C of both nodes | 0.122 mV | 0.110 mV | 0.139 mV | | extracted | CI, noise |
 | latch decision at 0.1 mV, slowest | 3.0 ns | 5.74 ns | 2.1 ns | | schematic | `make blocks`, latch_decision |
 | C(eref) - C(elec) | -0.09% | -0.05% | -0.12% | 1% (own row) | extracted | CI, core (kokil_core) |
 | core area | 33,266 um2 | | | | layout | CI, kokil_core |
+| bias area | 1,729 um2 | | | | layout | CI, kokil_bias |
 | failed checks of the logic's self-checking bench | 0 of 175,125 | | | 0 | model | CI, logic |
 | unknown outputs after reset | 0 of 344 bits | | | 0 | model | CI, logic (Icarus) |
 | setup slack, slow and fast corners, 5% derate | 997.4 ns | | | 0 or more | routed | CI, flow |
@@ -130,10 +137,11 @@ prints each figure is named after the run.
 
 The logic's power comes from OpenROAD's estimate at the typical Liberty corner with default
 switching activity. It is not in the simulated supply current, because the logic runs as a model
-in ngspice. The fall of eref at 2 pA holds the settling of both nodes in the first 100 us after
-rst_n rises, about 0.25 mV at ff_hot, which is common to both and does not move elec - eref. The
-model figures at ss_cold and ff_hot come from `make linearity`, which runs the same model bench at
-those corners.
+in ngspice. The pull of eref is read from 10 us after rst_n rises to 1 us before the clock edge
+that flags the hit. Both readings lie off the clock edges, outside the latch's kick of up to
+0.25 mV in the microsecond after each rising edge. The model figures at ss_cold and ff_hot come
+from `make linearity`, which runs the same model bench at those corners. The threshold-noise
+estimate simulates the latch alone from its schematic, at the preamp's measured output levels.
 
 ## Plots
 
@@ -145,11 +153,11 @@ full table and the points outside 15% are in doc/linearity.md.
 ![Offset before and after trim over 100 seeds at tt, make mismatch](offset_histogram.png)
 
 The untrimmed offset and the residual after trim over 100 mismatch seeds at tt (`make mismatch`,
-schematic).
+extracted).
 
 ![One calibration and one hit at 10 pA, tt, make transient-png](calibration_hit.png)
 
-One calibration and one hit at 10 pA at tt (`make transient-png`, the func bench, extracted core).
+One calibration and one hit at 10 pA at tt (`make transient-png`, the func bench, extracted).
 hit toggles while the search runs, and the short spikes on the logic lines are clock coupling on
 the buffered lines.
 
@@ -158,12 +166,19 @@ the buffered lines.
 The core as drawn by layout/kokil_core.py (`make layout-png`): the sense capacitors in common
 centroid at the top, then the preamp, the latch and the trim DAC array.
 
+![Layout of kokil_bias](kokil_bias_layout.png)
+
+The bias as drawn by layout/kokil_bias.py (`make bias-layout-png`): the two res_high_po segments
+between dummy strips at the top, then the K-branch units in common centroid about the reference
+diode, the start-up devices, and the PMOS mirror at the bottom.
+
 ## Limits of this data
 
-- The bias is a schematic. Only the core is drawn and extracted.
-- The model's hit at 2 pA comes one or two clocks after the transistors'. In the 2 pA run elec
-  falls about 1.6% faster than I/C with C from the charge step, which the block simulations do not
-  show (doc/notes.md).
+- The vbn wire between the core and the bias is an estimate, 15 fF. Everything else in the
+  channel decks is extracted.
+- The model's hit at 2 pA lies within one clock of the transistors'. At tt its crossing falls a
+  few microseconds before a clock edge and the transistors' just after it, so the model is one
+  clock early there (-0.91%, CI).
 - Above about 50 pA the 50 us clock is a large part of the hit time, and the model's error passes
   15% (doc/linearity.md).
 - The residual offset can reach the 0.5 mV stretch limit for a seed whose untrimmed offset sits

@@ -272,8 +272,11 @@ vpre, so elec - eref swept from 0 to -18 mV, the side of the preamp's transfer t
 visits. There the pair's common source follows elec less, so elec sees more of the gate
 capacitance of its device, and C read 2% above the 0.5517 pF that the integration sees. The step is
 now taken after calibration with vpref already 20 mV low, so elec - eref sweeps from +20 mV
-towards zero as in a hit. C reads 0.5520 pF at tt, and the model's hit lands on the same clock as
+towards zero as in a hit. C reads 0.5520 pF at tt, and the model's hit landed on the same clock as
 the transistors' (5520 us both, model bench at tt, extracted core with the bias still a schematic).
+On the drawn channel in the CI run of 38a64e5 the model's crossing falls about 1 us before the clock
+edge at 5470 us after rst_n rises and the transistors' after it, so the model comes one clock early
+(-0.91%). About 0.02 mV of threshold separates the two.
 
 ## Planted DAC fault under the model bench
 
@@ -288,6 +291,17 @@ show thresholds up to 41 mV, which cost a millisecond of simulation at every cor
 now aimed at half_step, a DC row. The half-step cell is not crossed, so under the fault it moves
 the DAC output against the code step and dac_transfer reads -0.536 code at tt. The func deck runs
 1.6 ms again.
+
+## Model leakage of the wrong sign
+
+The model takes its differential leakage from the slope of elec - eref at zero flux in the
+pedestal deck. Read on the clock edges, it came out -15 fA at ss_cold and +7 fA at ff_hot. With
+both readings off the edges and ten whole periods apart it is -0.56 fA at tt, -19.8 fA at ss_cold
+and -0.24 fA at ff_hot (model bench, extracted channel, `make linearity`). A negative figure means
+that elec - eref rises, which no junction leakage out of elec gives. At ss_cold it is a rise of
+16 uV over the 500 us, so it is more likely a slow settling of the nodes after the release than a
+leakage. We have not found its cause. The model carries the figure as measured, and its hit at
+2 pA lands on the transistors' clock at ss_cold.
 
 ## Bias resistors extracted under their width's name
 
@@ -311,3 +325,29 @@ that goes silent in .noise would hide its share. With the bias drawn, the extrac
 dummy strips, each with both ends on vss, and the check failed on them (r.xbias.x4 and r.xbias.x10,
 noise bench at tt). noise.py now reads the netlist and passes over the bias resistors whose two
 ends share a net. The two real segments give 3.3e-13 V2 each at the preamp output.
+
+## Whole channel over the CPU budget
+
+The first `signoff run signoff/kokil.toml` with both blocks drawn spent 2347 s of wall time on its
+rows alone and 257 minutes of CPU on 8 cores, with a few other runs beside it, before the changes
+below. The 2 pA hits took 854 to 900 s each,
+where the CI run of 65a5ef9 gave 216 s at ff_hot on an earlier machine. The cause is the machine,
+not the drawn bias. The pedestal deck of 67a5eb4 and the new one, run side by side under the same
+load, both took 126 s of CPU a simulated millisecond (85 s and 97 s, the new one running 90 us
+longer). We cut the work that the rows do not need:
+
+- the hit deck stops at the hit, and func two falling edges after it, so tstop only bounds a late
+  hit;
+- the channel decks solve with KLU, which took 70 s against 85 s on the pedestal deck with the same
+  figures;
+- the DAC fault moved from function_tt to half_step, a DC row, and func runs 1.6 ms instead of
+  2.6 ms;
+- the benches start longest first, because signoff starts the runs in the order of the
+  configuration.
+
+The CI run of 38a64e5, before the last of these, took 1946 s of wall time and 166 minutes of CPU.
+The longest runs there were the model bench at tt (692 s, four ngspice runs in one command), the
+2 pA hit at ss_cold (458 s), quiet (438 s) and the 2 pA hit at tt (393 s). These four are over the
+plan's six minutes a run, and the run is over its 20 minutes of wall time. The offset rows take
+6,000 s of the CPU, thirty runs of about 200 s each at the search's reltol of 1e-4.
+
