@@ -26,12 +26,12 @@ blocks are drawn: the core (sense capacitors, preamp, latch and trim DAC) by lay
 and the bias by layout/kokil_bias.py. Every channel deck simulates their extractions (capacitance
 only), and only the vbn wire between them stays an estimate (15 fF). The bench's kit cells (the
 buffers that drive clk, rst_n, por_n, th and the trim bits, and the inverter that loads hit) come
-from the kit's own layouts, extracted too. The threshold-noise estimate alone runs the latch from its
-schematic, in a deck of its own. The real-number model (model/kokil_model.sv) runs the same logic and takes
-its parameters from block simulations at the same corner. Every figure below comes from `signoff
-run` in .ci/run on a clean clone of commit 38a64e5, where all three configurations ended SIGNOFF
-PASS, with ten fixed seeds of mismatch for the offset rows. signoff/pending holds what is still
-open.
+from the kit's own layouts, extracted too. The threshold-noise estimate alone runs the latch from
+its schematic, in a deck of its own. The real-number model (model/kokil_model.sv) runs the same
+logic and takes its parameters from block simulations at the same corner. Every figure below comes
+from `signoff run` in .ci/run on a clean clone of commit 38a64e5, where all three configurations
+ended SIGNOFF PASS, with ten fixed seeds of mismatch for the offset rows. signoff/pending holds
+what is still open.
 
 | figure | tt | ss_cold | ff_hot | limit | view | bench |
 |---|---|---|---|---|---|---|
@@ -71,16 +71,21 @@ commit 38a64e5). Over 100 seeds at tt the residual is 0.272 mV at worst and -0.0
 with a sigma of 0.139 mV, and the untrimmed offset has a sigma of 2.19 mV (doc/mismatch.md,
 extracted channel, `make mismatch MISMATCH_CORNERS=tt`). No 100-seed record has been made at
 ff_hot.
-`make linearity` runs the model from 0.5 to 100 pA at each corner (doc/linearity.md). The block
+
+`make linearity` runs the model bench at each corner, where the model's hit at 2 pA is -0.00% from
+the transistors' at ss_cold and ff_hot, and then the model alone from 0.5 to 100 pA
+(doc/linearity.md, model, at commit 38a64e5). The block
 benches and their figures are in doc/blocks.md, the crossings in doc/crossings.md, and the review
 findings with the run that covers each in doc/design_review.rst.
 
 The CI run of 38a64e5 took 1946 s of wall time on 8 cores and 166 minutes of CPU, over the
 20 minutes that we aim at. The offset rows take 100 minutes of that, thirty runs of about 200 s.
 The longest runs are the model bench at tt (692 s of CPU, four ngspice runs in one command), the
-2 pA hit at ss_cold (458 s) and quiet (438 s), which are over the plan's six minutes a run on that
-machine (doc/notes.md). The benches now start longest first. .ci/run prints the CPU time of every
-bench and corner, and its own wall time.
+2 pA hits at ss_cold (458 s) and tt (393 s) and quiet (438 s), which are over the plan's six
+minutes a run on that machine (doc/notes.md). The benches now start longest first, and the CI
+run of 612599f took 1575 s of wall time and 156 minutes of CPU, still over the 20 minutes. There
+the 2 pA hits at ss_cold (455 s) and tt (412 s) and the model bench (408 s) were over six minutes.
+.ci/run prints the CPU time of every bench and corner, and its own wall time.
 
 ## Use
 

@@ -76,6 +76,12 @@ lowers vpref by 20 mV and releases rst_n. The electrode falls at I/C, and hit ri
 rising clock edge after elec - eref + offset goes negative. Every hit count starts at the rst_n
 edge that opens the integration, because hit also toggles during calibration.
 
+The benches open the integration 5 us after a falling clock edge and read the floating nodes 1 us
+or more away from any clock edge, because the latch kicks both nodes by up to 0.25 mV for about a
+microsecond after each rising edge. C is the capacitance of elec alone, taken by a 10 fC charge
+step after calibration with vpref already 20 mV low, so that elec - eref sweeps from +20 mV
+towards zero as in a hit.
+
 ## Results
 
 Every figure is marked with its view:

@@ -330,11 +330,11 @@ ends share a net. The two real segments give 3.3e-13 V2 each at the preamp outpu
 
 The first `signoff run signoff/kokil.toml` with both blocks drawn spent 2347 s of wall time on its
 rows alone and 257 minutes of CPU on 8 cores, with a few other runs beside it, before the changes
-below. The 2 pA hits took 854 to 900 s each,
-where the CI run of 65a5ef9 gave 216 s at ff_hot on an earlier machine. The cause is the machine,
-not the drawn bias. The pedestal deck of 67a5eb4 and the new one, run side by side under the same
-load, both took 126 s of CPU a simulated millisecond (85 s and 97 s, the new one running 90 us
-longer). We cut the work that the rows do not need:
+below. The 2 pA hits took 854 to 900 s each, where the CI run of 65a5ef9 gave 216 s at ff_hot on an
+earlier machine. Neither the drawn bias nor the new timing costs this. The pedestal deck of 67a5eb4
+and the new one, run side by side under the same load, both took 126 s of CPU a simulated
+millisecond (85 s and 97 s, the new one running 90 us longer), so this machine is the slower one.
+We cut the work that the rows do not need:
 
 - the hit deck stops at the hit, and func two falling edges after it, so tstop only bounds a late
   hit;
@@ -349,5 +349,8 @@ The CI run of 38a64e5, before the last of these, took 1946 s of wall time and 16
 The longest runs there were the model bench at tt (692 s, four ngspice runs in one command), the
 2 pA hit at ss_cold (458 s), quiet (438 s) and the 2 pA hit at tt (393 s). These four are over the
 plan's six minutes a run, and the run is over its 20 minutes of wall time. The offset rows take
-6,000 s of the CPU, thirty runs of about 200 s each at the search's reltol of 1e-4.
+6,000 s of the CPU, thirty runs of about 200 s each at the search's reltol of 1e-4. With the
+longest benches first, the CI run of 612599f took 1575 s of wall time and 156 minutes of CPU. The
+2 pA hits at ss_cold (455 s) and tt (412 s) and the model bench (408 s) were still over six
+minutes, and quiet took 281 s.
 
