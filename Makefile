@@ -84,7 +84,7 @@ mismatch: cosim layout
 		--jobs $(MISMATCH_JOBS) --write doc/mismatch.md --plot doc/offset_histogram.png
 
 # FLOW
-# The calibration logic through the stock OpenROAD flow on sky130hd, into build/flow.
+# The whole logic through the stock OpenROAD flow on sky130hd, into build/flow.
 .PHONY: flow
 
 flow:
@@ -123,8 +123,9 @@ $(LINEARITY_CORNERS:%=linearity-%): linearity-%: cosim layout
 # so the sources are copied to .v names in the build folder first.
 CAL_COSIM    := $(BUILD_DIR)/kokil_cal_cosim.so
 OFFSET_COSIM := $(BUILD_DIR)/offset_cosim.so
+LOGIC_COSIM  := $(BUILD_DIR)/kokil_logic_cosim.so
 
-cosim: $(CAL_COSIM) $(OFFSET_COSIM)
+cosim: $(CAL_COSIM) $(OFFSET_COSIM) $(LOGIC_COSIM)
 
 .SECONDARY:
 
@@ -139,8 +140,10 @@ $(BUILD_DIR)/%.v: benches/logic/%.sv
 # vlnggen exits with 0 on a Verilator or compiler error, so the library is removed first and tested after.
 $(CAL_COSIM): $(BUILD_DIR)/kokil_cal_cosim.v $(BUILD_DIR)/kokil_cal.v
 $(OFFSET_COSIM): $(BUILD_DIR)/offset_cosim.v $(BUILD_DIR)/kokil_cal.v $(BUILD_DIR)/trip_search.v
+$(LOGIC_COSIM): $(BUILD_DIR)/kokil_logic_cosim.v $(BUILD_DIR)/kokil_logic.v $(BUILD_DIR)/kokil_cal.v \
+	$(BUILD_DIR)/kokil_modes.v
 
-$(CAL_COSIM) $(OFFSET_COSIM):
+$(CAL_COSIM) $(OFFSET_COSIM) $(LOGIC_COSIM):
 	rm -rf $@ $(basename $@)_obj_dir
 	cd $(BUILD_DIR) && $(NGSPICE) vlnggen -- -sv $(notdir $^)
 	test -f $@

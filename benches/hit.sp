@@ -14,6 +14,7 @@ kokil-hit whole channel, hit time against C * 20 mV / I
 
 * FIXTURE
 .include "benches/include/channel_bench.inc"
+.include "benches/include/column_bench.inc"
 xcal clk por_n hit t0 t1 t2 t3 t4 t5 cal_done cal_sat vbench 0 cal_logic
 
 .control

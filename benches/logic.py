@@ -10,18 +10,27 @@ ROOT = Path(__file__).absolute().parent.parent
 IVERILOG = os.environ.get("IVERILOG", "iverilog")
 VVP = os.environ.get("VVP", "vvp")
 
+LOGIC_SOURCES = ["rtl/kokil_cal.sv", "rtl/kokil_modes.sv", "rtl/kokil_logic.sv"]
+
 BENCHES = {
     "cal_tb": {
         "sources": ["benches/logic/cal_tb.sv", "model/kokil_model.sv", "rtl/kokil_cal.sv"],
         "figures": ("failures", "checks"),
         "reports": "FAIL ",
     },
-    "cal_reset_tb": {
-        "sources": ["benches/logic/cal_reset_tb.sv", "rtl/kokil_cal.sv"],
+    "modes_tb": {
+        "sources": ["benches/logic/modes_tb.sv"] + LOGIC_SOURCES,
+        "figures": ("failures", "checks"),
+        "reports": "FAIL ",
+    },
+    "logic_reset_tb": {
+        "sources": ["benches/logic/logic_reset_tb.sv"] + LOGIC_SOURCES,
         "figures": ("sampled_bits", "unknown_outputs"),
         "reports": "unknown outputs at ",
     },
 }
+SELF_CHECKING = ("cal_tb", "modes_tb")
+RESET_TEST = "logic_reset_tb"
 
 PRINTED = re.compile(r"^(\w+)\s*=\s*(.*?)$")
 COUNT = re.compile(r"^\d+$")
@@ -86,6 +95,19 @@ def relay(lines, log):
         print(f"{len(lines) - SHOWN} more such lines are in {log}")
 
 
+def self_checking(top, folder):
+    """Failures and checks of one self-checking bench, and its failure lines."""
+    bench = BENCHES[top]
+    text = simulate(top, folder)
+    found = figures(text, bench["figures"])
+    if found["checks"] == 0:
+        raise LogicError(f"{top} made no checks")
+    failed = reports(text, bench["reports"])
+    if len(failed) != found["failures"]:
+        raise LogicError(f"{top} counts {found['failures']} failures but lists {len(failed)}")
+    return found, failed
+
+
 # MAIN
 
 def main():
@@ -94,25 +116,21 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     try:
-        search_text = simulate("cal_tb", folder)
-        search = figures(search_text, BENCHES["cal_tb"]["figures"])
-        if search["checks"] == 0:
-            raise LogicError("the bench made no checks")
-        failed = reports(search_text, BENCHES["cal_tb"]["reports"])
-        if len(failed) != search["failures"]:
-            raise LogicError(f"the bench counts {search['failures']} failures but lists {len(failed)}")
-        reset_text = simulate("cal_reset_tb", folder)
-        reset = figures(reset_text, BENCHES["cal_reset_tb"]["figures"])
+        results = {top: self_checking(top, folder) for top in SELF_CHECKING}
+        reset_text = simulate(RESET_TEST, folder)
+        reset = figures(reset_text, BENCHES[RESET_TEST]["figures"])
         if reset["sampled_bits"] == 0:
             raise LogicError("the reset test sampled no outputs")
     except LogicError as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
 
-    relay(failed, folder / "cal_tb.log")
-    print(f"failures = {search['failures']}")
-    print(f"checks = {search['checks']}")
-    relay(reports(reset_text, BENCHES["cal_reset_tb"]["reports"]), folder / "cal_reset_tb.log")
+    for top, (found, failed) in results.items():
+        relay(failed, folder / f"{top}.log")
+        print(f"{top}: {found['failures']} failures in {found['checks']} checks")
+    print(f"failures = {sum(found['failures'] for found, _ in results.values())}")
+    print(f"checks = {sum(found['checks'] for found, _ in results.values())}")
+    relay(reports(reset_text, BENCHES[RESET_TEST]["reports"]), folder / f"{RESET_TEST}.log")
     print(f"reset test: {reset['sampled_bits']} output bits sampled")
     print(f"unknown_outputs = {reset['unknown_outputs']}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -260,18 +260,154 @@ def edge_coupling(table, vdd, input_high=0.7):
 
 
 def quiet(table, vdd):
-    """Hits after the rst_n edge, and the drift of both nodes over the run."""
-    start = integration_edge(table, vdd)
-    check_hit_low(table, vdd, start)
+    """Hits and the logic's count in the counting frame, and the drift of both nodes over it, read
+    from 1 us after the release to 1 us before the edge that closes the frame."""
+    run = frame_run(table, vdd, frames=1)
+    start, end = run["release"] + CLOCK_CLEARANCE, run["close"] - CLOCK_CLEARANCE
+    if not run["counting"]:
+        raise MeasureError("the quiet frame is not in counting mode")
     time = column(table, "time")
-    hits = crossings(time, column(table, "v(hit)"), vdd / 2, True, start=start)
-    end = time[-1]
+    hits = crossings(time, column(table, "v(hit)"), vdd / 2, True, start=run["release"], stop=run["close"])
     check_clear_of_clock(table, vdd, start, end)
     elec, eref = column(table, "v(elec)"), column(table, "v(eref)")
     common = [(value_at(time, elec, instant) + value_at(time, eref, instant)) / 2 for instant in (start, end)]
     return {"hits": len(hits), "cm_drift_mv": (common[1] - common[0]) * 1e3,
             "diff_drift_mv": (differential(table, end) - differential(table, start)) * 1e3,
             "quiet_ms": (end - start) * 1e3}
+
+
+def frame_edges(table, vdd, expected):
+    """Rise and fall of each frame that the deck drives, as pairs."""
+    time, frame = column(table, "time"), column(table, "v(frame)")
+    rises, falls = crossings(time, frame, vdd / 2, True), crossings(time, frame, vdd / 2, False)
+    if len(rises) != expected or len(falls) != expected:
+        raise MeasureError(f"{len(rises)} frame rises and {len(falls)} falls, not {expected} of each")
+    pairs = list(zip(rises, falls))
+    if any(fall <= rise for rise, fall in pairs):
+        raise MeasureError("a frame falls before it rises")
+    return pairs
+
+
+def frame_run(table, vdd, frames=2):
+    """The last frame of the run: its release, the falling edge that closes it, its clocks, and
+    the logic's results once it has closed. count is read before show_last rises, and last at
+    the end of the run."""
+    time, reset = column(table, "time"), column(table, "v(rst_n)")
+    rise, fall = frame_edges(table, vdd, frames)[-1]
+    releases = crossings(time, reset, vdd / 2, True, start=rise)
+    if not releases:
+        raise MeasureError(f"rst_n never rises in the frame from {rise * 1e6:.2f} us")
+    release = releases[0]
+    falling = crossings(time, column(table, "v(clk)"), vdd / 2, False, start=fall)
+    if not falling:
+        raise MeasureError("no falling clock edge closes the frame")
+    close = falling[0]
+    if release >= close:
+        raise MeasureError("the frame closes before the channel is released")
+    edges = crossings(time, column(table, "v(clk)"), vdd / 2, False, start=release + CLOCK_CLEARANCE, stop=close)
+    if column(table, "v(count_valid)")[-1] < 0.5:
+        raise MeasureError("count_valid is low once the frame has closed")
+    shown = crossings(time, column(table, "v(show_last)"), vdd / 2, True, start=close)
+    if not shown:
+        raise MeasureError("show_last never rises after the frame has closed")
+    results = {}
+    for name, instant in (("count", shown[0] - CLOCK_CLEARANCE), ("last", time[-1])):
+        level = value_at(time, column(table, "v(result_level)"), instant)
+        if abs(level - round(level)) > 0.01:
+            raise MeasureError(f"{name} reads {level:.4f}, not a whole number")
+        results[name] = round(level)
+    check_hit_low(table, vdd, release)
+    mode = value_at(time, column(table, "v(mode)"), rise) > vdd / 2
+    return {"release": release, "close": close, "clocks": len(edges), "counting": mode, **results}
+
+
+def flux_current(table, start, stop):
+    time, flux = column(table, "time"), column(table, "i(viflux)")
+    window = [value for instant, value in zip(time, flux) if start <= instant <= stop]
+    current = abs(sum(window) / len(window)) if window else 0.0
+    if current == 0:
+        raise MeasureError("no flux current")
+    return current
+
+
+def first_cycle(table, vdd, release, capacitance, current):
+    """Clocks of the first count cycle, N = ceil(tau / T + 1/2) with tau = C * V / I. The threshold
+    V is the drop from 1 us after the release to the middle of the levels read 1 us before the
+    last decision without a hit and before the one that flags it."""
+    time = column(table, "time")
+    hits = crossings(time, column(table, "v(hit)"), vdd / 2, True, start=release)
+    if not hits:
+        raise MeasureError("no hit in the frame")
+    decided = decision_reading(table, vdd, release, hits[0]) + CLOCK_CLEARANCE
+    before = decided - CLOCK_PERIOD - CLOCK_CLEARANCE
+    start = release + CLOCK_CLEARANCE
+    if before <= start:
+        raise MeasureError("the first hit came at the first decision, so its threshold is not bracketed")
+    after = decided - CLOCK_CLEARANCE
+    check_clear_of_clock(table, vdd, start, before, after)
+    drop = differential(table, start) - (differential(table, before) + differential(table, after)) / 2
+    tau = CLOCK_CLEARANCE + capacitance * drop / current
+    return {"threshold_mv": drop * 1e3, "tau_us": tau * 1e6,
+            "cycle_clocks": math.ceil(tau / CLOCK_PERIOD + 0.5)}
+
+
+def reset_recovery(table, vdd, run, capacitance, current, step=20e-3):
+    """elec - eref 1 us before the first decision after each self-reset, against
+    20 mV - I * (time since the release) / C."""
+    time = column(table, "time")
+    releases = crossings(time, column(table, "v(rst_n)"), vdd / 2, True, start=run["release"], stop=run["close"])
+    errors = []
+    for release in releases[1:]:
+        decisions = crossings(time, column(table, "v(clk)"), vdd / 2, True, start=release)
+        if not decisions:
+            raise MeasureError(f"no decision after the release at {release * 1e6:.2f} us")
+        reading = decisions[0] - CLOCK_CLEARANCE
+        check_clear_of_clock(table, vdd, reading)
+        expected = step - current * (reading - release) / capacitance
+        errors.append(differential(table, reading) - expected)
+    if not errors:
+        raise MeasureError("no self-reset in the frame")
+    worst = max(errors, key=abs)
+    return {"recovery_mv": abs(worst) * 1e3, "recovery_signed_mv": worst * 1e3, "self_resets": len(errors)}
+
+
+def reset_pulses(table, vdd, run):
+    """rst_n low pulses inside the frame, and the shortest of them."""
+    time, reset = column(table, "time"), column(table, "v(rst_n)")
+    falls = crossings(time, reset, vdd / 2, False, start=run["release"], stop=run["close"] - CLOCK_CLEARANCE)
+    rises = crossings(time, reset, vdd / 2, True, start=run["release"])
+    widths = []
+    for fall in falls:
+        later = [rise for rise in rises if rise > fall]
+        widths.append((later[0] if later else time[-1]) - fall)
+    return falls, widths
+
+
+def frames(table, vdd):
+    """The measured frame: in counting mode the count against the whole number of cycles that the
+    first cycle predicts, the reset recovery and the reset pulses; in time to threshold the
+    logic's clock against the transistors' hit time. The deck itself prints count and last."""
+    run = frame_run(table, vdd)
+    release, close = run["release"], run["close"]
+    capacitance, _ = node_capacitance(table, vdd)
+    current = flux_current(table, release, close)
+    figures = {"frame_clocks": run["clocks"],
+               "c_node_pf": capacitance * 1e12, "iflux_pa": current * 1e12}
+    if not run["counting"]:
+        hits = crossings(column(table, "time"), column(table, "v(hit)"), vdd / 2, True, start=release, stop=close)
+        if not hits:
+            raise MeasureError("no hit in the frame")
+        hit_clocks = (hits[0] - release) / CLOCK_PERIOD
+        return {**figures, "hit_clocks": hit_clocks, "ttt_error_clocks": run["count"] - hit_clocks}
+    cycle = first_cycle(table, vdd, release, capacitance, current)
+    predicted = run["clocks"] // cycle["cycle_clocks"]
+    falls, widths = reset_pulses(table, vdd, run)
+    hit_dip, hit_lowest = edge_dips(table, vdd, "v(hit)", release)
+    return {**figures, **cycle, "predicted_count": predicted, "count_error": run["count"] - predicted,
+            "predicted_last": predicted * cycle["cycle_clocks"],
+            **reset_recovery(table, vdd, run, capacitance, current),
+            "uncounted_resets": len(falls) - run["count"], "reset_min_us": min(widths) * 1e6,
+            "hit_dip_mv": hit_dip * 1e3, "hit_margin_v": hit_lowest - 0.7 * vdd}
 
 
 def trip_point(steps, phase, spread=SEARCH_SPREAD):
@@ -346,6 +482,8 @@ def figures(bench, folder, vdd):
         return {**hit_error(table, vdd), **threshold(table, vdd)}
     if bench == "quiet":
         return quiet(table, vdd)
+    if bench == "frames":
+        return frames(table, vdd)
     if bench == "offset":
         return offset(table, read_search(folder / "run.log"), vdd)
     raise MeasureError(f"no measure for bench {bench}")

@@ -13,6 +13,7 @@ kokil-hit whole channel, differential move 10 us after reset opens at zero flux
 
 * FIXTURE
 .include "benches/include/channel_bench.inc"
+.include "benches/include/column_bench.inc"
 xcal clk por_n hit t0 t1 t2 t3 t4 t5 cal_done cal_sat vbench 0 cal_logic
 
 .control

@@ -8,7 +8,8 @@ ss_cold, ff_hot and three crossings, which gave R16 to R23. The half-step cell, 
 ports of the trim DAC, the core and the channel, was reviewed the same way once it was drawn, and
 gave R24 to R30. The signed-off channel was then tried as a new user would, on a fresh clone with
 an empty HOME, and its benches and extracted core were read and simulated at the three corners,
-which gave R31 to R36. Each finding below is a fault that was shown with a failing case. Severity is
+which gave R31 to R36. The plan of the logic's counting modes was reviewed by working its frames
+through the extracted channel's figures at the three corners, which gave R37 to R41. Each finding below is a fault that was shown with a failing case. Severity is
 *blocks* (the channel would not work at some corner), *costs margin* (a row would be met with
 little margin or by luck) or *minor*. The figures in the last column are schematic unless
 stated otherwise.
@@ -309,3 +310,62 @@ stated otherwise.
        rst_n stays at 1.43 V or more, far above the switches' turn-on near vpre less their
        threshold.
      - hit_edge_margin (func at every corner)
+   * - R37
+     - With a steady flux every count cycle is a whole number of periods, ceil(τ/T + 1/2), so the
+       error repeats each cycle instead of averaging out. Over 10 ms at 10 pA the corrected count
+       was -6.2% (tt), -8.2% (ss_cold) and -5.9% (ff_hot) against a 3% budget, and at 50 pA it
+       flipped between +1% and -20% on 0.02 mV of offset. The bound is T/(2τ - T), not T/(2τ),
+       and each count also carries the hit's own error.
+     - blocks
+     - The budgets follow the error sum, about 7% at 10 pA and 17% at 50 pA. The logic holds the
+       clock of the last counted hit beside the count, so the unfinished cycle at the end of a
+       frame is not lost. On transistors the frames bench checks that a short frame holds exactly
+       the whole number of cycles that its first cycle gives from the same run's C and
+       threshold, and the model is to carry the accuracy over flux.
+     - count_exact (frames at 50 pA over 26 clocks and 10 pA over 70 clocks at every corner,
+       extracted channel: 5, 4 and 5 counts and 3, 2 and 3 counts, each as predicted). The
+       model's counting modes and their tables over flux are not built yet.
+   * - R38
+     - With rst_n = not (hit and clk), rst_n pulses low for a few nanoseconds at the rising edge
+       after each self-reset, because the SR latch still holds the old hit until the latch decides
+       again. The pulse lands on the first decision after the reset and gives back part of the
+       drop.
+     - costs margin
+     - A flop armed falls on the falling edge that counts and rises on the next falling edge,
+       whatever hit is then, and rst_n = not (hit and clk and armed). armed does not wait for a
+       low hit, since a flux above 0.44 nA would then stop the channel for good. The dips of hit
+       and rst_n at the falling edge (R36) meet this gate on every edge. They can only raise
+       rst_ch_n, and the lowest hit at a sampling edge of a counting frame is printed.
+     - logic bench (stale hit, saturation at 5 nA, every rst_ch_n pulse matched to a count, any
+       pulse under 1 us fails; the planted fault armed_waits_for_low_hit gives 10 failures);
+       self_reset_pulses and reset_recovery (frames at every corner: no rst_n pulse without a
+       count, the shortest 24.97 us, elec - eref within 0.027 mV of 20 mV - I·t/C, the lowest
+       hit at a sampling edge 0.139 V or more above 0.7 vdd)
+   * - R39
+     - A new calibration during counting sees vpref already 20 mV low. The search then reads no
+       hit at every decision, ends on code 63 with cal_sat, and the threshold falls to 4.6 to
+       7.5 mV, so counts run 2.7 to 4.3 times high. por_n also dropped th and reset the trim in
+       mid-frame.
+     - blocks
+     - The logic drives arm, which tells the column's reference to lower vpref one clock after
+       cal_done. Calibration is column-wide with frame low. A frame seen before cal_done and one
+       arm clock is refused, and por_n during a frame ends it and clears count_valid.
+     - logic bench (a frame before cal_done, one seen at the edge where arm rises, one an edge
+       later, por_n between frames and during a counting frame); the frames and quiet benches
+       step vpref from arm
+   * - R40
+     - A 10 pA frame of 10 ms with power-up and calibration costs about 370 CPU-s a corner, over
+       the six-minute run limit, and the counting set would add about 33 CPU-minutes to CI.
+     - costs margin
+     - Short frames on transistors (50 pA over 26 clocks, 10 pA over 70 clocks) with exact counts,
+       the zero-flux count in the quiet run, and the accuracy over flux in the model.
+     - the CPU table of .ci/run; quiet_count (quiet at ff_hot, 0 counts in 5 ms)
+   * - R41
+     - The first plan failed the C bench when C from elec alone and the charge over the change of
+       elec - eref differed by 0.5%. They differ by the pull of eref, -0.93% at ss_cold and up to
+       +1.61% at ff_hot, so the check would have been a hidden 0.5% limit on the pull.
+     - costs margin
+     - C is taken from elec alone. The other figure and the pull are printed beside it. The pull
+       has a budget of its own, 1.5%, which the plan sets and no row gates.
+     - hit at every corner prints c_node_pf, c_diff_pf and eref_pull_pct (pull -0.93 to +0.42%
+       at 2 pA in the CI run of 38a64e5); the frames bench takes C the same way

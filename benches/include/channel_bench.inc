@@ -1,5 +1,6 @@
-* Fixture of the whole-channel decks. Each deck sets tramp, tpre, iflux, qtest, dstep, varm,
-* window, integrate and tstop before it includes this file, and places the logic.
+* Fixture of the whole-channel decks. Each deck sets tramp, tpre, iflux, qtest, dstep, varm and
+* tstop before it includes this file. It then includes column_bench.inc, for rst_n and vpref from
+* the bench, or places the whole logic of frame_logic.inc.
 
 .include "spice/kokil_core.spice"
 .include "spice/kokil_bias.spice"
@@ -7,25 +8,14 @@
 
 * TIMING
 * Clock edges rise at 25 us and every 50 us after, so every falling edge lies on a multiple of
-* the period. por_n rises 10 us into a low phase, 100 us or more after the bias has settled.
-* The integration opens 5 us after a falling edge, off the clock grid, because the latch kicks
-* both floating nodes for about a microsecond after each rising edge.
+* the period. por_n rises 10 us into a low phase, 100 us or more after the bias has settled, and
+* tarm lies 10 us after the falling edge at which the logic raises arm. The column include or
+* the deck sets tint, tstep, tcpulse and tflux.
 .param tclk = 50u
 .param vpre = 0.95
 .param tsettled = {tramp + 10u}
 .param tpor = {tclk * ceil((tsettled + tpre) / tclk) + 10u}
 .param tarm = {tpor + 9 * tclk}
-.param tcopen = {tarm + tclk}
-.param tint = {tcopen + 2 * tclk - 5u}
-.param tstep = {tint + 90u}
-
-* C WINDOW
-* With window = 1 the nodes float for 20 us after calibration, with vpref already 20 mV low, and
-* a 10 us charge pulse sweeps elec - eref from +20 mV towards zero as a hit does. The pulse ends
-* 2.8 us before the next rising clock edge. The flux starts once the window has closed.
-.param tcpulse = {tcopen + 2u}
-.param tcclose = {tcopen + 20u}
-.param tflux = {tcclose + 5u}
 
 * SUPPLIES
 * The channel supply carries a step for the supply-coupling run (dstep, 0 elsewhere).
@@ -39,7 +29,6 @@ vbench vbench 0 pwl(0 0 {tramp} {vdd})
 * reference buffers with 2 kOhm of output resistance
 vpre_src vpre_in 0 pwl(0 0 {tramp} 0 {tramp + 1u} {vpre})
 rpre vpre_in vpre 2k
-vpref_src vpref_set 0 pwl(0 0 {tramp} 0 {tramp + 1u} {vpre} {tarm} {vpre} {tarm + 1u} {vpre - varm})
 esearch vpref_src_out vpref_set search 0 -1
 rpref vpref_src_out vpref 2k
 
@@ -50,11 +39,8 @@ rsearch search 0 1g
 * CLOCK AND CONTROLS
 vclk clk_src 0 pulse(0 {vdd} 25u 2n 2n {tclk / 2 - 2n} {tclk})
 vpor por_src 0 pwl(0 0 {tpor} 0 {tpor + 2n} {vdd})
-vrst rst_src 0 pwl(0 0 {tcopen} 0 {tcopen + 2n} {window * vdd} {tcclose} {window * vdd} {tcclose + 2n} 0
-+ {tint} 0 {tint + 2n} {integrate * vdd})
 xbclk clk_src 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
 xbpor por_src 0 0 vbench vbench por_n sky130_fd_sc_hd__buf_2
-xbrst rst_src 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2
 
 * ELECTRODE
 * Current out of elec from tflux, 5 fF to the substrate and 20 fF to the protective

@@ -30,7 +30,7 @@ FINISH_METRICS = {
 DRC_ITEM = """  <item>
    <tags/>
    <category>'m1.2'</category>
-   <cell>kokil_cal</cell>
+   <cell>kokil_logic</cell>
    <visited>false</visited>
    <multiplicity>1</multiplicity>
    <values>

@@ -21,20 +21,29 @@ checks = 157854
 benches/logic/cal_tb.sv:297: $finish called at 2101001000 (1ps)
 """
 
+MODES_LOG = """\
+FAIL saturating (mode 1, 5000.0 pA, 40 clocks) at 75750.001 us: count 1, expected 20
+failures = 1
+checks = 2105303
+benches/logic/modes_tb.sv:428: $finish called at 19752101000000 (1ps)
+"""
+
 RESET_LOG = """\
-unknown outputs at 25.001 us (clk rose): trim xxxxxx, cal_done x, cal_sat x
+unknown outputs at 25.001 us (clk rose): trim xxxxxx, cal_done x, cal_sat x, arm 0, rst_ch_n 0, \
+count 0000000000000000, last 0000000000000000, count_valid 0, overflow 0, saturated 0
 sampled_bits = 344
 unknown_outputs = 8
 """
 
 
-def fake_vvp(folder, search_log, reset_log, status=0):
+def fake_vvp(folder, search_log, reset_log, status=0, modes_log=MODES_LOG):
     """A stand-in for vvp that prints a stored log for each bench and exits with status."""
+    logs = {"cal_tb.vvp": search_log, "modes_tb.vvp": modes_log, "logic_reset_tb.vvp": reset_log}
     path = Path(folder) / "fake_vvp.py"
     path.write_text(textwrap.dedent(f"""\
+        import os
         import sys
-        name = sys.argv[-1]
-        sys.stdout.write({search_log!r} if name.endswith("cal_tb.vvp") else {reset_log!r})
+        sys.stdout.write({logs!r}[os.path.basename(sys.argv[-1])])
         sys.exit({status})
         """))
     wrapper = Path(folder) / "fake_vvp"
@@ -108,10 +117,11 @@ class Script(unittest.TestCase):
             result = run_script(folder, fake_vvp(folder, SEARCH_LOG, RESET_LOG))
             self.assertEqual(result.returncode, 0, result.stderr)
             lines = result.stdout.splitlines()
-            self.assertIn("failures = 2", lines)
-            self.assertIn("checks = 157854", lines)
+            self.assertIn("failures = 3", lines)
+            self.assertIn("checks = 2263157", lines)
             self.assertIn("unknown_outputs = 8", lines)
             self.assertNotIn("sampled_bits = 344", lines)
+            self.assertEqual(sum(line.startswith("FAIL ") for line in lines), 3)
 
     def test_simulator_exit_fails_the_script(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -137,6 +147,39 @@ class Script(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             result = run_script(folder, fake_vvp(folder, text, RESET_LOG))
             self.assertNotEqual(result.returncode, 0)
+
+    def test_modes_bench_that_stopped_early(self):
+        cut = MODES_LOG.split("checks")[0]
+        with tempfile.TemporaryDirectory() as folder:
+            result = run_script(folder, fake_vvp(folder, SEARCH_LOG, RESET_LOG, modes_log=cut))
+            self.assertNotEqual(result.returncode, 0)
+            self.assertNotIn("failures = ", result.stdout)
+
+    def test_garbled_modes_figure(self):
+        text = MODES_LOG.replace("failures = 1", "failures = one")
+        with tempfile.TemporaryDirectory() as folder:
+            result = run_script(folder, fake_vvp(folder, SEARCH_LOG, RESET_LOG, modes_log=text))
+            self.assertNotEqual(result.returncode, 0)
+            self.assertNotIn("failures = ", result.stdout)
+
+    def test_modes_bench_without_checks(self):
+        text = "failures = 0\nchecks = 0\n"
+        with tempfile.TemporaryDirectory() as folder:
+            result = run_script(folder, fake_vvp(folder, SEARCH_LOG, RESET_LOG, modes_log=text))
+            self.assertNotEqual(result.returncode, 0)
+
+    def test_uncounted_modes_failure(self):
+        text = MODES_LOG.replace("failures = 1", "failures = 0")
+        with tempfile.TemporaryDirectory() as folder:
+            result = run_script(folder, fake_vvp(folder, SEARCH_LOG, RESET_LOG, modes_log=text))
+            self.assertNotEqual(result.returncode, 0)
+
+    def test_missing_reset_figure(self):
+        text = RESET_LOG.replace("unknown_outputs = 8\n", "")
+        with tempfile.TemporaryDirectory() as folder:
+            result = run_script(folder, fake_vvp(folder, SEARCH_LOG, text))
+            self.assertNotEqual(result.returncode, 0)
+            self.assertNotIn("unknown_outputs = ", result.stdout)
 
 
 if __name__ == "__main__":

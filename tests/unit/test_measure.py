@@ -269,11 +269,17 @@ class EdgeCoupling(unittest.TestCase):
 
 
 class Quiet(unittest.TestCase):
-    def test_counts_hits_after_reset_only(self):
-        figures = measure.quiet(channel_run(drop_rate=2.0, end=5e-3), VDD)
+    def test_counts_hits_in_the_frame_only(self):
+        figures = measure.quiet(frame_table(window=False, drop_rate=2.0, clocks=100), VDD)
         self.assertEqual(figures["hits"], 0)
-        figures = measure.quiet(channel_run(drop_rate=20.0, end=5e-3), VDD)
-        self.assertEqual(figures["hits"], 1)
+        self.assertAlmostEqual(figures["quiet_ms"], 4.998, places=3)
+        self.assertAlmostEqual(figures["diff_drift_mv"], -9.996, delta=0.01)
+        figures = measure.quiet(frame_table(window=False, drop_rate=20.0, clocks=100), VDD)
+        self.assertEqual(figures["hits"], 4)
+
+    def test_time_to_threshold_frame_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.quiet(frame_table(window=False, counting=False, clocks=100), VDD)
 
 
 class TripPoint(unittest.TestCase):
@@ -356,3 +362,149 @@ class Command(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+def frame_table(counting=True, drop_rate=100.0, threshold=20e-3, clocks=26, capacitance=0.5e-12,
+                recovery=0.0, count_slip=0, glitch=None, window=True, step=0.5e-6):
+    """Two frames as the frames deck drives them: a C window in time to threshold at zero flux,
+    then the measured frame, or the measured frame alone without window. The logic is modelled as kokil_modes, and recovery is added to
+    elec - eref at each release after a self-reset. glitch = instant of a 1 us rst_n pulse."""
+    charge, pulse = 10e-15, (255e-6, 265e-6) if window else (0.0, 0.0)
+    frames = ((160e-6, 260e-6), (310e-6, 400e-6 + (clocks - 1) * 50e-6 + 10e-6))[0 if window else 1:]
+    columns = {name: [] for name in ("time", "v(elec)", "v(eref)", "v(rst_n)", "v(clk)", "v(hit)", "v(frame)",
+                                     "v(mode)", "v(show_last)", "i(viflux)", "i(vqtest)", "v(result_level)",
+                                     "v(count_valid)")}
+    state, node, hit, armed, count, last, edges, valid, moved = "idle", 20e-3, 0.0, True, 0, 0, 0, 0.0, 0.0
+    frame_index, mode_taken, result = -1, False, (0, 0)
+    index, instant, previous = 0, 0.0, 0.0
+    while instant <= frames[-1][1] + 80e-6:
+        level = clock(instant)
+        rising, falling, previous = level > previous, level < previous, level
+        frame = any(rise <= instant < fall for rise, fall in frames)
+        mode = counting and instant >= 305e-6
+        flux = drop_rate * capacitance if instant >= 305e-6 else 0.0
+        if rising and state == "run":
+            hit = VDD if node < 20e-3 - threshold else 0.0
+        if falling:
+            if state == "idle" and frame:
+                state, mode_taken, count, last, valid = "precharge", mode, 0, 0, 0.0
+            elif state in ("precharge", "run", "held"):
+                if state == "precharge":
+                    edges, armed = 0, True
+                    next_state = "run"
+                else:
+                    next_state = state
+                if state == "run":
+                    edges += 1
+                    counts = hit > 0 and (armed or not mode_taken)
+                    if counts:
+                        count = count + 1 if mode_taken else edges
+                        last = edges
+                        next_state = "run" if mode_taken else "held"
+                        if mode_taken:
+                            moved = recovery
+                    armed = not (mode_taken and counts)
+                if not frame:
+                    result, valid, next_state = (count + count_slip, last), 1.0, "idle"
+                state = next_state
+        gated = mode_taken and hit > 0 and level > 0 and armed
+        released = state == "run" and not gated
+        if glitch is not None and glitch <= instant < glitch + 1e-6:
+            released = False
+        if not released:
+            node, hit = 20e-3 + (moved if state == "run" else 0.0), hit if state == "run" else 0.0
+        else:
+            node -= drop_rate * step * (flux > 0)
+        current = charge / (pulse[1] - pulse[0]) if pulse[0] <= instant < pulse[1] else 0.0
+        if current and released:
+            node -= current * step / capacitance
+        columns["time"].append(instant)
+        columns["v(elec)"].append(1.0 - 20e-3 + node)
+        columns["v(eref)"].append(1.0 - 20e-3)
+        columns["v(rst_n)"].append(VDD if released else 0.0)
+        columns["v(clk)"].append(level)
+        columns["v(hit)"].append(hit)
+        columns["v(frame)"].append(VDD if frame else 0.0)
+        columns["v(mode)"].append(VDD if mode else 0.0)
+        columns["i(viflux)"].append(flux)
+        columns["i(vqtest)"].append(current)
+        shown = instant >= frames[-1][1] + 60e-6
+        columns["v(show_last)"].append(VDD if shown else 0.0)
+        columns["v(result_level)"].append(float(result[1] if shown else result[0]))
+        columns["v(count_valid)"].append(valid)
+        index += 1
+        instant = index * step
+    return columns
+
+
+class Frames(unittest.TestCase):
+    def test_count_of_known_cycle(self):
+        # tau = 0.5 pF * 20 mV / 50 pA = 200 us, so N = ceil(4 + 1/2) = 5 and 26 clocks hold 5
+        figures = measure.frames(frame_table(), VDD)
+        self.assertEqual(figures["cycle_clocks"], 5)
+        self.assertEqual(figures["frame_clocks"], 26)
+        self.assertEqual(figures["predicted_count"], 5)
+        self.assertEqual(figures["count_error"], 0)
+        self.assertEqual(figures["predicted_last"], 25)
+        self.assertAlmostEqual(figures["c_node_pf"], 0.5, places=2)
+        self.assertAlmostEqual(figures["threshold_mv"], 20.0, delta=2.6)
+        self.assertEqual(figures["uncounted_resets"], 0)
+        self.assertAlmostEqual(figures["reset_min_us"], 25.0, delta=0.1)
+
+    def test_longer_cycle_at_lower_flux(self):
+        # 10 pA: tau = 1 ms, N = 21, and 70 clocks hold 3
+        figures = measure.frames(frame_table(drop_rate=20.0, clocks=70), VDD)
+        self.assertEqual(figures["cycle_clocks"], 21)
+        self.assertEqual(figures["predicted_count"], 3)
+        self.assertEqual(figures["count_error"], 0)
+
+    def test_lost_and_extra_counts_have_their_sign(self):
+        self.assertEqual(measure.frames(frame_table(count_slip=-1), VDD)["count_error"], -1)
+        self.assertEqual(measure.frames(frame_table(count_slip=1), VDD)["count_error"], 1)
+
+    def test_reset_recovery_in_both_signs(self):
+        # the release reads a quarter of a sample early, 0.025 mV at this flux
+        self.assertAlmostEqual(measure.frames(frame_table(), VDD)["recovery_mv"], 0.0, delta=0.03)
+        high = measure.frames(frame_table(recovery=0.3e-3), VDD)
+        self.assertAlmostEqual(high["recovery_signed_mv"], 0.3, delta=0.03)
+        low = measure.frames(frame_table(recovery=-0.7e-3), VDD)
+        self.assertAlmostEqual(low["recovery_signed_mv"], -0.7, delta=0.03)
+        self.assertAlmostEqual(low["recovery_mv"], 0.7, delta=0.03)
+        self.assertEqual(high["self_resets"], 4)
+
+    def test_short_reset_pulse_is_found(self):
+        figures = measure.frames(frame_table(glitch=520.2e-6), VDD)
+        self.assertEqual(figures["uncounted_resets"], 1)
+        self.assertLess(figures["reset_min_us"], 1.5)
+
+    def test_time_to_threshold_against_hit_time(self):
+        # the hit decided 200 us after the release comes at the rising edge at 225 us, clock 5
+        figures = measure.frames(frame_table(counting=False, clocks=10), VDD)
+        self.assertAlmostEqual(figures["hit_clocks"], 4.5, delta=0.02)
+        self.assertAlmostEqual(figures["ttt_error_clocks"], 0.5, delta=0.02)
+
+    def test_hit_at_the_first_decision_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.frames(frame_table(drop_rate=2000.0), VDD)
+
+    def test_missing_frame_fails(self):
+        table = frame_table()
+        table["v(frame)"] = [0.0] * len(table["time"])
+        with self.assertRaises(measure.MeasureError):
+            measure.frames(table, VDD)
+
+    def test_count_not_valid_fails(self):
+        table = frame_table()
+        table["v(count_valid)"] = [0.0] * len(table["time"])
+        with self.assertRaises(measure.MeasureError):
+            measure.frames(table, VDD)
+
+    def test_no_self_reset_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.frames(frame_table(drop_rate=20.0, clocks=22), VDD)
+
+    def test_missing_vector_fails(self):
+        table = frame_table()
+        del table["v(show_last)"]
+        with self.assertRaises(measure.MeasureError):
+            measure.frames(table, VDD)

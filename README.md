@@ -12,8 +12,9 @@ multiplier biases the channel.
 ```
  elec --[Cs]--+--> preamp --> StrongARM + SR --> hit
  eref --[Cr]--+      ^  ^           ^ clk
-   reset switches    |  +-- trim DAC <-- t0..t5, th <-- kokil_cal (SAR)
-                     +----- bias (beta multiplier)
+   reset switches    |  +-- trim DAC <-- t0..t5, th <-- kokil_logic (SAR, frames)
+       ^ rst_n       +----- bias (beta multiplier)        |
+       +--------------------------------------------- rst_ch_n, arm, count, last
 ```
 
 The datasheet, doc/datasheet.md, gives the pins, the operating conditions and every result with
@@ -117,7 +118,7 @@ and doc/kokil_bias_layout.png.
 `make linearity` (best with `make -j3`) runs the model bench at each corner and then the model
 alone from 0.5 to 100 pA, and writes doc/linearity.md and doc/hit_vs_flux.png (about 15 minutes of
 CPU). `make transient-png` redraws doc/calibration_hit.png from one func run, and `make flow` takes
-rtl/kokil_cal.sv through the stock OpenROAD flow into build/flow. These three need matplotlib or
+the whole logic (rtl/kokil_logic.sv) through the stock OpenROAD flow into build/flow. These three need matplotlib or
 OpenROAD and are not part of `make test`.
 
 `signoff` is a tool that the project needs. Only its last line SIGNOFF PASS means signed off.
@@ -130,18 +131,19 @@ While rows stand in signoff/pending, a run ends SIGNOFF OPEN.
 | func | benches/func.sp | threshold_mv, idd_ua, hit_dip_mv, hit_margin_v, rst_dip_mv, rst_lowest_v |
 | hit | benches/hit.sp | err_pct, c_node_pf, c_diff_pf, eref_pull_pct at 2 pA and 10 pA |
 | offset | benches/offset.sp | untrimmed_mv, residual_mv, cal_clocks, over ten seeds |
-| quiet | benches/quiet.sp | hits, cm_drift_mv, diff_drift_mv over 5 ms |
+| frames | benches/frames.sp | a counting or time-to-threshold frame with the whole logic: count_error, recovery_mv, uncounted_resets, ttt_error_clocks |
+| quiet | benches/quiet.sp | hits, the logic's count, cm_drift_mv, diff_drift_mv over a 5 ms counting frame |
 | pedestal | benches/pedestal.sp | pedestal_mv |
 | supply | benches/supply_step.sp | step_mv, common_step_mv |
 | startup | benches/startup.sp | settle_us at both ramps, iref_ua, startup_na, kick_mv |
 | dac_transfer | benches/blocks/dac_transfer.sp | half_step_lsb, and the DAC's step, DNL and INL |
 | model | benches/model.py | err_pct of the model against the transistors at 2 pA, with the model's parameters |
 | noise | benches/noise.py | threshold_noise_mv, an estimate from .noise and kT/C |
-| logic | benches/logic.py | failures of the self-checking bench, unknown_outputs of the reset test |
+| logic | benches/logic.py | failures of the self-checking benches, unknown_outputs of the reset test |
 | flow | flow/run_flow.py | setup_slack_ns, hold_slack_ns, violations of the routed logic |
 
 The channel decks share benches/include/channel_bench.inc. It powers the channel from a ramped
-supply, drives clk, rst_n and por_n through kit buffers and the precharge levels through 2 kOhm,
+supply, drives clk and por_n through kit buffers and the precharge levels through 2 kOhm,
 models the electrode with its current source and couplings, and releases por_n 100 us or more after
 the bias has settled. The node capacitance C is taken from elec alone by a 10 fC charge step while
 both nodes float after calibration, with vpref already 20 mV low, so that elec - eref sweeps from
@@ -150,13 +152,28 @@ count starts at the rst_n edge that opens the integration, 5 us after a falling 
 latch kicks both floating nodes for about a microsecond after each rising edge, so measure.py fails
 any node reading that lies within 1 us of a clock edge. The hit and func decks stop at the hit
 (func two falling edges later), and tstop only bounds a late one.
+The decks of the specification's rows then include benches/include/column_bench.inc, which drives
+rst_n through a kit buffer and steps vpref from the bench, with the trim search alone in the logic.
 The offset deck finds the trip point with a binary search of its own on V(elec) - V(eref), before
 por_n and after cal_done, with both nodes held in reset.
+
+The frames and quiet decks place the whole logic instead (benches/include/frame_logic.inc). Its
+rst_ch_n drives rst_n through the same kit buffer, and arm steps vpref. The frames deck first runs
+a frame in time to threshold at zero flux as the C window, with the 10 fC step 5 us after the
+release. The flux then starts, and the measured frame runs in the deck's mode, 26 clocks at 50 pA
+and 70 clocks at 10 pA while counting, 30 clocks in time to threshold. measure.py takes the first
+count cycle, N = ceil(τ/T + 1/2) with τ = C·V/I, from C and from the threshold V bracketed by the
+levels read before the last decision without a hit and the one that flags it. It then compares
+the count with the whole number of cycles in the frame and reads elec - eref 1 us before the first
+decision after each self-reset. The quiet deck runs one counting frame of 100 clocks at zero flux.
 
 The model bench is one command. At its corner it runs the offset deck, the pedestal deck with a
 longer zero-flux window and the hit deck at 50 pA on the same netlists as the rows, and takes from
 them the node capacitance, the pull of eref, the offset at code 32 and after the search, the
 pedestal and the differential leakage. It then runs the model in Icarus and the hit deck at 2 pA,
 and prints both hit times. The logic bench runs kokil_cal inside the model over 909 cases of offset,
-step and hit timing, with por_n falling during searches, and the reset test holds por_n low from
-time zero with hit unknown.
+step and hit timing, with por_n falling during searches. It then runs the whole logic beside a
+behavioural channel through both modes at fluxes from 2 pA to 5 nA, with mode changes in
+mid-frame, refused frames, por_n during a frame, saturation, overflow and the stale hit after a
+self-reset. The reset test holds por_n low from time zero with hit, mode and frame unknown, and
+samples every output of the whole logic.

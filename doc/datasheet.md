@@ -28,31 +28,43 @@ on after the search centres what is left. A beta multiplier biases the channel.
                  | bias      |   | + half step     |
                  +-----------+   +-----------------+
                                           ^ trim[5:0], th = cal_done
-                   clk, por_n, hit --> kokil_cal (SAR logic) --> cal_done, cal_sat
+   clk, por_n, hit, mode, frame --> kokil_logic (SAR, frames) --> cal_done, cal_sat, arm,
+                                                                 rst_ch_n (to rst_n), count, last,
+                                                                 count_valid, overflow, saturated
 ```
 
 ## Pins
 
-The analog channel (kokil_channel, spice/kokil_channel.spice) and its calibration logic
-(kokil_cal, rtl/kokil_cal.sv) are separate blocks. The column joins them: trim drives t0 to t5,
-cal_done drives th, and hit goes back to the logic.
+The analog channel (kokil_channel, spice/kokil_channel.spice) and its logic (kokil_logic,
+rtl/kokil_logic.sv, which holds the trim search kokil_cal and the frame logic kokil_modes) are
+separate blocks. The column joins them: trim drives t0 to t5, cal_done drives th, rst_ch_n drives
+rst_n, arm steps the column's vpref, and hit goes back to the logic.
 
 | pin | block | direction | description |
 |---|---|---|---|
 | elec | channel | analog | the pixel electrode, the floating sense node |
 | eref | channel | analog | the reference node, for probing only |
 | vpre | channel | analog input | precharge level of elec, 0.95 V |
-| vpref | channel | analog input | precharge level of eref, vpre during calibration and vpre - 20 mV after it |
-| rst_n | channel | input | low precharges both nodes, high integrates |
+| vpref | channel | analog input | precharge level of eref, vpre while arm is low and vpre - 20 mV while it is high |
+| rst_n | channel | input | low precharges both nodes, high integrates; driven from rst_ch_n |
 | clk | channel, logic | input | 20 kHz; the latch decides while clk is high |
 | t0 .. t5 | channel | input | trim code from the logic |
 | th | channel | input | half step of the trim, driven from cal_done |
 | hit | channel, logic | output, input | decision of the latch, held until the next rising clk edge |
 | vdd, vss | channel | supply | 1.62 to 1.98 V |
 | por_n | logic | input | power-on reset, active low; starts a new search when it rises |
+| mode | logic | input | 0 for time to threshold, 1 for self-reset counting, taken when a frame starts |
+| frame | logic | input | high while a frame runs, sampled on the falling clk edge |
 | trim[5:0] | logic | output | trim code, 32 while por_n is low |
 | cal_done | logic | output | high once the search has ended |
 | cal_sat | logic | output | high when the search ended on code 0 or 63 |
+| arm | logic | output | high from one clock after cal_done; the column lowers vpref while it is high |
+| rst_ch_n | logic | output | the channel's reset: low outside frames, high while the node integrates |
+| count[15:0] | logic | output | counting: hits in the frame, held at 65535; time to threshold: the clock of the hit, 0 if none |
+| last[15:0] | logic | output | clock of the last counted hit, counted from the release |
+| count_valid | logic | output | high from the close of a frame to the start of the next one |
+| overflow | logic | output | counting: a hit came with the count at 65535; time to threshold: 65535 clocks passed without a hit |
+| saturated | logic | output | counting: hit was sampled high while the channel was not armed |
 
 ## Operating conditions
 
@@ -71,16 +83,42 @@ cal_done drives th, and hit goes back to the logic.
 After power-up the bias settles within a few microseconds. por_n then rises with both nodes held
 at vpre, and the logic waits two clocks before it makes six decisions, one bit a clock, from code
 32. The latch decides while clk is high, and the logic samples hit on the falling edge, so the trim
-has half a period to settle. cal_done rises after eight clocks, and with it th. The bench then
-lowers vpref by 20 mV and releases rst_n. The electrode falls at I/C, and hit rises at the first
-rising clock edge after elec - eref + offset goes negative. Every hit count starts at the rst_n
-edge that opens the integration, because hit also toggles during calibration.
+has half a period to settle. cal_done rises after eight clocks, and with it th. arm follows one
+clock later, and the column lowers vpref by 20 mV. A frame then releases rst_n. The electrode
+falls at I/C, and hit rises at the first rising clock edge after elec - eref + offset goes
+negative. Every hit count starts at the rst_n edge that opens the integration, because hit also
+toggles during calibration.
 
-The benches open the integration 5 us after a falling clock edge and read the floating nodes 1 us
-or more away from any clock edge, because the latch kicks both nodes by up to 0.25 mV for about a
-microsecond after each rising edge. C is the capacitance of elec alone, taken by a 10 fC charge
-step after calibration with vpref already 20 mV low, so that elec - eref sweeps from +20 mV
-towards zero as in a hit.
+The benches of the specification's rows drive rst_n and the step of vpref from the bench, with
+the trim search alone in the logic. They open the integration 5 us after a falling clock edge and
+read the floating nodes 1 us or more away from any clock edge, because the latch kicks both nodes
+by up to 0.25 mV for about a microsecond after each rising edge. C is the capacitance of elec
+alone, taken by a 10 fC charge step after calibration with vpref already 20 mV low, so that
+elec - eref sweeps from +20 mV towards zero as in a hit. The frames and quiet benches run the
+whole logic, which releases the node on a falling edge, and read the nodes from 1 us after it.
+
+## Frames
+
+Calibration is column-wide and runs with frame low and arm low. arm rises one clock after
+cal_done, and a frame whose rise the logic sees before that is refused, so count_valid stays low
+until frame falls. The logic samples frame on the falling clk edge. At an accepted rise it holds
+rst_ch_n low for one more clock to precharge the node, releases it on the next falling edge, and
+counts clocks from there. The falling edge that sees frame low closes the frame, still counting
+a hit decided at that edge. count, last and the flags then hold until the next frame starts, and
+count_valid is high. mode is taken when the frame starts, so a change in mid-frame applies to the
+next frame. por_n falling ends a frame at once, clears count_valid and drops arm and th, and a
+new search follows.
+
+- **Time to threshold.** count is the clock at which hit was first sampled high, the first
+  falling edge after the release being clock 1. The node is then held in reset until the frame
+  closes.
+- **Self-reset counting.** rst_ch_n = not (hit and clk and armed). A hit decided on a rising
+  edge resets the node until the next falling edge, which counts it and clears armed. armed is set
+  again on the falling edge after that, whatever hit is then, so the stale hit that the SR latch
+  holds for a few nanoseconds after the next rising edge cannot pulse rst_ch_n. Each count cycle
+  is a whole number of periods, N = ceil(τ/T + 1/2) with τ = C·20 mV/I. Above about
+  C·20 mV/(T/2), 0.44 nA, the node has crossed again by the decision that armed masks, so the
+  channel counts every second period and saturated rises.
 
 ## Results
 

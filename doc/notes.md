@@ -342,8 +342,8 @@ We cut the work that the rows do not need:
   figures;
 - the DAC fault moved from function_tt to half_step, a DC row, and func runs 1.6 ms instead of
   2.6 ms;
-- the benches start longest first, because signoff starts the runs in the order of the
-  configuration.
+- the benches were listed longest first, in the belief that signoff starts the runs in the order
+  of the configuration. It does not (see "Runs in the order of the rows").
 
 The CI run of 38a64e5, before the last of these, took 1946 s of wall time and 166 minutes of CPU.
 The longest runs there were the model bench at tt (692 s, four ngspice runs in one command), the
@@ -354,3 +354,53 @@ longest benches first, the CI run of 612599f took 1575 s of wall time and 156 mi
 2 pA hits at ss_cold (455 s) and tt (412 s) and the model bench (408 s) were still over six
 minutes, and quiet took 281 s.
 
+
+## Runs in the order of the rows
+
+The folders of the CI run of 1422e8b show when each run started. The func and hit runs came
+first, then the thirty offset runs, quiet, pedestal and startup, and the model bench only 992 s
+into the rows, after every offset run had started. It then ran alone for its 478 s and set the
+end of the rows at 1470 s. signoff starts the runs in the order of the rows that use them, the
+locked rows first, whatever the order of the benches in the configuration. The locked order
+cannot be changed, so the rows of our own now list the longest runs first, and the cheaper
+offset runs below let the model bench start earlier.
+
+## Cheaper transients, attempts
+
+The whole-channel decks spend two thirds of their time loading the devices. A 50 pA frame of
+2.07 ms took 10,893 accepted and 2,136 rejected time points, about three Newton iterations
+each, at an average step of 0.19 us under the 500 ns cap (frames bench at tt, ngspice's
+`rusage all`). Every deck holds a d_cosim instance, so ngspice lowers trtol from 7 to 1 for the
+whole circuit. We tried the following on the 10 pA hit at tt, extracted channel, against the
+reference run of 101.6 s with a threshold of 20.349 mV.
+
+- `set xtrtol=7`: the latch flagged the hit at 10.37 mV, and the offset deck took 28% less time
+  with the same decisions. Rejected.
+- `set xtrtol=4`: the hit came at 4.92 mV. Rejected. xtrtol=3 gave 20.345 mV in 85.7 s and
+  xtrtol=2 gave 20.348 mV in 96.6 s, but a setting one step from a wrong decision is not safe
+  at other corners and seeds, so we kept trtol at 1.
+- `method=gear`: 20.350 mV in 112 s, slower.
+- The offset deck at the default reltol of 1e-3 instead of 1e-4: the same 22 decisions in each
+  of five runs (nominal at the three corners and two mismatch seeds at tt), at 126 to 132 s
+  against 175 to 185 s. The deck now runs at the default.
+
+## Result bits above 31 read as garbage
+
+The first frames run read count right and last as 22585 with saturated high, where 25 and low
+were right. ngspice's Verilator shim tests each output bit with `1 << i` on an int, so bits 32 and
+above of the 45-bit output vector were undefined. The wrapper now puts count or last in one
+16-bit field, chosen by an input that the deck raises once the frame has closed, and the vector
+is 29 bits wide.
+
+## Count not read in the control block
+
+The frames deck first read the count with `meas ... at={tend + 8u}`, and the measure found
+nothing, because braces are not expanded inside .control. The instant is now passed with
+`.csparam`.
+
+## Result registers beside the counters
+
+The first cut of the frame logic copied the counters into output registers when the frame
+closed. The counters already stop there and hold until the next frame, so the copies only cost
+area. Without them the routed logic has 737 cells and 5,321 um2 instead of 904 and 6,844 um2
+(`make flow`), and the flow takes 315 s of CPU instead of 649 s.
