@@ -78,21 +78,45 @@ def deck(source, values, header, netlist):
     return text.replace("$ROOT", str(ROOT))
 
 
-def simulate(name, source, values, folder, header, netlist):
-    """Runs one deck with one ngspice thread in a folder of its own and returns that folder."""
+def start(name, source, values, folder, header, netlist):
+    """Starts one deck with one ngspice thread in a folder of its own."""
     run = Path(folder) / name
     run.mkdir(parents=True, exist_ok=True)
     (run / ".spiceinit").write_text("set num_threads=1\n")
     (run / "run.sp").write_text(deck(source, values, header, netlist))
     with open(run / "run.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
-    if status.returncode != 0:
-        raise ModelError(f"ngspice ended with status {status.returncode} on the {name} run, see {run / 'run.log'}")
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
+    return name, run, process
+
+
+def finish(started):
+    """Waits for a deck started by start() and returns its folder."""
+    name, run, process = started
+    status = process.wait()
+    if status != 0:
+        raise ModelError(f"ngspice ended with status {status} on the {name} run, see {run / 'run.log'}")
     text = (run / "run.log").read_text(errors="replace")
     for line in text.splitlines():
         if line.lower().startswith("error") or "simulation(s) aborted" in line.lower():
             raise ModelError(f"the {name} run reports '{line.strip()}', see {run / 'run.log'}")
     return run
+
+
+def simulate_all(folder, header, netlist):
+    """The 2 pA hit takes longer than the three parameter runs together, so it runs beside them,
+    two ngspice runs of one thread each at a time."""
+    runs = {}
+    beside = start("hit", *RUNS["hit"], folder, header, netlist)
+    try:
+        for name, (source, values) in RUNS.items():
+            if name != "hit":
+                runs[name] = finish(start(name, source, values, folder, header, netlist))
+    except BaseException:
+        beside[2].kill()
+        beside[2].wait()
+        raise
+    runs["hit"] = finish(beside)
+    return runs
 
 
 def printed(log, name):
@@ -195,8 +219,7 @@ def main():
     try:
         folder, header, netlist, vdd_text = environment()
         vdd = float(vdd_text)
-        runs = {name: simulate(name, source, values, folder, header, netlist)
-                for name, (source, values) in RUNS.items()}
+        runs = simulate_all(folder, header, netlist)
         parameters = block_parameters(runs, vdd)
         transistors = measure.hit_error(measure.read_table(runs["hit"] / "hit.dat"), vdd)
         transistor_trim = printed(runs["hit"] / "run.log", "trim_code")

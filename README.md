@@ -30,7 +30,7 @@ buffers that drive clk, rst_n, por_n, th and the trim bits, and the inverter tha
 from the kit's own layouts, extracted too. The threshold-noise estimate alone runs the latch from
 its schematic, in a deck of its own. The real-number model (model/kokil_model.sv) runs the same
 logic and takes its parameters from block simulations at the same corner. Every figure below comes
-from `signoff run` in .ci/run on a clean clone of commit 38a64e5, where all three configurations
+from `signoff run` in .ci/run on a clean clone of commit 5eeb6b3, where all three configurations
 ended SIGNOFF PASS, with ten fixed seeds of mismatch for the offset rows. signoff/pending holds
 what is still open.
 
@@ -43,10 +43,14 @@ what is still open.
 | pull of eref, 2 pA and 10 pA | -0.32%, -0.21% | -0.93%, -0.71% | +0.38%, +0.42% | | extracted channel | hit |
 | model against the transistors at 2 pA | -0.91% | | | within 5% | model | model |
 | residual offset after trim, worst of 10 seeds | 0.240 mV | 0.208 mV | 0.208 mV | 1.0 mV (0.5 mV stretch) | extracted channel | offset |
-| offset before trim, worst of 10 seeds | 4.94 mV | 5.38 mV | 4.66 mV | reported | extracted channel | offset |
+| offset before trim, worst of 10 seeds | 3.02 mV | 3.41 mV | 2.72 mV | reported | extracted channel | offset |
 | calibration | 7.8 clocks | 7.8 clocks | 7.8 clocks | 16 clocks | extracted channel | offset |
 | half step after the search | 0.536 code | 0.539 code | 0.537 code | 0.45 to 0.6 code (own row) | schematic | dac_transfer |
-| hits in 5 ms at zero flux | | | 0 | 0 | extracted channel | quiet |
+| hits and counts in a 5 ms counting frame at zero flux | | | 0, 0 | 0, 0 (own row) | extracted channel | quiet |
+| counts in a short frame at 50 pA and 10 pA, less the whole cycles predicted | 0, 0 | 0, 0 | 0, 0 | 0 (own row) | extracted channel | frames |
+| elec - eref after a self-reset against 20 mV - I·t/C, worst | 0.011 mV | 0.015 mV | 0.027 mV | 0.5 mV (own row) | extracted channel | frames |
+| rst_n pulses without a count | 0 | 0 | 0 | 0 (own row) | extracted channel | frames |
+| time to threshold at 10 pA less the transistors' hit time | +0.50 clock | +0.50 clock | +0.50 clock | within 1 clock (own row) | extracted channel | frames |
 | pedestal 10 us after reset | 0.023 mV | 0.020 mV | 0.026 mV | 0.5 mV | extracted channel | pedestal |
 | supply current | 6.11 uA | 4.99 uA | 8.01 uA | 20 uA at tt | extracted channel | func |
 | bias start-up, 1 us ramp | 1.46 us | 1.98 us | 1.17 us | 100 us | extracted bias | startup |
@@ -56,7 +60,7 @@ what is still open.
 | threshold noise with kT/C, estimate from .noise | 0.151 mV | 0.139 mV | 0.168 mV | 0.2 mV (stretch) | extracted channel, latch schematic | noise |
 | capacitance of eref against elec | -0.09% | -0.05% | -0.12% | 1% (own row) | extracted core | core, signoff/kokil_core.toml |
 | failed checks of the logic bench, unknown outputs after reset | 0, 0 | | | 0, 0 | model (RTL) | logic |
-| setup and hold slack, slow and fast corners, 5% derate | 997.4 ns, 0.275 ns | | | 0 or more | routed logic | flow |
+| setup and hold slack, slow and fast corners, 5% derate | 16.64 ns, 0.244 ns | | | 0 or more | routed logic | flow |
 | routing, DRC and antenna violations of the logic | 0 | | | 0 | routed logic | flow |
 | core and bias area | 33,266 um2, 1,729 um2 | | | | layout | signoff/kokil_core.toml, signoff/kokil_bias.toml |
 
@@ -79,13 +83,13 @@ the transistors' at ss_cold and ff_hot, and then the model alone from 0.5 to 100
 benches and their figures are in doc/blocks.md, the crossings in doc/crossings.md, and the review
 findings with the run that covers each in doc/design_review.rst.
 
-The CI run of 38a64e5 took 1946 s of wall time on 8 cores and 166 minutes of CPU, over the
-20 minutes that we aim at. The offset rows take 100 minutes of that, thirty runs of about 200 s.
-The longest runs are the model bench at tt (692 s of CPU, four ngspice runs in one command), the
-2 pA hits at ss_cold (458 s) and tt (393 s) and quiet (438 s), which are over the plan's six
-minutes a run on that machine (doc/notes.md). The benches now start longest first, and the CI
-run of 612599f took 1575 s of wall time and 156 minutes of CPU, still over the 20 minutes. There
-the 2 pA hits at ss_cold (455 s) and tt (412 s) and the model bench (408 s) were over six minutes.
+The CI run of 5eeb6b3 took 1781 s of wall time on 8 cores and 196 minutes of CPU, over the
+25 minutes that we aim at (doc/notes.md, "Whole channel over the CPU budget" and the notes after
+it). signoff starts the runs in the order of the rows, so the model bench started 948 s into the
+rows and ran for 639 s at the end. It now runs its 2 pA hit beside its three parameter runs,
+which took its wall time at tt from 639 s to 210 s in a run of its own. The longest runs were the
+model bench (622 s of CPU), the 2 pA hits (492 to 568 s), quiet (462 s) and the counting frame at
+10 pA at tt (414 s), over the plan's six minutes a run on this machine.
 .ci/run prints the CPU time of every bench and corner, and its own wall time.
 
 ## Use
@@ -171,7 +175,8 @@ The model bench is one command. At its corner it runs the offset deck, the pedes
 longer zero-flux window and the hit deck at 50 pA on the same netlists as the rows, and takes from
 them the node capacitance, the pull of eref, the offset at code 32 and after the search, the
 pedestal and the differential leakage. It then runs the model in Icarus and the hit deck at 2 pA,
-and prints both hit times. The logic bench runs kokil_cal inside the model over 909 cases of offset,
+and prints both hit times. The 2 pA hit runs beside the three parameter runs, so the command
+keeps two single-threaded ngspice runs going at a time. The logic bench runs kokil_cal inside the model over 909 cases of offset,
 step and hit timing, with por_n falling during searches. It then runs the whole logic beside a
 behavioural channel through both modes at fluxes from 2 pA to 5 nA, with mode changes in
 mid-frame, refused frames, por_n during a frame, saturation, overflow and the stale hit after a

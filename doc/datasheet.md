@@ -132,7 +132,7 @@ Every figure is marked with its view:
 - *routed*: the calibration logic after the stock OpenROAD flow, with its extracted parasitics.
 
 The run *CI* is `signoff run` on signoff/kokil.toml, signoff/kokil_core.toml and
-signoff/kokil_bias.toml as .ci/run makes them on a clean clone of commit 38a64e5. All three ended
+signoff/kokil_bias.toml as .ci/run makes them on a clean clone of commit 5eeb6b3. All three ended
 SIGNOFF PASS. The offset rows take ten fixed mismatch seeds at each corner, and the other CI figures
 are nominal. The bench that prints each figure is named after the run.
 
@@ -149,14 +149,22 @@ are nominal. The bench that prints each figure is named after the run.
 | residual offset after trim, worst of 10 seeds | 0.240 mV | 0.208 mV | 0.208 mV | 1.0 mV (0.5 mV stretch) | extracted | CI, offset |
 | residual offset after trim, 100 seeds, mean and sigma | -0.033 mV, 0.139 mV | | | | extracted | `make mismatch`, offset |
 | residual offset after trim, worst of 100 seeds | 0.272 mV | | | 1.0 mV (0.5 mV stretch) | extracted | `make mismatch`, offset |
-| offset before trim, worst of 10 seeds | 4.94 mV | 5.38 mV | 4.66 mV | reported | extracted | CI, offset |
+| offset before trim, worst of 10 seeds | 3.02 mV | 3.41 mV | 2.72 mV | reported | extracted | CI, offset |
 | offset before trim, sigma of 100 seeds | 2.19 mV | | | | extracted | `make mismatch`, offset |
 | calibration, por_n to cal_done | 7.8 clocks | 7.8 clocks | 7.8 clocks | 16 clocks | extracted | CI, offset |
 | half step after the search | 0.536 code | 0.539 code | 0.537 code | 0.45 to 0.6 code (own row) | schematic | CI, dac_transfer |
 | code step at the input | 0.436 mV | 0.398 mV | 0.489 mV | | schematic | `make blocks`, preamp_probe |
 | trim range at the input | +-13.7 mV | +-12.5 mV | +-15.4 mV | | schematic | `make blocks`, preamp_probe |
 | hits in 5 ms at zero flux | | | 0 | 0 | extracted | CI, quiet |
-| drift of elec - eref over 5 ms at zero flux | | | -0.056 mV | | extracted | CI, quiet |
+| drift of elec - eref over 5 ms at zero flux | | | +0.003 mV | | extracted | CI, quiet |
+| counts in a 5 ms counting frame at zero flux | | | 0 | 0 (own row) | extracted | CI, quiet |
+| counts in a 26-clock frame at 50 pA, against the whole cycles predicted | 5, 5 | 4, 4 | 5, 5 | equal (own row) | extracted | CI, frames |
+| counts in a 70-clock frame at 10 pA, against the whole cycles predicted | 3, 3 | 2, 2 | 3, 3 | equal (own row) | extracted | CI, frames |
+| count cycle N at 50 pA and 10 pA | 5, 23 clocks | 6, 26 clocks | 5, 20 clocks | | extracted | CI, frames |
+| elec - eref before the first decision after a self-reset, against 20 mV - I·t/C, worst | 0.011 mV | 0.015 mV | 0.027 mV | 0.5 mV (own row) | extracted | CI, frames |
+| rst_n pulses without a count in a counting frame, shortest pulse | 0, 24.98 us | 0, 24.97 us | 0, 24.98 us | 0 (own row) | extracted | CI, frames |
+| lowest hit at a sampling edge of a counting frame, above 0.7 vdd | 0.162 V | 0.139 V | 0.179 V | | extracted | CI, frames |
+| time to threshold at 10 pA, logic's clock and transistors' hit time | 23, 22.50 clocks | 26, 25.50 clocks | 20, 19.50 clocks | within 1 clock (own row) | extracted | CI, frames |
 | pedestal, 10 us after rst_n rises | 0.023 mV | 0.020 mV | 0.026 mV | 0.5 mV | extracted | CI, pedestal |
 | elec - eref after a 100 mV supply step | 0.054 mV | 0.000 mV | 0.070 mV | 0.1 mV (own row) | extracted | CI, supply |
 | dip of hit at the falling clk edge | 380 mV | 349 mV | 416 mV | | extracted | CI, func |
@@ -171,13 +179,13 @@ are nominal. The bench that prints each figure is named after the run.
 | C(eref) - C(elec) | -0.09% | -0.05% | -0.12% | 1% (own row) | extracted | CI, core (kokil_core) |
 | core area | 33,266 um2 | | | | layout | CI, kokil_core |
 | bias area | 1,729 um2 | | | | layout | CI, kokil_bias |
-| failed checks of the logic's self-checking bench | 0 of 175,125 | | | 0 | model | CI, logic |
-| unknown outputs after reset | 0 of 344 bits | | | 0 | model | CI, logic (Icarus) |
-| setup slack, slow and fast corners, 5% derate | 997.4 ns | | | 0 or more | routed | CI, flow |
-| hold slack, slow and fast corners, 5% derate | 0.275 ns | | | 0 or more | routed | CI, flow |
+| failed checks of the logic's self-checking benches | 0 of 2,411,603 | | | 0 | model | CI, logic |
+| unknown outputs after reset | 0 of 6,840 bits | | | 0 | model | CI, logic (Icarus) |
+| setup slack, slow and fast corners, 5% derate | 16.64 ns | | | 0 or more | routed | CI, flow |
+| hold slack, slow and fast corners, 5% derate | 0.244 ns | | | 0 or more | routed | CI, flow |
 | routing, DRC and antenna violations | 0 | | | 0 | routed | CI, flow |
-| logic cells and area | 131 cells, 991 um2 | | | | routed | CI, flow |
-| logic power, typical Liberty, default activity | 0.020 uW | | | | routed | CI, flow |
+| logic cells and area | 737 cells, 5,321 um2 | | | | routed | CI, flow |
+| logic power, typical Liberty, default activity | 0.180 uW | | | | routed | CI, flow |
 
 The logic's power comes from OpenROAD's estimate at the typical Liberty corner with default
 switching activity. It is not in the simulated supply current, because the logic runs as a model
@@ -229,3 +237,8 @@ diode, the start-up devices, and the PMOS mirror at the bottom.
   just below the mid-code step, where the DAC's DNL is largest (doc/design_review.rst, R26).
 - The threshold noise is an estimate from .noise and kT/C, because ngspice has no periodic noise
   analysis.
+- The counting modes are checked on transistors in short frames of a few counts. How well a count
+  measures the charge over the flux range needs long frames, which the model is to carry and
+  does not yet.
+- The ten offset seeds draw other mismatch than before 5eeb6b3, because the bench's kit buffers
+  moved in the deck's device order. The 100-seed record of doc/mismatch.md was made before.

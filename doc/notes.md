@@ -404,3 +404,23 @@ The first cut of the frame logic copied the counters into output registers when 
 closed. The counters already stop there and hold until the next frame, so the copies only cost
 area. Without them the routed logic has 737 cells and 5,321 um2 instead of 904 and 6,844 um2
 (`make flow`), and the flow takes 315 s of CPU instead of 649 s.
+
+## Model bench at the end of the rows
+
+The CI run of 5eeb6b3 took 1781 s of wall time and 196 minutes of CPU, with the frames bench
+added and the offset runs at 110 to 171 s each instead of about 190 s. Its rows ended at 1587 s.
+The model bench started 948 s in and ran alone for 639 s at the end, with its four ngspice runs
+one after the other. Its 2 pA hit takes longer than its offset, pedestal and 50 pA runs together
+and needs none of them, so it now runs beside them. A model run at tt on its own then took 210 s
+of wall time instead of about 480 s, with the same figures (-0.906%).
+
+## Other mismatch draws for the same seeds
+
+In the CI run of 5eeb6b3 the ten offset seeds gave an untrimmed offset of 3.02, 3.41 and 2.72 mV
+at worst, where the run of 38a64e5 gave 4.94, 5.38 and 4.66 mV, and seed 1 at tt gave 0.624 mV
+instead of 1.872 mV. The offset deck's reltol does not cause it, since both reltols gave the same
+decisions for two seeds on the old deck. The kit buffer that drives rst_n moved from the fixture to
+its column include, later in the deck, and nothing else in the netlists changed, so we take it that
+the mismatch draws follow the order of the devices. The residual
+worst cases are the same, 0.240, 0.208 and 0.208 mV. The 100-seed record in doc/mismatch.md was
+made with the old order.
