@@ -323,7 +323,7 @@ stated otherwise.
        the whole number of cycles that its first cycle gives from the same run's C and
        threshold, and the model is to carry the accuracy over flux.
      - count_exact (frames at 50 pA over 26 clocks and 10 pA over 70 clocks at every corner,
-       extracted channel: 5, 4 and 5 counts and 3, 2 and 3 counts, each as predicted). The
+       extracted channel, CI run of 5eeb6b3: 5, 4 and 5 counts and 3, 2 and 3 counts, each as predicted). The
        model's counting modes and their tables over flux are not built yet.
    * - R38
      - With rst_n = not (hit and clk), rst_n pulses low for a few nanoseconds at the rising edge
@@ -338,7 +338,7 @@ stated otherwise.
        rst_ch_n, and the lowest hit at a sampling edge of a counting frame is printed.
      - logic bench (stale hit, saturation at 5 nA, every rst_ch_n pulse matched to a count, any
        pulse under 1 us fails; the planted fault armed_waits_for_low_hit gives 10 failures);
-       self_reset_pulses and reset_recovery (frames at every corner: no rst_n pulse without a
+       self_reset_pulses and reset_recovery (frames at every corner, CI run of 5eeb6b3: no rst_n pulse without a
        count, the shortest 24.97 us, elec - eref within 0.027 mV of 20 mV - I·t/C, the lowest
        hit at a sampling edge 0.139 V or more above 0.7 vdd)
    * - R39
@@ -359,7 +359,8 @@ stated otherwise.
      - costs margin
      - Short frames on transistors (50 pA over 26 clocks, 10 pA over 70 clocks) with exact counts,
        the zero-flux count in the quiet run, and the accuracy over flux in the model.
-     - the CPU table of .ci/run; quiet_count (quiet at ff_hot, 0 counts in 5 ms)
+     - the CPU table of .ci/run; quiet_count (quiet at ff_hot, 0 counts in 5 ms, CI run of
+       5eeb6b3). CI is still over its 25 minutes (doc/notes.md)
    * - R41
      - The first plan failed the C bench when C from elec alone and the charge over the change of
        elec - eref differed by 0.5%. They differ by the pull of eref, -0.93% at ss_cold and up to

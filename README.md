@@ -89,7 +89,9 @@ it). signoff starts the runs in the order of the rows, so the model bench starte
 rows and ran for 639 s at the end. It now runs its 2 pA hit beside its three parameter runs,
 which took its wall time at tt from 639 s to 210 s in a run of its own. The longest runs were the
 model bench (622 s of CPU), the 2 pA hits (492 to 568 s), quiet (462 s) and the counting frame at
-10 pA at tt (414 s), over the plan's six minutes a run on this machine.
+10 pA at tt (414 s), over the plan's six minutes a run on this machine. The CI run of 2e92ef1,
+with the model bench in two runs at a time, took 2009 s, because every run there was slower
+(13,805 s of CPU in all), so CI is still over its 25 minutes.
 .ci/run prints the CPU time of every bench and corner, and its own wall time.
 
 ## Use
@@ -176,8 +178,8 @@ longer zero-flux window and the hit deck at 50 pA on the same netlists as the ro
 them the node capacitance, the pull of eref, the offset at code 32 and after the search, the
 pedestal and the differential leakage. It then runs the model in Icarus and the hit deck at 2 pA,
 and prints both hit times. The 2 pA hit runs beside the three parameter runs, so the command
-keeps two single-threaded ngspice runs going at a time. The logic bench runs kokil_cal inside the model over 909 cases of offset,
-step and hit timing, with por_n falling during searches. It then runs the whole logic beside a
+keeps two single-threaded ngspice runs going at a time. The logic bench runs kokil_cal inside the
+model over 909 cases of offset, step and hit timing, with por_n falling during searches. It then runs the whole logic beside a
 behavioural channel through both modes at fluxes from 2 pA to 5 nA, with mode changes in
 mid-frame, refused frames, por_n during a frame, saturation, overflow and the stale hit after a
 self-reset. The reset test holds por_n low from time zero with hit, mode and frame unknown, and

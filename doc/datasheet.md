@@ -129,7 +129,7 @@ Every figure is marked with its view:
   bench's kit buffers and the inverter on hit come from the kit's layouts, extracted too.
 - *schematic*: the blocks as their schematics.
 - *model*: the real-number model (model/kokil_model.sv) or the RTL in Icarus.
-- *routed*: the calibration logic after the stock OpenROAD flow, with its extracted parasitics.
+- *routed*: the whole logic after the stock OpenROAD flow, with its extracted parasitics.
 
 The run *CI* is `signoff run` on signoff/kokil.toml, signoff/kokil_core.toml and
 signoff/kokil_bias.toml as .ci/run makes them on a clean clone of commit 5eeb6b3. All three ended
@@ -240,5 +240,6 @@ diode, the start-up devices, and the PMOS mirror at the bottom.
 - The counting modes are checked on transistors in short frames of a few counts. How well a count
   measures the charge over the flux range needs long frames, which the model is to carry and
   does not yet.
-- The ten offset seeds draw other mismatch than before 5eeb6b3, because the bench's kit buffers
-  moved in the deck's device order. The 100-seed record of doc/mismatch.md was made before.
+- The ten offset seeds draw other mismatch than before 5eeb6b3, most likely because the bench's
+  rst_n buffer moved in the deck's device order (doc/notes.md). The 100-seed record of
+  doc/mismatch.md was made before.

@@ -371,7 +371,8 @@ The whole-channel decks spend two thirds of their time loading the devices. A 50
 2.07 ms took 10,893 accepted and 2,136 rejected time points, about three Newton iterations
 each, at an average step of 0.19 us under the 500 ns cap (frames bench at tt, ngspice's
 `rusage all`). Every deck holds a d_cosim instance, so ngspice lowers trtol from 7 to 1 for the
-whole circuit. We tried the following on the 10 pA hit at tt, extracted channel, against the
+whole circuit. We tried the following with `signoff sim` on copies of the tree before 5eeb6b3,
+on the 10 pA hit at tt, extracted channel, against the
 reference run of 101.6 s with a threshold of 20.349 mV.
 
 - `set xtrtol=7`: the latch flagged the hit at 10.37 mV, and the offset deck took 28% less time
@@ -413,6 +414,9 @@ The model bench started 948 s in and ran alone for 639 s at the end, with its fo
 one after the other. Its 2 pA hit takes longer than its offset, pedestal and 50 pA runs together
 and needs none of them, so it now runs beside them. A model run at tt on its own then took 210 s
 of wall time instead of about 480 s, with the same figures (-0.906%).
+The CI run of 2e92ef1, with that change, still took 2009 s of wall time. Every run there was
+slower, 13,805 s of CPU in all against 11,727 s (quiet 618 s against 462 s, the model bench 880 s
+of CPU), so the change did not bring CI under its 25 minutes, and that stays open.
 
 ## Other mismatch draws for the same seeds
 
@@ -421,6 +425,6 @@ at worst, where the run of 38a64e5 gave 4.94, 5.38 and 4.66 mV, and seed 1 at tt
 instead of 1.872 mV. The offset deck's reltol does not cause it, since both reltols gave the same
 decisions for two seeds on the old deck. The kit buffer that drives rst_n moved from the fixture to
 its column include, later in the deck, and nothing else in the netlists changed, so we take it that
-the mismatch draws follow the order of the devices. The residual
-worst cases are the same, 0.240, 0.208 and 0.208 mV. The 100-seed record in doc/mismatch.md was
+the mismatch draws follow the order of the devices. The residual worst cases are the same, 0.240,
+0.208 and 0.208 mV. The 100-seed record in doc/mismatch.md was
 made with the old order.
