@@ -4,7 +4,7 @@ kokil-hit whole channel, one frame of time to threshold or self-reset counting
 * mode 1 counts for 26 clocks at 50 pA and 70 at 10 pA, and mode 0 waits up to 30 clocks for
 * its hit, past the latest one of the corners.
 .param tramp = 1u
-.param tpre = 100u
+.param tpre = 35u
 .param iflux = 10p
 .param qtest = 10f
 .param dstep = 0

@@ -3,7 +3,7 @@ kokil-hit whole channel, calibration and one hit at 10 pA
 * PARAMETERS
 * The run shows thresholds up to 25 mV at the largest node, above the row's 23 mV.
 .param tramp = 1u
-.param tpre = 100u
+.param tpre = 35u
 .param iflux = 10p
 .param qtest = 0
 .param dstep = 0

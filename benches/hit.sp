@@ -3,7 +3,7 @@ kokil-hit whole channel, hit time against C * 20 mV / I
 * PARAMETERS
 * The run ends 30% past C * 20 mV / I at 0.65 pF, above the largest node of the corners.
 .param tramp = 1u
-.param tpre = 100u
+.param tpre = 35u
 .param iflux = 10p
 .param qtest = 10f
 .param dstep = 0

@@ -2,7 +2,7 @@ kokil-hit whole channel, differential move 10 us after reset opens at zero flux
 
 * PARAMETERS
 .param tramp = 1u
-.param tpre = 100u
+.param tpre = 35u
 .param iflux = 0
 .param qtest = 0
 .param dstep = 0

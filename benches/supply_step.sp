@@ -2,7 +2,7 @@ kokil-hit whole channel, 100 mV supply step during the integration at zero flux
 
 * PARAMETERS
 .param tramp = 1u
-.param tpre = 100u
+.param tpre = 35u
 .param iflux = 0
 .param qtest = 0
 .param dstep = 100m

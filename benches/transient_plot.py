@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Picture of one calibration and one hit, from the vectors that the func deck writes."""
+"""Picture of one calibration and one hit from the func deck, or of the measured frame from the
+frames deck, from the vectors that the deck writes."""
 
 import argparse
 import sys
@@ -7,11 +8,19 @@ from pathlib import Path
 
 import measure
 
-PANELS = [
-    ("elec - eref (mV)", None),
-    ("logic (V)", ["v(por_n)", "v(cal_done)", "v(rst_n)"]),
-    ("latch (V)", ["v(hit)"]),
-]
+LAYOUTS = {
+    "func": [
+        ("elec - eref (mV)", None),
+        ("logic (V)", ["v(por_n)", "v(cal_done)", "v(rst_n)"]),
+        ("latch (V)", ["v(hit)"]),
+    ],
+    "frames": [
+        ("elec - eref (mV)", None),
+        ("logic (V)", ["v(frame)", "v(rst_n)"]),
+        ("latch (V)", ["v(hit)"]),
+        ("count", ["v(result_level)"]),
+    ],
+}
 
 
 def differential_mv(table):
@@ -19,15 +28,27 @@ def differential_mv(table):
     return [1e3 * (a - b) for a, b in zip(elec, eref)]
 
 
-def plot(table, path, title):
+def last_frame(table, vdd):
+    """Rows from one clock before the measured frame, the last rise of frame, to its end."""
+    time = measure.column(table, "time")
+    rises = measure.crossings(time, measure.column(table, "v(frame)"), vdd / 2, True)
+    if not rises:
+        raise measure.MeasureError("frame never rises")
+    start = rises[-1] - measure.CLOCK_PERIOD
+    return {name: [value for instant, value in zip(time, values) if instant >= start]
+            for name, values in table.items()}
+
+
+def plot(table, path, title, panels):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     time_ms = [1e3 * instant for instant in measure.column(table, "time")]
-    figure, axes = plt.subplots(len(PANELS), 1, figsize=(7, 5.5), sharex=True,
-                                gridspec_kw={"height_ratios": [3, 1.2, 1]})
-    for axis, (label, names) in zip(axes, PANELS):
+    ratios = [3] + [1.2] + [1] * (len(panels) - 2)
+    figure, axes = plt.subplots(len(panels), 1, figsize=(7, 1.5 + len(panels)), sharex=True,
+                                gridspec_kw={"height_ratios": ratios})
+    for axis, (label, names) in zip(axes, panels):
         if names is None:
             axis.plot(time_ms, differential_mv(table), linewidth=0.8)
         else:
@@ -44,18 +65,23 @@ def plot(table, path, title):
 
 def main(arguments):
     parser = argparse.ArgumentParser()
-    parser.add_argument("data", help="func.dat of one func run")
+    parser.add_argument("data", help="func.dat of one func run, or frames.dat with --deck frames")
     parser.add_argument("png")
+    parser.add_argument("--deck", choices=sorted(LAYOUTS), default="func")
+    parser.add_argument("--vdd", type=float, default=1.8, help="supply of the run, for the frame edges")
     parser.add_argument("--title", default="")
     options = parser.parse_args(arguments)
+    panels = LAYOUTS[options.deck]
     try:
         table = measure.read_table(options.data)
-        for name in ["v(elec)", "v(eref)"] + [n for _, names in PANELS if names for n in names]:
+        for name in ["v(elec)", "v(eref)"] + [n for _, names in panels if names for n in names]:
             measure.column(table, name)
+        if options.deck == "frames":
+            table = last_frame(table, options.vdd)
     except measure.MeasureError as error:
         print(f"transient_plot.py: {error}", file=sys.stderr)
         return 1
-    plot(table, options.png, options.title)
+    plot(table, options.png, options.title, panels)
     return 0
 
 

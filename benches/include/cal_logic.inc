@@ -19,15 +19,15 @@ xdrive t0_a t1_a t2_a t3_a t4_a t5_a t0 t1 t2 t3 t4 t5 cal_done cal_sat vdrv vss
 
 .ends cal_logic
 
-.subckt offset_logic clk por_n hit go t0 t1 t2 t3 t4 t5 cal_done cal_sat search vdrv vss
+.subckt offset_logic clk por_n hit go fine t0 t1 t2 t3 t4 t5 cal_done cal_sat search vdrv vss
 
 * INPUT BRIDGES
-ain [clk por_n hit go] [clk_d por_n_d hit_d go_d] offset_in
+ain [clk por_n hit go fine] [clk_d por_n_d hit_d go_d fine_d] offset_in
 .model offset_in adc_bridge in_low={0.3*vdd} in_high={0.7*vdd}
 
 * TRIM LOGIC AND TRIP SEARCH
 * Two Verilator libraries in one ngspice run crash it, so one library holds both.
-alogic [clk_d por_n_d hit_d go_d] [l9 l8 l7 l6 l5 l4 l3 l2 l1 l0 sat_d done_d t5_d t4_d t3_d t2_d t1_d t0_d] offset_core
+alogic [clk_d por_n_d hit_d go_d fine_d] [l9 l8 l7 l6 l5 l4 l3 l2 l1 l0 sat_d done_d t5_d t4_d t3_d t2_d t1_d t0_d] offset_core
 .model offset_core d_cosim simulation="$ROOT/build/offset_cosim.so"
 
 * OUTPUT BRIDGES

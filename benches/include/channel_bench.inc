@@ -8,9 +8,9 @@
 
 * TIMING
 * Clock edges rise at 25 us and every 50 us after, so every falling edge lies on a multiple of
-* the period. por_n rises 10 us into a low phase, 100 us or more after the bias has settled, and
-* tarm lies 10 us after the falling edge at which the logic raises arm. The column include or
-* the deck sets tint, tstep, tcpulse and tflux.
+* the period. por_n rises 10 us into a low phase, at least tpre after tsettled (the bias settles
+* within 2 us of a 1 us ramp), and tarm lies 10 us after the falling edge at which the logic
+* raises arm. The column include or the deck sets tint, tstep, tcpulse and tflux.
 .param tclk = 50u
 .param vpre = 0.95
 .param tsettled = {tramp + 10u}

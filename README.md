@@ -150,7 +150,7 @@ While rows stand in signoff/pending, a run ends SIGNOFF OPEN.
 
 The channel decks share benches/include/channel_bench.inc. It powers the channel from a ramped
 supply, drives clk and por_n through kit buffers and the precharge levels through 2 kOhm,
-models the electrode with its current source and couplings, and releases por_n 100 us or more after
+models the electrode with its current source and couplings, and releases por_n some 58 us after
 the bias has settled. The node capacitance C is taken from elec alone by a 10 fC charge step while
 both nodes float after calibration, with vpref already 20 mV low, so that elec - eref sweeps from
 +20 mV towards zero as in a hit. The flux starts once that window has closed. Every hit measure and
@@ -160,8 +160,9 @@ any node reading that lies within 1 us of a clock edge. The hit and func decks s
 (func two falling edges later), and tstop only bounds a late one.
 The decks of the specification's rows then include benches/include/column_bench.inc, which drives
 rst_n through a kit buffer and steps vpref from the bench, with the trim search alone in the logic.
-The offset deck finds the trip point with a binary search of its own on V(elec) - V(eref), before
-por_n and after cal_done, with both nodes held in reset.
+The offset deck finds the trip point with a binary search of its own on V(elec) - V(eref), with
+both nodes held in reset: nine decisions over +-16 mV in 64 uV steps before por_n, and seven over
++-2 mV in 32 uV steps after cal_done. A trip outside a span fails the measure.
 
 The frames and quiet decks place the whole logic instead (benches/include/frame_logic.inc). Its
 rst_ch_n drives rst_n through the same kit buffer, and arm steps vpref. The frames deck first runs

@@ -75,7 +75,7 @@ rst_n, arm steps the column's vpref, and hit goes back to the logic.
 | clock | 20 kHz, 50% duty |
 | precharge levels | vpre 0.95 V, driven through 2 kOhm or less |
 | threshold step | vpre - vpref = 20 mV after calibration |
-| power-on reset | por_n rises 100 us or more after the supply has settled |
+| power-on reset | por_n rises 50 us or more after the supply has settled (59 us in the benches) |
 | electrode | 5 fF to the substrate and 20 fF to the protective metal on vdd, as the core's dummy |
 
 ## Operation

@@ -385,6 +385,46 @@ reference run of 101.6 s with a threshold of 20.349 mV.
   of five runs (nominal at the three corners and two mismatch seeds at tt), at 126 to 132 s
   against 175 to 185 s. The deck now runs at the default.
 
+A later round, on the func bench at tt, extracted channel, against 33.2 s and a threshold of
+20.349 mV, with the same tree and one setting changed at a time:
+
+- largest step 1 us: 20.349 mV in 30.3 s. A fifth fewer time points, but each took more Newton
+  iterations, and an earlier func run at 1 us had ended the search on code 27. Rejected.
+- largest step 2 us: the hit came at 12.19 mV. Rejected.
+- `method=gear` at 2 us and at 5 us: 18.53 mV and 13.09 mV. Rejected.
+- `.option bypass=1`: 20.407 mV with the hit four clocks later, in 31.3 s. Rejected.
+- clock source edges of 10 ns instead of 2 ns: 20.349 mV in 40.3 s, and the dips changed, since
+  the kit buffer then sees a slower input. Rejected.
+
+Two thirds of a run's devices are the trim DAC's 370 unit transistors, which sit still after
+calibration but are evaluated at every step. About 240 time points fall in each clock period:
+some 100 on the 500 ns cap between edges and the rest in the first 100 ns after each edge.
+
+## Shorter offset search and earlier por_n
+
+The simulator settings above gave nothing safe, so the decks now simulate less time with the
+same checks:
+
+- The offset deck's untrimmed search takes nine decisions over +-16 mV in 64 uV steps, and the
+  trimmed one seven over +-2 mV in 32 uV steps, where both took eleven over +-16 mV in 32 uV
+  steps. The run is 1.305 ms long instead of 1.605 ms. A trip outside a span gives decisions of
+  one kind only, and the measure fails on that.
+- The other channel decks raise por_n at 60 us instead of 160 us, 58 us after the bias has
+  settled. func, pedestal and supply gave the same figures at all three corners.
+
+The first cut of the fine search started at code 512 and cleared the bit under test on a miss,
+as the wide search does. Code 512 has no bit 6, so a trip below zero was never searched, and 14
+of the 30 offset runs failed with a trip outside the range. The search now adds and takes off
+its steps instead, and tests/cases/trip_search_tb.sv checks the bracket at every trip level of
+both spans (tests/unit/test_trip_search.py). Over the 30 CI runs the trim codes were the same as
+before, and the residuals moved by at most 32 uV in three of them, one step of the search.
+
+On the machine of this round the CI run of 2326f2e, the tree before these changes, took 514 s of
+wall time and 3,184 s of CPU for the rows of signoff/kokil.toml, where an earlier machine took
+2009 s and the checks of 2e92ef1 took 1639 s. The same run with these changes took 445 s and
+2,842 s of CPU, 13% less wall time. Wall time depends on the machine three to one, so the
+25 minutes are judged by this ratio.
+
 ## Result bits above 31 read as garbage
 
 The first frames run read count right and last as 22585 with saturated high, where 25 and low
