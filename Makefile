@@ -102,21 +102,45 @@ transient-png: cosim layout
 	$(PYTHON) benches/transient_plot.py $$(find $(TRANSIENT_DIR) -name func.dat) doc/calibration_hit.png \
 		--title "func bench, 10 pA, tt, extracted channel (make transient-png)"
 
+# The counting frame at 50 pA, tt, extracted channel, for doc/frame_timing.png. The frames
+# bench's time-to-threshold row measures nothing in counting mode, so signoff sim exits 1 there
+# and the plot step alone decides: it fails on a missing or short frames.dat.
+FRAME_DIR := $(BUILD_DIR)/frame
+
+.PHONY: frame-png
+
+frame-png: cosim layout
+	rm -rf $(FRAME_DIR)
+	-$(SIGNOFF) sim $(SIGNOFF_CONFIG) frames --corner tt --at mode=1 --at iflux=5e-11 --out $(FRAME_DIR)
+	$(PYTHON) benches/transient_plot.py $(FRAME_DIR)/spec/frames/tt_iflux_5e-11_mode_1.0/frames.dat \
+		doc/frame_timing.png --deck frames \
+		--title "frames bench, counting at 50 pA, tt, extracted channel (make frame-png)"
+
 # FLUX LINEARITY
-# The model bench at each corner (make -j3 runs the three together), then the model alone from
-# 0.5 to 100 pA at each corner's parameters, outside make test.
+# The model bench at each corner and the frames bench's two counting frames at tt (make -j4 runs
+# them together), then the model alone from 0.5 to 100 pA at each corner's parameters, outside
+# make test. The frames bench's time-to-threshold row measures nothing in counting mode, so
+# signoff sim ends with an error there. linearity.py reads the counts from the runs' logs and
+# fails on any that is missing.
 LINEARITY_DIR     := $(BUILD_DIR)/linearity
 LINEARITY_CORNERS := tt ss_cold ff_hot
+LINEARITY_FLUXES  := 5e-11 1e-11
 
-.PHONY: linearity $(LINEARITY_CORNERS:%=linearity-%)
+.PHONY: linearity linearity-frames $(LINEARITY_CORNERS:%=linearity-%)
 
-linearity: $(LINEARITY_CORNERS:%=linearity-%)
+linearity: $(LINEARITY_CORNERS:%=linearity-%) linearity-frames
 	$(PYTHON) benches/model/linearity.py $(LINEARITY_DIR) --corners $(subst $(space),$(comma),$(LINEARITY_CORNERS)) \
-		--write doc/linearity.md --plot doc/hit_vs_flux.png
+		--frames $(LINEARITY_DIR)/frames --write doc/linearity.md --plot doc/hit_vs_flux.png \
+		--count-plot doc/count_vs_charge.png
 
 $(LINEARITY_CORNERS:%=linearity-%): linearity-%: cosim layout
 	rm -rf $(LINEARITY_DIR)/$*
 	$(SIGNOFF) sim $(SIGNOFF_CONFIG) model --corner $* --out $(LINEARITY_DIR)/$*
+
+linearity-frames: cosim layout
+	rm -rf $(LINEARITY_DIR)/frames
+	$(SIGNOFF) sim $(SIGNOFF_CONFIG) frames --corner tt --at mode=1 --at iflux=$(subst $(space),$(comma),$(LINEARITY_FLUXES)) \
+		-j 2 --out $(LINEARITY_DIR)/frames || echo "linearity: signoff sim frames ended with an error, see its runs"
 
 # COSIM
 # vlnggen names the library after the first .v file, and a .sv name gives a library called .so,

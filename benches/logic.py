@@ -14,7 +14,7 @@ LOGIC_SOURCES = ["rtl/kokil_cal.sv", "rtl/kokil_modes.sv", "rtl/kokil_logic.sv"]
 
 BENCHES = {
     "cal_tb": {
-        "sources": ["benches/logic/cal_tb.sv", "model/kokil_model.sv", "rtl/kokil_cal.sv"],
+        "sources": ["benches/logic/cal_tb.sv", "model/kokil_model.sv"] + LOGIC_SOURCES,
         "figures": ("failures", "checks"),
         "reports": "FAIL ",
     },

@@ -15,7 +15,8 @@ import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 ROOT = Path.cwd()
-MODEL_SOURCES = ["benches/model/hit_tb.sv", "model/kokil_model.sv", "rtl/kokil_cal.sv"]
+MODEL_SOURCES = ["benches/model/hit_tb.sv", "model/kokil_model.sv", "rtl/kokil_cal.sv", "rtl/kokil_modes.sv",
+                 "rtl/kokil_logic.sv"]
 INCLUDE = re.compile(r'^\.include\s+"([^"]+)"\s*$', re.IGNORECASE)
 PRINTED = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 

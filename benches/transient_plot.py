@@ -29,13 +29,17 @@ def differential_mv(table):
 
 
 def last_frame(table, vdd):
-    """Rows from one clock before the measured frame, the last rise of frame, to its end."""
+    """Rows from one clock before the measured frame, the last rise of frame, to the rise of
+    show_last, after which the result field holds last instead of count."""
     time = measure.column(table, "time")
     rises = measure.crossings(time, measure.column(table, "v(frame)"), vdd / 2, True)
     if not rises:
         raise measure.MeasureError("frame never rises")
     start = rises[-1] - measure.CLOCK_PERIOD
-    return {name: [value for instant, value in zip(time, values) if instant >= start]
+    shown = measure.crossings(time, measure.column(table, "v(show_last)"), vdd / 2, True, start=start)
+    if not shown:
+        raise measure.MeasureError("show_last never rises after the frame")
+    return {name: [value for instant, value in zip(time, values) if start <= instant < shown[0]]
             for name, values in table.items()}
 
 
@@ -74,7 +78,8 @@ def main(arguments):
     panels = LAYOUTS[options.deck]
     try:
         table = measure.read_table(options.data)
-        for name in ["v(elec)", "v(eref)"] + [n for _, names in panels if names for n in names]:
+        extra = ["v(show_last)"] if options.deck == "frames" else []
+        for name in ["v(elec)", "v(eref)"] + extra + [n for _, names in panels if names for n in names]:
             measure.column(table, name)
         if options.deck == "frames":
             table = last_frame(table, options.vdd)

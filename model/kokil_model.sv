@@ -1,4 +1,4 @@
-// Real-number model of the kokil-hit channel, with its calibration logic.
+// Real-number model of the kokil-hit channel, with the whole logic of the channel.
 
 `timescale 1ns / 1ps
 
@@ -11,48 +11,80 @@ module kokil_model #(
   parameter real LEAK     = 0.0,        // A, differential leakage out of elec
   parameter real T_DECIDE = 6.0         // ns, clk rising to hit
 ) (
-  input  logic       clk,
-  input  logic       por_n,
-  input  logic       rst_n,
-  input  real        iflux,     // A, drawn out of elec
-  input  real        varm,      // V, vpre - vpref
-  output logic       hit,
-  output logic [5:0] trim,
-  output logic       cal_done,
-  output logic       cal_sat,
-  output real        vdiff      // V, elec - eref at the last clock edge
+  input  logic        clk,
+  input  logic        por_n,
+  input  logic        rst_n,            // high releases the node, whatever the logic drives
+  input  logic        mode  = 1'b0,     // 0 time to threshold, 1 self-reset counting
+  input  logic        frame = 1'b0,
+  input  real         iflux,            // A, drawn out of elec
+  input  real         varm,             // V, vpre - vpref while arm is high
+  output logic        hit,
+  output logic [5:0]  trim,
+  output logic        cal_done,
+  output logic        cal_sat,
+  output logic        arm,
+  output logic        rst_ch_n,
+  output logic [15:0] count,
+  output logic [15:0] last,
+  output logic        count_valid,
+  output logic        overflow,
+  output logic        saturated,
+  output real         vdiff             // V, elec - eref at the last clock edge
 );
 
-  // CALIBRATION LOGIC
-  kokil_cal cal (
-    .clk      (clk),
-    .por_n    (por_n),
-    .hit      (hit),
-    .trim     (trim),
-    .cal_done (cal_done),
-    .cal_sat  (cal_sat)
+  // LOGIC
+  // The instance keeps the name cal, because the calibration bench forces hit at dut.cal.hit.
+  kokil_logic cal (
+    .clk         (clk),
+    .por_n       (por_n),
+    .hit         (hit),
+    .mode        (mode),
+    .frame       (frame),
+    .trim        (trim),
+    .cal_done    (cal_done),
+    .cal_sat     (cal_sat),
+    .arm         (arm),
+    .rst_ch_n    (rst_ch_n),
+    .count       (count),
+    .last        (last),
+    .count_valid (count_valid),
+    .overflow    (overflow),
+    .saturated   (saturated)
   );
+
+  // CHANNEL RESET
+  // The logic's rst_ch_n drives the channel. Benches that time the release themselves hold
+  // rst_n high from their own instant and leave frame low, so rst_ch_n stays low meanwhile.
+  logic released;
+
+  assign released = rst_n || rst_ch_n;
+
+  // COLUMN REFERENCE
+  // vpref = vpre - varm * arm, so the nodes reset to the same level until arm rises.
+  function automatic real reset_level();
+    return arm ? varm : 0.0;
+  endfunction
 
   // ELECTRODE CHARGE
   // The flux is held piecewise constant and summed at each change, so the nodes can be
   // read at any instant without a time step.
-  real     drawn = 0.0;   // C, out of elec by the flux since rst_n rose
+  real     drawn = 0.0;   // C, out of elec by the flux since the release
   real     flux  = 0.0;   // A, since mark
   realtime mark  = 0.0;   // ns
-  realtime opened = 0.0;  // ns, last rising edge of rst_n
+  realtime opened = 0.0;  // ns, last release
   real     step  = 0.0;   // V, elec - eref as the nodes were released
 
   always @(iflux) begin
-    if (rst_n) drawn = drawn + flux * ($realtime - mark) * 1e-9;
+    if (released) drawn = drawn + flux * ($realtime - mark) * 1e-9;
     mark = $realtime;
     flux = iflux;
   end
 
-  always @(posedge rst_n) begin
+  always @(posedge released) begin
     drawn  = 0.0;
     mark   = $realtime;
     opened = $realtime;
-    step   = varm + PEDESTAL;
+    step   = reset_level() + PEDESTAL;
   end
 
   // NODES
@@ -60,7 +92,7 @@ module kokil_model #(
   // by its leakage, and eref follows the flux part by PULL.
   function automatic real difference(realtime now);
     real fall_flux, fall_leak;
-    if (!rst_n) return varm;
+    if (!released) return reset_level();
     fall_flux = (drawn + flux * (now - mark) * 1e-9) / C_NODE;
     fall_leak = LEAK * (now - opened) * 1e-9 / C_NODE;
     return step - fall_flux - fall_leak + PULL * fall_flux;
@@ -73,7 +105,9 @@ module kokil_model #(
   endfunction
 
   // LATCH
-  // It decides at the rising edge and the SR stage holds hit until the next one.
+  // It decides at the rising edge and the SR stage holds hit until the next one. In counting
+  // mode the logic then holds the node in reset from hit to the next falling edge, so under a
+  // steady flux every count cycle lasts ceil(tau/T + 1/2) periods, with tau = C * 20 mV / I.
   logic decision;
 
   always @(posedge clk) begin

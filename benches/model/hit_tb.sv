@@ -16,8 +16,9 @@ module hit_tb;
   parameter real VARM     = 20e-3;  // V
 
   // TIMING
-  // The instants of benches/include/channel_bench.inc with tramp = 1 us and tpre = 100 us: por_n
-  // rises 10 us after the first clock period that ends past 111 us.
+  // The instants of benches/include/channel_bench.inc, counted from por_n, which rises 10 us into
+  // a low phase of clk. The model has no bias to settle, so por_n rises at 160 us here whatever
+  // the deck's tpre, and the hit time runs from TINT.
   localparam realtime TCLK      = 50_000.0;
   localparam realtime TPOR      = 160_000.0;
   localparam realtime TARM      = TPOR + 9 * TCLK;
@@ -41,7 +42,18 @@ module hit_tb;
     .LSB      (LSB),
     .PEDESTAL (PEDESTAL),
     .LEAK     (LEAK)
-  ) dut (.*);
+  ) dut (
+    .clk      (clk),
+    .por_n    (por_n),
+    .rst_n    (rst_n),
+    .iflux    (iflux),
+    .varm     (varm),
+    .hit      (hit),
+    .trim     (trim),
+    .cal_done (cal_done),
+    .cal_sat  (cal_sat),
+    .vdiff    (vdiff)
+  );
 
   // CLOCK
   // rising at 25 us and every 50 us after
