@@ -321,10 +321,14 @@ stated otherwise.
        clock of the last counted hit beside the count, so the unfinished cycle at the end of a
        frame is not lost. On transistors the frames bench checks that a short frame holds exactly
        the whole number of cycles that its first cycle gives from the same run's C and
-       threshold, and the model is to carry the accuracy over flux.
+       threshold, and the model carries the accuracy over flux in frames of 1 s.
      - count_exact (frames at 50 pA over 26 clocks and 10 pA over 70 clocks at every corner,
-       extracted channel, CI run of 5eeb6b3: 5, 4 and 5 counts and 3, 2 and 3 counts, each as predicted). The
-       model's counting modes and their tables over flux are not built yet.
+       extracted channel, CI run of 5eeb6b3: 5, 4 and 5 counts and 3, 2 and 3 counts, each as
+       predicted). The model's corrected count at 2, 10 and 50 pA: +1.29%, +0.37% and +10.40%
+       at tt, +0.45%, -0.35% and -0.35% at ss_cold, +0.70%, +2.82% and -2.32% at ff_hot, each
+       within T/(2τ - T) plus its own hit error, and the model counts 5 and 3 in the
+       transistors' short frames at tt, as they do (``make linearity``, model, commit ac2d797,
+       doc/linearity.md).
    * - R38
      - With rst_n = not (hit and clk), rst_n pulses low for a few nanoseconds at the rising edge
        after each self-reset, because the SR latch still holds the old hit until the latch decides

@@ -51,6 +51,9 @@ what is still open.
 | elec - eref after a self-reset against 20 mV - I·t/C, worst | 0.011 mV | 0.015 mV | 0.027 mV | 0.5 mV (own row) | extracted channel | frames |
 | rst_n pulses without a count | 0 | 0 | 0 | 0 (own row) | extracted channel | frames |
 | time to threshold at 10 pA less the transistors' hit time | +0.50 clock | +0.50 clock | +0.50 clock | within 1 clock (own row) | extracted channel | frames |
+| corrected count error of the model in 1 s frames at 2, 10 and 50 pA | +1.29%, +0.37%, +10.40% | +0.45%, -0.35%, -0.35% | +0.70%, +2.82%, -2.32% | the plan's 1.5%, 7%, 17% | model | `make linearity` |
+| count rate where the corrected error reaches 10% | 3,333 /s (40 pA) | 3,333 /s (45 pA) | 3,333 /s (35.5 pA) | | model | `make linearity` |
+| model's counts in the transistors' short frames at 50 and 10 pA | 5, 3 (equal) | | | equal | model against extracted channel | `make linearity` |
 | pedestal 10 us after reset | 0.023 mV | 0.020 mV | 0.026 mV | 0.5 mV | extracted channel | pedestal |
 | supply current | 6.11 uA | 4.99 uA | 8.01 uA | 20 uA at tt | extracted channel | func |
 | bias start-up, 1 us ramp | 1.46 us | 1.98 us | 1.17 us | 100 us | extracted bias | startup |
@@ -78,8 +81,11 @@ extracted channel, `make mismatch MISMATCH_CORNERS=tt`). No 100-seed record has 
 ff_hot.
 
 `make linearity` runs the model bench at each corner, where the model's hit at 2 pA is -0.00% from
-the transistors' at ss_cold and ff_hot, and then the model alone from 0.5 to 100 pA
-(doc/linearity.md, model, at commit 38a64e5). The block
+the transistors' at ss_cold and ff_hot, and then the model alone from 0.5 to 100 pA, in hit time
+and in frames of 1 s in both modes (doc/linearity.md, model, at commit ac2d797). The model runs the
+whole logic. Its corrected count is within the error sum of the plan at every flux and corner,
+and reaches 10% first at 3,333 counts a second. In the transistors' short frames at tt it counts
+exactly as they do. The block
 benches and their figures are in doc/blocks.md, the crossings in doc/crossings.md, and the review
 findings with the run that covers each in doc/design_review.rst.
 
@@ -121,11 +127,13 @@ Magic's and KLayout's DRC, LVS, extraction and the match of the two nodes' capac
 extracted bias alone. `make layout-png` and `make bias-layout-png` redraw doc/kokil_core_layout.png
 and doc/kokil_bias_layout.png.
 
-`make linearity` (best with `make -j3`) runs the model bench at each corner and then the model
-alone from 0.5 to 100 pA, and writes doc/linearity.md and doc/hit_vs_flux.png (about 15 minutes of
-CPU). `make transient-png` redraws doc/calibration_hit.png from one func run, and `make flow` takes
-the whole logic (rtl/kokil_logic.sv) through the stock OpenROAD flow into build/flow. These three need matplotlib or
-OpenROAD and are not part of `make test`.
+`make linearity` (best with `make -j4`) runs the model bench at each corner and the frames bench's
+two counting frames at tt, then the model alone from 0.5 to 100 pA, and writes doc/linearity.md,
+doc/hit_vs_flux.png and doc/count_vs_charge.png (about 12 minutes of CPU). `make transient-png`
+redraws doc/calibration_hit.png from one func run, `make frame-png` redraws doc/frame_timing.png
+from one counting frame at 50 pA, and `make flow` takes the whole logic (rtl/kokil_logic.sv)
+through the stock OpenROAD flow into build/flow. These four need matplotlib or OpenROAD and are
+not part of `make test`.
 
 `signoff` is a tool that the project needs. Only its last line SIGNOFF PASS means signed off.
 While rows stand in signoff/pending, a run ends SIGNOFF OPEN.

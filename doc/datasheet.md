@@ -120,6 +120,45 @@ new search follows.
   C·20 mV/(T/2), 0.44 nA, the node has crossed again by the decision that armed masks, so the
   channel counts every second period and saturated rises.
 
+![A counting frame at 50 pA, tt, make frame-png](frame_timing.png)
+
+A counting frame at 50 pA at tt (`make frame-png`, the frames bench, extracted). frame rises
+one clock before the release, and rst_ch_n (rst_n here) precharges the node for that clock. Each
+hit decided on a rising edge pulls rst_n low until the next falling edge, which counts it, and the
+node restarts from 20 mV. The result field shows count, and it holds 5 once frame has fallen. The
+short spikes on rst_n and hit are the clock coupling at the falling edge (R36 in
+doc/design_review.rst).
+
+### Counting accuracy
+
+A steady flux gives count cycles of N = ceil(τ/T + 1/2) periods, so the raw count falls short of
+the charge by up to one period a cycle. The corrected count takes one period off each cycle and
+scales the rate to the frame F:
+
+    corrected = F·count / (last·T − count·T)
+
+where last is the clock of the last counted hit. Its error is bounded by T/(2τ − T) plus the hit's
+own error from offset, pedestal, pull and leakage. The table gives the model's corrected error
+in frames of 20,000 clocks (1 s), against the charge I·F/(C·20 mV).
+
+| flux | tt | ss_cold | ff_hot | bound of the plan | view | run |
+|---|---|---|---|---|---|---|
+| 2 pA | +1.29% | +0.45% | +0.70% | 1.5% | model | `make linearity` |
+| 10 pA | +0.37% | -0.35% | +2.82% | 7% | model | `make linearity` |
+| 50 pA | +10.40% | -0.35% | -2.32% | 17% | model | `make linearity` |
+
+The corrected error first reaches 10% in cycles of 6 periods, at 3,333 counts a second: at 40 pA
+at tt, 45 pA at ss_cold and 35.5 pA at ff_hot. Below that rate the corrected count stays within
+10% at every corner. Each corner sits at one point of the sawtooth between decisions, so the
+errors above lie inside their bounds rather than at them (doc/linearity.md). Time to threshold
+has the same quantisation, up to one period late, and suits low flux.
+
+![Raw and corrected counts of the model against the charge over 1 s, make linearity](count_vs_charge.png)
+
+The model runs the frames deck's sequence with the tt parameters. Its counts in the transistors'
+short frames equal theirs: 5 counts with the last at clock 25 at 50 pA, and 3 with the last at
+clock 69 at 10 pA (`make linearity`, model against extracted).
+
 ## Results
 
 Every figure is marked with its view:
@@ -237,9 +276,9 @@ diode, the start-up devices, and the PMOS mirror at the bottom.
   just below the mid-code step, where the DAC's DNL is largest (doc/design_review.rst, R26).
 - The threshold noise is an estimate from .noise and kT/C, because ngspice has no periodic noise
   analysis.
-- The counting modes are checked on transistors in short frames of a few counts. How well a count
-  measures the charge over the flux range needs long frames, which the model is to carry and
-  does not yet.
+- The counting modes are checked on transistors in short frames of a few counts. Their accuracy
+  over the flux range comes from the model in long frames, which matches the transistors' counts
+  in the short frames at tt only.
 - The ten offset seeds draw other mismatch than before 5eeb6b3, most likely because the bench's
   rst_n buffer moved in the deck's device order (doc/notes.md). The 100-seed record of
   doc/mismatch.md was made before.
