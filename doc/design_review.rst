@@ -364,7 +364,8 @@ stated otherwise.
      - Short frames on transistors (50 pA over 26 clocks, 10 pA over 70 clocks) with exact counts,
        the zero-flux count in the quiet run, and the accuracy over flux in the model.
      - the CPU table of .ci/run; quiet_count (quiet at ff_hot, 0 counts in 5 ms, CI run of
-       5eeb6b3). CI is still over its 25 minutes (doc/notes.md)
+       5eeb6b3). CI took 472 s on the machine of the CI run of c3b4509, against 514 s before
+       the offset search and por_n were shortened (doc/notes.md)
    * - R41
      - The first plan failed the C bench when C from elec alone and the charge over the change of
        elec - eref differed by 0.5%. They differ by the pull of eref, -0.93% at ss_cold and up to

@@ -30,7 +30,7 @@ buffers that drive clk, rst_n, por_n, th and the trim bits, and the inverter tha
 from the kit's own layouts, extracted too. The threshold-noise estimate alone runs the latch from
 its schematic, in a deck of its own. The real-number model (model/kokil_model.sv) runs the same
 logic and takes its parameters from block simulations at the same corner. Every figure below comes
-from `signoff run` in .ci/run on a clean clone of commit 5eeb6b3, where all three configurations
+from `signoff run` in .ci/run on a clean clone of commit c3b4509, where all three configurations
 ended SIGNOFF PASS, with ten fixed seeds of mismatch for the offset rows. signoff/pending holds
 what is still open.
 
@@ -43,7 +43,7 @@ what is still open.
 | pull of eref, 2 pA and 10 pA | -0.32%, -0.21% | -0.93%, -0.71% | +0.38%, +0.42% | | extracted channel | hit |
 | model against the transistors at 2 pA | -0.91% | | | within 5% | model | model |
 | residual offset after trim, worst of 10 seeds | 0.240 mV | 0.208 mV | 0.208 mV | 1.0 mV (0.5 mV stretch) | extracted channel | offset |
-| offset before trim, worst of 10 seeds | 3.02 mV | 3.41 mV | 2.72 mV | reported | extracted channel | offset |
+| offset before trim, worst of 10 seeds | 3.04 mV | 3.42 mV | 2.72 mV | reported | extracted channel | offset |
 | calibration | 7.8 clocks | 7.8 clocks | 7.8 clocks | 16 clocks | extracted channel | offset |
 | half step after the search | 0.536 code | 0.539 code | 0.537 code | 0.45 to 0.6 code (own row) | schematic | dac_transfer |
 | hits and counts in a 5 ms counting frame at zero flux | | | 0, 0 | 0, 0 (own row) | extracted channel | quiet |
@@ -89,15 +89,13 @@ exactly as they do. The block
 benches and their figures are in doc/blocks.md, the crossings in doc/crossings.md, and the review
 findings with the run that covers each in doc/design_review.rst.
 
-The CI run of 5eeb6b3 took 1781 s of wall time on 8 cores and 196 minutes of CPU, over the
-25 minutes that we aim at (doc/notes.md, "Whole channel over the CPU budget" and the notes after
-it). signoff starts the runs in the order of the rows, so the model bench started 948 s into the
-rows and ran for 639 s at the end. It now runs its 2 pA hit beside its three parameter runs,
-which took its wall time at tt from 639 s to 210 s in a run of its own. The longest runs were the
-model bench (622 s of CPU), the 2 pA hits (492 to 568 s), quiet (462 s) and the counting frame at
-10 pA at tt (414 s), over the plan's six minutes a run on this machine. The CI run of 2e92ef1,
-with the model bench in two runs at a time, took 2009 s, because every run there was slower
-(13,805 s of CPU in all), so CI is still over its 25 minutes.
+The CI run of c3b4509 took 472 s of wall time on 8 cores and 49 minutes of CPU, where the tree
+before the offset search and por_n were shortened took 514 s and 53 minutes on the same machine
+(doc/notes.md, "Shorter offset search and earlier por_n"). Wall time depends on the machine about
+three to one: an earlier machine took 1781 to 2009 s for that tree, so the 25 minutes we aim at
+are held by cutting CPU. The longest runs were the flow (176 s of CPU), the model bench (164 s),
+the 2 pA hits (141 to 164 s), quiet (104 s) and the counting frames at 10 pA (86 to 100 s). The
+flow starts late in the order of the rows and ends them.
 .ci/run prints the CPU time of every bench and corner, and its own wall time.
 
 ## Use

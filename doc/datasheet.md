@@ -171,7 +171,7 @@ Every figure is marked with its view:
 - *routed*: the whole logic after the stock OpenROAD flow, with its extracted parasitics.
 
 The run *CI* is `signoff run` on signoff/kokil.toml, signoff/kokil_core.toml and
-signoff/kokil_bias.toml as .ci/run makes them on a clean clone of commit 5eeb6b3. All three ended
+signoff/kokil_bias.toml as .ci/run makes them on a clean clone of commit c3b4509. All three ended
 SIGNOFF PASS. The offset rows take ten fixed mismatch seeds at each corner, and the other CI figures
 are nominal. The bench that prints each figure is named after the run.
 
@@ -188,7 +188,7 @@ are nominal. The bench that prints each figure is named after the run.
 | residual offset after trim, worst of 10 seeds | 0.240 mV | 0.208 mV | 0.208 mV | 1.0 mV (0.5 mV stretch) | extracted | CI, offset |
 | residual offset after trim, 100 seeds, mean and sigma | -0.033 mV, 0.139 mV | | | | extracted | `make mismatch`, offset |
 | residual offset after trim, worst of 100 seeds | 0.272 mV | | | 1.0 mV (0.5 mV stretch) | extracted | `make mismatch`, offset |
-| offset before trim, worst of 10 seeds | 3.02 mV | 3.41 mV | 2.72 mV | reported | extracted | CI, offset |
+| offset before trim, worst of 10 seeds | 3.04 mV | 3.42 mV | 2.72 mV | reported | extracted | CI, offset |
 | offset before trim, sigma of 100 seeds | 2.19 mV | | | | extracted | `make mismatch`, offset |
 | calibration, por_n to cal_done | 7.8 clocks | 7.8 clocks | 7.8 clocks | 16 clocks | extracted | CI, offset |
 | half step after the search | 0.536 code | 0.539 code | 0.537 code | 0.45 to 0.6 code (own row) | schematic | CI, dac_transfer |

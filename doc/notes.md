@@ -422,8 +422,13 @@ before, and the residuals moved by at most 32 uV in three of them, one step of t
 On the machine of this round the CI run of 2326f2e, the tree before these changes, took 514 s of
 wall time and 3,184 s of CPU for the rows of signoff/kokil.toml, where an earlier machine took
 2009 s and the checks of 2e92ef1 took 1639 s. The same run with these changes took 445 s and
-2,842 s of CPU, 13% less wall time. Wall time depends on the machine three to one, so the
-25 minutes are judged by this ratio.
+2,842 s of CPU, 13% less wall time. The CI run of c3b4509, with the model's counting modes
+as well, took 472 s and 2,928 s of CPU. The same deck took up to 20% more CPU in one of these two
+runs than in the other (the 2 pA hits), so the gain lies between 8% and 13%. The flow starts
+late in the order of the rows, 243 s in, and ended them at 401 s, some 20 s after the last deck.
+With four threads instead of two it gave the same figures in 102 s instead of 114 s alone, too
+little to change. Wall time depends on the machine three to one, so the 25 minutes are judged by
+the ratio to the run of 2326f2e on the same machine.
 
 ## Result bits above 31 read as garbage
 
