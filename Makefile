@@ -18,7 +18,10 @@ channel: cosim layout
 
 # TESTS
 # signoff ends OPEN while rows stand in signoff/pending, and FAIL (exit 1) on any other miss.
-test: unit signoff
+# The unit tests run beside the builds of the three logic libraries and the two layouts.
+test:
+	$(MAKE) -j4 unit cosim layout
+	$(MAKE) signoff
 
 unit:
 	$(PYTHON) -m unittest discover -s tests/unit -v
