@@ -95,7 +95,9 @@ before the offset search and por_n were shortened took 514 s and 53 minutes on t
 three to one: an earlier machine took 1781 to 2009 s for that tree, so the 25 minutes we aim at
 are held by cutting CPU. The longest runs were the flow (176 s of CPU), the model bench (164 s),
 the 2 pA hits (141 to 164 s), quiet (104 s) and the counting frames at 10 pA (86 to 100 s). The
-flow starts late in the order of the rows and ends them.
+flow starts late in the order of the rows and ends them. The CI run of b0a6e7f, which runs the
+unit tests beside the builds, gave the same figures in 383 s and 39 minutes of CPU, on the same
+machine running faster that time (its 2 pA hits took 92 to 107 s).
 .ci/run prints the CPU time of every bench and corner, and its own wall time.
 
 ## Use

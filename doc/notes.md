@@ -428,7 +428,9 @@ runs than in the other (the 2 pA hits), so the gain lies between 8% and 13%. The
 late in the order of the rows, 243 s in, and ended them at 401 s, some 20 s after the last deck.
 With four threads instead of two it gave the same figures in 102 s instead of 114 s alone, too
 little to change. Wall time depends on the machine three to one, so the 25 minutes are judged by
-the ratio to the run of 2326f2e on the same machine.
+the ratio to the run of 2326f2e on the same machine. The CI run of b0a6e7f, with the unit tests
+beside the builds, took 383 s and 2,363 s of CPU, but its 2 pA hits also took 92 to 107 s
+against 141 to 164 s in the run of c3b4509, so much of that gain is the machine's.
 
 ## Result bits above 31 read as garbage
 
