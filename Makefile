@@ -142,8 +142,8 @@ $(LINEARITY_CORNERS:%=linearity-%): linearity-%: cosim layout
 
 linearity-frames: cosim layout
 	rm -rf $(LINEARITY_DIR)/frames
-	$(SIGNOFF) sim $(SIGNOFF_CONFIG) frames --corner tt --at mode=1 --at iflux=$(subst $(space),$(comma),$(LINEARITY_FLUXES)) \
-		-j 2 --out $(LINEARITY_DIR)/frames || echo "linearity: signoff sim frames ended with an error, see its runs"
+	-$(SIGNOFF) sim $(SIGNOFF_CONFIG) frames --corner tt --at mode=1 --at iflux=$(subst $(space),$(comma),$(LINEARITY_FLUXES)) \
+		-j 2 --out $(LINEARITY_DIR)/frames
 
 # COSIM
 # vlnggen names the library after the first .v file, and a .sv name gives a library called .so,

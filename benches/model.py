@@ -180,24 +180,31 @@ def block_parameters(runs, vdd):
 
 # MODEL
 
-def run_model(parameters, flux, folder):
-    """Hit time of the model in microseconds, with the trim code it chose."""
+def simulate_testbench(top, sources, settings, folder, name):
+    """Compile one testbench of the model with its parameters set, run it in Icarus and keep its
+    log in folder. Returns the log's path."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    image = folder / f"hit_{flux:g}.vvp"
-    settings = [f"-Phit_tb.{name}={parameters[name]:.9g}"
-                for name in ("C_NODE", "PULL", "VOS_MID", "LSB", "PEDESTAL", "LEAK")]
-    settings.append(f"-Phit_tb.IFLUX={flux:.9g}")
-    compiled = subprocess.run(["iverilog", "-g2012", "-s", "hit_tb", "-o", str(image)] + settings
-                              + [str(ROOT / source) for source in MODEL_SOURCES],
+    image = folder / f"{name}.vvp"
+    overrides = [f"-P{top}.{key}={value:.9g}" for key, value in settings.items()]
+    compiled = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(image)] + overrides
+                              + [str(ROOT / source) for source in sources],
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         raise ModelError(f"iverilog failed: {compiled.stderr.strip()}")
     ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
-    log = folder / f"hit_{flux:g}.log"
+    log = folder / f"{name}.log"
     log.write_text(ran.stdout + ran.stderr)
     if ran.returncode != 0 or "$finish called" not in ran.stdout + ran.stderr:
-        raise ModelError(f"the model run at {flux:g} A did not finish, see {log}")
+        raise ModelError(f"the model run {name} did not finish, see {log}")
+    return log
+
+
+def run_model(parameters, flux, folder):
+    """Hit time of the model in microseconds, with the trim code it chose."""
+    settings = {name: parameters[name] for name in ("C_NODE", "PULL", "VOS_MID", "LSB", "PEDESTAL", "LEAK")}
+    settings["IFLUX"] = flux
+    log = simulate_testbench("hit_tb", MODEL_SOURCES, settings, folder, f"hit_{flux:g}")
     return {"hit_us": printed(log, "hit_us"), "trim": int(printed(log, "trim"))}
 
 

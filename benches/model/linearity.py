@@ -4,18 +4,15 @@ parameters that the model bench took from the block simulations of each corner, 
 transistors' short counting frames at tt beside the model's."""
 
 import argparse
-import csv
 import json
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import model  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[2]
 FLUXES_PA = [0.5, 0.7, 1, 1.5, 2, 3, 5, 7, 10, 15, 20, 30, 50, 70, 100]
 LIMIT_PCT = 15.0
 THRESHOLD = 20e-3   # V
@@ -94,23 +91,10 @@ def read_frame(text, source="frame log"):
 
 def run_frame(parameters, flux, mode, clocks, folder):
     """One frames_tb run of the model, with the figures that it printed."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    name = f"frame_m{mode}_{flux:g}_{clocks}"
-    image = folder / f"{name}.vvp"
-    settings = [f"-Pframes_tb.{key}={parameters[key]:.9g}" for key in MODEL_NAMES]
-    settings += [f"-Pframes_tb.IFLUX={flux:.9g}", f"-Pframes_tb.MODE={mode}", f"-Pframes_tb.CLOCKS={clocks}"]
-    compiled = subprocess.run(["iverilog", "-g2012", "-s", "frames_tb", "-o", str(image)] + settings
-                              + [str(ROOT / source) for source in FRAMES_SOURCES],
-                              cwd=ROOT, capture_output=True, text=True)
-    if compiled.returncode != 0:
-        raise LinearityError(f"iverilog failed: {compiled.stderr.strip()}")
-    ran = subprocess.run(["vvp", "-n", str(image)], cwd=ROOT, capture_output=True, text=True)
-    log = folder / f"{name}.log"
-    log.write_text(ran.stdout + ran.stderr)
-    if ran.returncode != 0 or "$finish called" not in ran.stdout:
-        raise LinearityError(f"the model's frame at {flux:g} A in mode {mode} did not finish, see {log}")
-    figures = read_frame(ran.stdout, str(log))
+    settings = {key: parameters[key] for key in MODEL_NAMES}
+    settings.update(IFLUX=flux, MODE=mode, CLOCKS=clocks)
+    log = model.simulate_testbench("frames_tb", FRAMES_SOURCES, settings, folder, f"frame_m{mode}_{flux:g}_{clocks}")
+    figures = read_frame(log.read_text(), str(log))
     if figures["trim"] != parameters["trim"]:
         raise LinearityError(f"{log}: the model's search ended on {figures['trim']}, the block simulation's on {parameters['trim']}")
     if figures["mode"] != mode or figures["frame_clocks"] != clocks:
@@ -155,7 +139,7 @@ def residual_mv(parameters):
 def own_error_pct(parameters, trim, flux):
     """Error of the hit's crossing time against C * 20 mV / I before any clock quantisation:
     the trimmed offset with the half step, the pedestal, the pull of eref and the leakage."""
-    residual = parameters["VOS_MID"] - parameters["LSB"] * (trim - 31.5)
+    residual = 1e-3 * residual_mv({**parameters, "trim": trim})
     slope = flux * (1 - parameters["PULL"]) + parameters["LEAK"]
     if slope <= 0:
         raise LinearityError(f"elec - eref never falls at {flux:g} A")

@@ -139,7 +139,8 @@ scales the rate to the frame F:
 
 where last is the clock of the last counted hit. Its error is bounded by T/(2τ − T) plus the hit's
 own error from offset, pedestal, pull and leakage. The table gives the model's corrected error
-in frames of 20,000 clocks (1 s), against the charge I·F/(C·20 mV).
+in frames of 20,000 clocks (1 s), against the charge I·F/(C·20 mV), from `make linearity` at
+commit ac2d797.
 
 | flux | tt | ss_cold | ff_hot | bound of the plan | view | run |
 |---|---|---|---|---|---|---|
