@@ -12,7 +12,7 @@ kokil-hit whole channel, input offset before and after trim
 .param varm = 0
 .param window = 0
 .param integrate = 0
-.param tstop = {tpor + 16 * tclk - 5u}
+.param tstop = {tpor + 15 * tclk - 5u}
 
 * FIXTURE
 .include "benches/include/channel_bench.inc"
@@ -24,7 +24,7 @@ kokil-hit whole channel, input offset before and after trim
 * LOGIC AND TRIP SEARCH
 * The bench's own binary search runs apart from the trim logic. A hit keeps the bit under test.
 vgo go 0 pwl(0 0 {tpor - 9 * tclk} 0 {tpor - 9 * tclk + 2n} {vdd} {tpor - 5u} {vdd} {tpor - 5u + 2n} 0
-+ {tpor + 9 * tclk} 0 {tpor + 9 * tclk + 2n} {vdd})
++ {tpor + 8 * tclk} 0 {tpor + 8 * tclk + 2n} {vdd})
 vfine fine 0 pwl(0 0 {tpor - 5u} 0 {tpor - 5u + 2n} {vdd})
 xlogic clk por_n hit go fine t0 t1 t2 t3 t4 t5 cal_done cal_sat search vbench 0 offset_logic
 
@@ -49,7 +49,7 @@ while k lt 16
     let tedge = tpor - 435u + 50u * k
   else
     set phase = trimmed
-    let tedge = tpor + 465u + 50u * (k - 9)
+    let tedge = tpor + 415u + 50u * (k - 9)
   end
   let tlevel = tedge - 1u
   let tdecide = tedge + 24u

@@ -192,7 +192,9 @@ def run_flow(work):
 
     # Yosys's abc hangs on a long TMPDIR where TERM is unset.
     environment["TMPDIR"] = "/tmp"
-    environment.setdefault("NUM_CORES", "2")
+    # The flow runs last among the rows of CI, when most cores are free. Four threads route in
+    # 102 s instead of 114 s on their own, with the same result.
+    environment.setdefault("NUM_CORES", "4")
 
     for folder in FLOW_FOLDERS:
         shutil.rmtree(os.path.join(work, folder), ignore_errors=True)

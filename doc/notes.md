@@ -407,8 +407,11 @@ same checks:
 
 - The offset deck's untrimmed search takes nine decisions over +-16 mV in 64 uV steps, and the
   trimmed one seven over +-2 mV in 32 uV steps, where both took eleven over +-16 mV in 32 uV
-  steps. The run is 1.305 ms long instead of 1.605 ms. A trip outside a span gives decisions of
-  one kind only, and the measure fails on that.
+  steps. The trimmed search starts one clock after cal_done instead of two. The run is 1.255 ms
+  long instead of 1.605 ms. A trip outside a span gives decisions of one kind only, and the
+  measure fails on that. Starting the untrimmed search at the first rising edge, 25 us, failed
+  every run, because the search is reset only on a falling edge with go low, and none comes
+  before it.
 - The other channel decks raise por_n at 60 us instead of 160 us, 58 us after the bias has
   settled. func, pedestal and supply gave the same figures at all three corners.
 
@@ -426,8 +429,8 @@ wall time and 3,184 s of CPU for the rows of signoff/kokil.toml, where an earlie
 as well, took 472 s and 2,928 s of CPU. The same deck took up to 20% more CPU in one of these two
 runs than in the other (the 2 pA hits), so the gain lies between 8% and 13%. The flow starts
 late in the order of the rows, 243 s in, and ended them at 401 s, some 20 s after the last deck.
-With four threads instead of two it gave the same figures in 102 s instead of 114 s alone, too
-little to change. Wall time depends on the machine three to one, so the 25 minutes are judged by
+With four threads instead of two it gave the same figures in 102 s instead of 114 s alone, so
+it now takes four, as most cores are free by then. Wall time depends on the machine three to one, so the 25 minutes are judged by
 the ratio to the run of 2326f2e on the same machine. The CI run of b0a6e7f, with the unit tests
 beside the builds, took 383 s and 2,363 s of CPU, but its 2 pA hits also took 92 to 107 s
 against 141 to 164 s in the run of c3b4509, so much of that gain is the machine's.
