@@ -97,7 +97,11 @@ are held by cutting CPU. The longest runs were the flow (176 s of CPU), the mode
 the 2 pA hits (141 to 164 s), quiet (104 s) and the counting frames at 10 pA (86 to 100 s). The
 flow starts late in the order of the rows and ends them. The CI run of b0a6e7f, which runs the
 unit tests beside the builds, gave the same figures in 383 s and 39 minutes of CPU, on the same
-machine running faster that time (its 2 pA hits took 92 to 107 s).
+machine running faster that time (its 2 pA hits took 92 to 107 s). The CI run of 4875861, with
+the trimmed offset search one clock earlier and the flow on four threads, gave the same worst
+cases in 500 s and 54 minutes of CPU, with the machine slower again (the frames bench took 892 s
+of CPU there against 556 s in the run of b0a6e7f). Runs on this machine vary by a third, so the
+gain is judged by the simulated time, which the changes cut by about 11%.
 .ci/run prints the CPU time of every bench and corner, and its own wall time.
 
 ## Use

@@ -433,7 +433,12 @@ With four threads instead of two it gave the same figures in 102 s instead of 11
 it now takes four, as most cores are free by then. Wall time depends on the machine three to one, so the 25 minutes are judged by
 the ratio to the run of 2326f2e on the same machine. The CI run of b0a6e7f, with the unit tests
 beside the builds, took 383 s and 2,363 s of CPU, but its 2 pA hits also took 92 to 107 s
-against 141 to 164 s in the run of c3b4509, so much of that gain is the machine's.
+against 141 to 164 s in the run of c3b4509, so much of that gain is the machine's. The CI run
+of 4875861 took 500 s and 3,263 s of CPU with the frames bench at 892 s, against 556 s in the run
+of b0a6e7f on the same decks. The CPU of one deck varies by a third between runs here, which hides
+a gain of 10%. The simulated time is the steadier measure. Over the channel decks of CI it fell
+from about 127 ms to about 113 ms (30 offset runs 0.35 ms shorter, 28 other runs 0.1 ms shorter),
+about 11%.
 
 ## Result bits above 31 read as garbage
 
