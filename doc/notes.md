@@ -436,9 +436,9 @@ beside the builds, took 383 s and 2,363 s of CPU, but its 2 pA hits also took 92
 against 141 to 164 s in the run of c3b4509, so much of that gain is the machine's. The CI run
 of 4875861 took 500 s and 3,263 s of CPU with the frames bench at 892 s, against 556 s in the run
 of b0a6e7f on the same decks. The CPU of one deck varies by a third between runs here, which hides
-a gain of 10%. The simulated time is the steadier measure. Over the channel decks of CI it fell
-from about 127 ms to about 113 ms (30 offset runs 0.35 ms shorter, 28 other runs 0.1 ms shorter),
-about 11%.
+a gain of 10%. The simulated time is the steadier measure. Over the 58 deck runs of CI that
+write their vectors (the model bench's own runs aside) it fell from 118.8 ms in the CI run of
+2326f2e to 106.1 ms in that of 4875861, by 11%.
 
 ## Result bits above 31 read as garbage
 
