@@ -41,19 +41,23 @@ clean:
 # LAYOUT
 # The core's and the bias's GDS, drawn by layout/kokil_core.py and layout/kokil_bias.py with KLayout's
 # Python module; signoff/kokil_core.toml and signoff/kokil_bias.toml read them from build/gds. The
-# bias is drawn with the core's rows and spines, so it follows kokil_core.py too. layout-png and
-# bias-layout-png redraw the pictures in doc/.
+# bias is drawn with the core's rows and spines, so it follows kokil_core.py too. kokil_core.py also
+# writes the tile (the core over its logic strip), whose strip takes its height from the pixel
+# logic's die in flow/kokil_pixel_logic.mk. layout-png and bias-layout-png redraw the pictures in doc/.
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CORE_GDS      := $(BUILD_DIR)/gds/kokil_core.gds
+TILE_GDS      := $(BUILD_DIR)/gds/kokil_tile.gds
 BIAS_GDS      := $(BUILD_DIR)/gds/kokil_bias.gds
+PIXEL_LOGIC   := flow/kokil_pixel_logic.mk
 
 .PHONY: layout layout-png bias-layout-png
 
-layout: $(CORE_GDS) $(BIAS_GDS)
+layout: $(CORE_GDS) $(TILE_GDS) $(BIAS_GDS)
 
-$(CORE_GDS): layout/kokil_core.py
-	@mkdir -p $(dir $@)
-	$(LAYOUT_PYTHON) layout/kokil_core.py $@
+# A missing flow/kokil_pixel_logic.mk is left to kokil_core.py, which names it.
+$(CORE_GDS) $(TILE_GDS) &: layout/kokil_core.py $(wildcard $(PIXEL_LOGIC))
+	@mkdir -p $(dir $(CORE_GDS))
+	$(LAYOUT_PYTHON) layout/kokil_core.py $(CORE_GDS)
 
 $(BIAS_GDS): layout/kokil_bias.py layout/kokil_core.py
 	@mkdir -p $(dir $@)
@@ -87,7 +91,8 @@ mismatch: cosim layout
 		--jobs $(MISMATCH_JOBS) --write doc/mismatch.md --plot doc/offset_histogram.png
 
 # FLOW
-# The whole logic through the stock OpenROAD flow on sky130hd, into build/flow.
+# The tile's logic and the column's foot through the stock OpenROAD flow on sky130hd, one after
+# the other, into build/flow/pixel and build/flow/column.
 .PHONY: flow
 
 flow:
@@ -165,10 +170,11 @@ $(BUILD_DIR)/%.v: benches/logic/%.sv
 	cp $< $@
 
 # vlnggen exits with 0 on a Verilator or compiler error, so the library is removed first and tested after.
-$(CAL_COSIM): $(BUILD_DIR)/kokil_cal_cosim.v $(BUILD_DIR)/kokil_cal.v
-$(OFFSET_COSIM): $(BUILD_DIR)/offset_cosim.v $(BUILD_DIR)/kokil_cal.v $(BUILD_DIR)/trip_search.v
-$(LOGIC_COSIM): $(BUILD_DIR)/kokil_logic_cosim.v $(BUILD_DIR)/kokil_logic.v $(BUILD_DIR)/kokil_cal.v \
-	$(BUILD_DIR)/kokil_modes.v
+LOGIC_V := $(BUILD_DIR)/kokil_logic.v $(BUILD_DIR)/kokil_column_logic.v $(BUILD_DIR)/kokil_pixel_logic.v
+
+$(CAL_COSIM): $(BUILD_DIR)/kokil_cal_cosim.v $(LOGIC_V)
+$(OFFSET_COSIM): $(BUILD_DIR)/offset_cosim.v $(LOGIC_V) $(BUILD_DIR)/trip_search.v
+$(LOGIC_COSIM): $(BUILD_DIR)/kokil_logic_cosim.v $(BUILD_DIR)/kokil_column_logic.v $(BUILD_DIR)/kokil_pixel_logic.v
 
 $(CAL_COSIM) $(OFFSET_COSIM) $(LOGIC_COSIM):
 	rm -rf $@ $(basename $@)_obj_dir
@@ -208,7 +214,7 @@ preamp-probe:
 sense-settle:
 	$(call block_bench,sense_settle)
 
-dac-transfer:
+dac-transfer: layout
 	$(call block_bench,dac_transfer)
 
 latch-decision:

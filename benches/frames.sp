@@ -1,8 +1,9 @@
 kokil-hit whole channel, one frame of time to threshold or self-reset counting
 
 * PARAMETERS
-* mode 1 counts for 26 clocks at 50 pA and 70 at 10 pA, and mode 0 waits up to 30 clocks for
-* its hit, past the latest one of the corners.
+* mode 1 counts for 26 clocks at 50 pA, 70 at 10 pA and 10 at 1 nA, where the mask lets every
+* second decision count, and mode 0 waits up to 30 clocks for its hit, past the latest one of the
+* corners.
 .param tramp = 1u
 .param tpre = 35u
 .param iflux = 10p
@@ -10,7 +11,7 @@ kokil-hit whole channel, one frame of time to threshold or self-reset counting
 .param dstep = 0
 .param varm = 20m
 .param mode = 1
-.param clocks = {mode > 0.5 ? (iflux > 20p ? 26 : 70) : 30}
+.param clocks = {mode > 0.5 ? (iflux > 500p ? 10 : iflux > 20p ? 26 : 70) : 30}
 .param tstop = {tend + 20u}
 
 * FIXTURE
@@ -30,7 +31,10 @@ kokil-hit whole channel, one frame of time to threshold or self-reset counting
 vframe frame 0 pwl(0 0 {tarm} 0 {tarm + 2n} {vdd} {tcrelease + 10u} {vdd} {tcrelease + 10u + 2n} 0
 + {tflux + 5u} 0 {tflux + 5u + 2n} {vdd} {tend - tclk + 10u} {vdd} {tend - tclk + 10u + 2n} 0)
 vmode mode 0 pwl(0 0 {tflux} 0 {tflux + 2n} {mode * vdd})
-vshow show_last 0 pwl(0 0 {tend + 10u} 0 {tend + 10u + 2n} {vdd})
+* The result field shows the clocks bus through the frames, then count from 2 us after the
+* closing edge, and last from 10 us after it.
+vshowcount show_count 0 pwl(0 0 {tend + 2u} 0 {tend + 2u + 2n} {vdd} {tend + 10u} {vdd} {tend + 10u + 2n} 0)
+vshowlast show_last 0 pwl(0 0 {tend + 10u} 0 {tend + 10u + 2n} {vdd})
 .csparam tcount = {tend + 8u}
 
 .control

@@ -10,7 +10,7 @@ ROOT = Path(__file__).absolute().parent.parent
 IVERILOG = os.environ.get("IVERILOG", "iverilog")
 VVP = os.environ.get("VVP", "vvp")
 
-LOGIC_SOURCES = ["rtl/kokil_cal.sv", "rtl/kokil_modes.sv", "rtl/kokil_logic.sv"]
+LOGIC_SOURCES = ["rtl/kokil_column_logic.sv", "rtl/kokil_pixel_logic.sv", "rtl/kokil_logic.sv"]
 
 BENCHES = {
     "cal_tb": {

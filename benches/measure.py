@@ -12,6 +12,9 @@ CLOCK_CLEARANCE = 1e-6    # s, least time between a node reading and a clock edg
 DIP_WINDOW = 0.2e-6       # s after a falling clock edge, where the dip on hit and rst_n lies
 SEARCH_SPREAD = 0.15e-3   # V, widest span of levels read both ways that still gives one trip
 SEARCH_LINE = re.compile(r"^search phase=(\w+) vd=(\S+) hit=(\S+)\s*$")
+SPICE_NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[fpnumkgt])?[a-z]*$", re.IGNORECASE)
+SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9,
+               "t": 1e12, "mil": 25.4e-6}
 
 
 class MeasureError(Exception):
@@ -75,6 +78,33 @@ def read_search(path):
             raise MeasureError(f"{path}: garbled search line '{line}'") from None
         steps.append((match[1], vd, hit))
     return steps
+
+
+def spice_number(text):
+    match = SPICE_NUMBER.match(text.strip())
+    if not match:
+        raise MeasureError(f"'{text}' is not a plain number")
+    scale = SPICE_SCALE[match[2].lower()] if match[2] else 1.0
+    return float(match[1]) * scale
+
+
+def deck_parameter(path, name):
+    """The value of a .param of the deck as it ran. signoff repeats the parameters that it sets
+    after the deck's own lines, and ngspice takes the last definition, so the last one is read."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    assignment = re.compile(rf"(?:^|\s){re.escape(name)}\s*=\s*(\S+)", re.IGNORECASE)
+    values = []
+    for line in path.read_text(errors="replace").splitlines():
+        if line.lower().startswith(".param"):
+            values += [match[1] for match in assignment.finditer(line[len(".param"):])]
+    if not values:
+        raise MeasureError(f"{path}: no .param {name}")
+    try:
+        return spice_number(values[-1])
+    except MeasureError as error:
+        raise MeasureError(f"{path}: .param {name}: {error}") from None
 
 
 # WAVEFORMS
@@ -330,10 +360,31 @@ def flux_current(table, start, stop):
     return current
 
 
-def first_cycle(table, vdd, release, capacitance, current):
-    """Clocks of the first count cycle, N = ceil(tau / T + 1/2) with tau = C * V / I. The threshold
-    V is the drop from 1 us after the release to the middle of the levels read 1 us before the
-    last decision without a hit and before the one that flags it."""
+def count_cycle(capacitance, current, step, period=CLOCK_PERIOD):
+    """Clocks of the first count cycle, N = ceil(tau / T + 1/2) with tau = C * step / I, and the
+    fractional part of tau / T + 1/2, which tells how near N lies to the next whole number."""
+    if capacitance <= 0 or current <= 0 or step <= 0:
+        raise MeasureError(f"no count cycle for C = {capacitance:g} F, I = {current:g} A, step = {step:g} V")
+    tau = capacitance * step / current
+    periods = tau / period + 0.5
+    return {"tau_us": tau * 1e6, "cycle_clocks": math.ceil(periods), "cycle_fraction": periods - math.floor(periods)}
+
+
+def masked_count(clocks, cycle):
+    """Counts in a frame of clocks falling edges when the first count comes at edge cycle. armed
+    masks the decision after each count, so at least two periods separate later counts."""
+    if clocks < cycle:
+        return 0, 0
+    spacing = max(cycle, 2)
+    count = (clocks - cycle) // spacing + 1
+    return count, cycle + (count - 1) * spacing
+
+
+def bracket_drop(table, vdd, release):
+    """Drop of elec - eref from 1 us after the release to the middle of the levels read 1 us
+    before the last decision without a hit and before the one that flags it. It depends on the
+    slope and the clock phase, so it serves to compare runs, not as the threshold. None when the
+    first hit comes at the first decision."""
     time = column(table, "time")
     hits = crossings(time, column(table, "v(hit)"), vdd / 2, True, start=release)
     if not hits:
@@ -342,22 +393,19 @@ def first_cycle(table, vdd, release, capacitance, current):
     before = decided - CLOCK_PERIOD - CLOCK_CLEARANCE
     start = release + CLOCK_CLEARANCE
     if before <= start:
-        raise MeasureError("the first hit came at the first decision, so its threshold is not bracketed")
+        return None
     after = decided - CLOCK_CLEARANCE
     check_clear_of_clock(table, vdd, start, before, after)
-    drop = differential(table, start) - (differential(table, before) + differential(table, after)) / 2
-    tau = CLOCK_CLEARANCE + capacitance * drop / current
-    return {"threshold_mv": drop * 1e3, "tau_us": tau * 1e6,
-            "cycle_clocks": math.ceil(tau / CLOCK_PERIOD + 0.5)}
+    return differential(table, start) - (differential(table, before) + differential(table, after)) / 2
 
 
-def reset_recovery(table, vdd, run, capacitance, current, step=20e-3):
+def reset_recovery(table, vdd, run, capacitance, current, step):
     """elec - eref 1 us before the first decision after each self-reset, against
-    20 mV - I * (time since the release) / C."""
+    step - I * (time since the release) / C."""
     time = column(table, "time")
     releases = crossings(time, column(table, "v(rst_n)"), vdd / 2, True, start=run["release"], stop=run["close"])
     errors = []
-    for release in releases[1:]:
+    for release in releases:
         decisions = crossings(time, column(table, "v(clk)"), vdd / 2, True, start=release)
         if not decisions:
             raise MeasureError(f"no decision after the release at {release * 1e6:.2f} us")
@@ -368,7 +416,8 @@ def reset_recovery(table, vdd, run, capacitance, current, step=20e-3):
     if not errors:
         raise MeasureError("no self-reset in the frame")
     worst = max(errors, key=abs)
-    return {"recovery_mv": abs(worst) * 1e3, "recovery_signed_mv": worst * 1e3, "self_resets": len(errors)}
+    return {"recovery_mv": abs(worst) * 1e3, "recovery_signed_mv": worst * 1e3, "self_resets": len(errors),
+            "first_reset": releases[0]}
 
 
 def reset_pulses(table, vdd, run):
@@ -383,10 +432,13 @@ def reset_pulses(table, vdd, run):
     return falls, widths
 
 
-def frames(table, vdd):
-    """The measured frame: in counting mode the count against the whole number of cycles that the
-    first cycle predicts, the reset recovery and the reset pulses; in time to threshold the
-    logic's clock against the transistors' hit time. The deck itself prints count and last."""
+def frames(table, vdd, step):
+    """The measured frame. In counting mode: the count against the counts that the first cycle
+    allows, N = ceil(C * step / (I * T) + 1/2) with C from the same run's charge step and step the
+    threshold step that the deck drives, the clock of the first count against N, the reset
+    recovery and the reset pulses. In time to
+    threshold: the logic's clock against the transistors' hit time. The deck itself prints count,
+    last and saturated."""
     run = frame_run(table, vdd)
     release, close = run["release"], run["close"]
     capacitance, _ = node_capacitance(table, vdd)
@@ -399,14 +451,20 @@ def frames(table, vdd):
             raise MeasureError("no hit in the frame")
         hit_clocks = (hits[0] - release) / CLOCK_PERIOD
         return {**figures, "hit_clocks": hit_clocks, "ttt_error_clocks": run["count"] - hit_clocks}
-    cycle = first_cycle(table, vdd, release, capacitance, current)
-    predicted = run["clocks"] // cycle["cycle_clocks"]
+    cycle = count_cycle(capacitance, current, step)
+    predicted, predicted_last = masked_count(run["clocks"], cycle["cycle_clocks"])
+    bracket = bracket_drop(table, vdd, release)
+    if bracket is not None:
+        figures["repeat_bracket_mv"] = bracket * 1e3
     falls, widths = reset_pulses(table, vdd, run)
+    if not widths:
+        raise MeasureError("no rst_n pulse in the counting frame")
     hit_dip, hit_lowest = edge_dips(table, vdd, "v(hit)", release)
-    return {**figures, **cycle, "predicted_count": predicted, "count_error": run["count"] - predicted,
-            "predicted_last": predicted * cycle["cycle_clocks"],
-            **reset_recovery(table, vdd, run, capacitance, current),
-            "uncounted_resets": len(falls) - run["count"], "reset_min_us": min(widths) * 1e6,
+    recovery = reset_recovery(table, vdd, run, capacitance, current, step)
+    first = round((recovery.pop("first_reset") - release) / CLOCK_PERIOD)
+    return {**figures, **cycle, "first_count_clock": first, "cycle_error": first - cycle["cycle_clocks"],
+            "predicted_count": predicted, "count_error": run["count"] - predicted, "predicted_last": predicted_last,
+            **recovery, "uncounted_resets": len(falls) - run["count"], "reset_min_us": min(widths) * 1e6,
             "hit_dip_mv": hit_dip * 1e3, "hit_margin_v": hit_lowest - 0.7 * vdd}
 
 
@@ -483,7 +541,7 @@ def figures(bench, folder, vdd):
     if bench == "quiet":
         return quiet(table, vdd)
     if bench == "frames":
-        return frames(table, vdd)
+        return frames(table, vdd, deck_parameter(folder / "run.sp", "varm"))
     if bench == "offset":
         return offset(table, read_search(folder / "run.log"), vdd)
     raise MeasureError(f"no measure for bench {bench}")

@@ -15,8 +15,8 @@ import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 ROOT = Path.cwd()
-MODEL_SOURCES = ["benches/model/hit_tb.sv", "model/kokil_model.sv", "rtl/kokil_cal.sv", "rtl/kokil_modes.sv",
-                 "rtl/kokil_logic.sv"]
+MODEL_SOURCES = ["benches/model/hit_tb.sv", "model/kokil_model.sv", "rtl/kokil_column_logic.sv",
+                 "rtl/kokil_pixel_logic.sv", "rtl/kokil_logic.sv"]
 INCLUDE = re.compile(r'^\.include\s+"([^"]+)"\s*$', re.IGNORECASE)
 PRINTED = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
@@ -24,12 +24,17 @@ PRINTED = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 # Each run is a bench deck with its parameters set, on the cells of $SIGNOFF_NETLIST.
 PARAMETER_FLUX = 50e-12   # A, for C and the pull; a fall of 20 mV in about 0.22 ms
 MODEL_FLUX = 2e-12        # A, the row's flux
-LEAK_WINDOW = 500e-6      # s at zero flux after the pedestal, for the differential leakage
 PEDESTAL_SETTLE = 10e-6   # s, as in the pedestal deck
+LEAK_WINDOW = 500e-6      # s at zero flux, for the differential leakage
+# The leakage window opens 1 ms after the release, a whole number of clock periods after the
+# pedestal reading. At a few fA the slope follows the charge that the solver leaves on the
+# floating nodes at the latch's kicks, which at ss_cold came in steps during the first
+# millisecond and none after it.
+LEAK_START = 1e-3 + PEDESTAL_SETTLE
 
 RUNS = {
     "offset": ("benches/offset.sp", {}),
-    "pedestal": ("benches/pedestal.sp", {"tstop": f"{{tint + {LEAK_WINDOW + 1.5 * PEDESTAL_SETTLE:g}}}"}),
+    "pedestal": ("benches/pedestal.sp", {"tstop": f"{{tint + {LEAK_START + LEAK_WINDOW + PEDESTAL_SETTLE / 2:g}}}"}),
     "charge": ("benches/hit.sp", {"iflux": f"{PARAMETER_FLUX:g}"}),
     "hit": ("benches/hit.sp", {"iflux": f"{MODEL_FLUX:g}"}),
 }
@@ -134,11 +139,11 @@ def printed(log, name):
 
 # PARAMETERS
 
-def leakage(table, vdd, capacitance, settle=PEDESTAL_SETTLE, window=LEAK_WINDOW):
-    """Differential leakage out of elec, from the slope of elec - eref at zero flux over window
-    from the settled pedestal. Both readings lie a whole number of clock periods apart, so the
+def leakage(table, vdd, capacitance, delay=LEAK_START, window=LEAK_WINDOW):
+    """Differential leakage out of elec, from the slope of elec - eref at zero flux over window,
+    from delay after the release. Both readings lie a whole number of clock periods apart, so the
     latch's kicks come alike into both."""
-    start = measure.integration_edge(table, vdd) + settle
+    start = measure.integration_edge(table, vdd) + delay
     time, diff = measure.column(table, "time"), measure.column(table, "v(diff)")
     end = start + window
     if end > time[-1]:

@@ -24,7 +24,10 @@ kokil-hit whole channel, 5 ms of self-reset counting at zero flux
 .param tflux = {tint}
 vframe frame 0 pwl(0 0 {tarm} 0 {tarm + 2n} {vdd} {tend - tclk + 10u} {vdd} {tend - tclk + 10u + 2n} 0)
 vmode mode 0 {vdd}
-vshow show_last 0 pwl(0 0 {tend + 10u} 0 {tend + 10u + 2n} {vdd})
+* The result field shows the clocks bus through the frame, then count from 2 us after the
+* closing edge, and last from 10 us after it.
+vshowcount show_count 0 pwl(0 0 {tend + 2u} 0 {tend + 2u + 2n} {vdd} {tend + 10u} {vdd} {tend + 10u + 2n} 0)
+vshowlast show_last 0 pwl(0 0 {tend + 10u} 0 {tend + 10u + 2n} {vdd})
 .csparam tcount = {tend + 8u}
 
 .control

@@ -10,10 +10,12 @@ import sys
 import xml.etree.ElementTree as ElementTree
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CONFIG = os.path.join(ROOT, "flow", "config.mk")
 DEFAULT_WORK = os.path.join(ROOT, "build", "flow")
 PLATFORM = "sky130hd"
-DESIGN = "kokil_logic"
+BLOCKS = {   # figure prefix: design, each run in a folder of its own named after the prefix
+    "pixel": "kokil_pixel_logic",
+    "column": "kokil_column_logic",
+}
 CORNERS = ("slow", "fast")   # timed for the slack figures
 SESSIONS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES", "typical": "LIB_FILES"}   # Liberty variable
 FLOW_FOLDERS = ("logs", "objects", "reports", "results")
@@ -53,6 +55,9 @@ puts $report "setup_slack_ns = [worst_slack -max]"
 puts $report "hold_slack_ns = [worst_slack -min]"
 puts $report "power_uw = [expr {[lindex [sta::design_power [sta::cmd_scene]] 3] * 1e6}]"
 close $report
+
+report_checks -path_delay max -format end > $::env(REPORTS_DIR)/corner_${corner}_paths.rpt
+report_checks -path_delay min -format end >> $::env(REPORTS_DIR)/corner_${corner}_paths.rpt
 """
 
 
@@ -138,8 +143,9 @@ def read_corner(path):
     return figures
 
 
-def figures(work):
-    tail = os.path.join(PLATFORM, DESIGN, "base")
+def figures(work, design):
+    """Figures of one block's run in work."""
+    tail = os.path.join(PLATFORM, design, "base")
     logs = os.path.join(work, "logs", tail)
     reports = os.path.join(work, "reports", tail)
     results = os.path.join(work, "results", tail)
@@ -161,17 +167,39 @@ def figures(work):
         "violations": violations,
         "cells": count(finish, "finish__design__instance__count", finish_path),
         "area_um2": metric(finish, "finish__design__instance__area", finish_path),
+        "die_um2": metric(finish, "finish__design__die__area", finish_path),
+        "utilization": metric(finish, "finish__design__instance__utilization", finish_path),
     }
     for name, corner in corners.items():
         result[f"power_{name}_uw"] = corner["power_uw"]
     return result
 
 
+def combined(blocks):
+    """Each block's figures under its prefix, and the judged figures over all blocks: the worst
+    slack of each kind and the violations of all blocks together."""
+    if not blocks:
+        raise FlowError("no block was run")
+    result = {
+        "setup_slack_ns": min(values["setup_slack_ns"] for values in blocks.values()),
+        "hold_slack_ns": min(values["hold_slack_ns"] for values in blocks.values()),
+        "violations": sum(values["violations"] for values in blocks.values()),
+    }
+    for prefix, values in blocks.items():
+        for name, value in values.items():
+            result[f"{prefix}_{name}"] = value
+    return result
+
+
 # FLOW
 
-def make(work, environment, *goals):
+def config(design):
+    return os.path.join(ROOT, "flow", f"{design}.mk")
+
+
+def make(work, environment, design, *goals):
     argv = ["make", "-f", os.path.join(environment["FLOW_HOME"], "Makefile"),
-            f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", *goals]
+            f"DESIGN_CONFIG={config(design)}", f"WORK_HOME={work}", *goals]
     with open(os.path.join(work, LOG_NAME), "a") as log:
         log.write(f"$ {' '.join(argv)}\n")
         log.flush()
@@ -184,7 +212,13 @@ def make(work, environment, *goals):
         raise FlowError(f"make {' '.join(goals)} exited with {done.returncode}, see {os.path.join(work, LOG_NAME)}")
 
 
-def run_flow(work):
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_flow(work, design):
+    """One block through the flow and its corner sessions, in work. Returns its CPU seconds."""
     environment = dict(os.environ)
     for name in ("FLOW_HOME", "PDK_ROOT"):
         if not environment.get(name):
@@ -192,38 +226,42 @@ def run_flow(work):
 
     # Yosys's abc hangs on a long TMPDIR where TERM is unset.
     environment["TMPDIR"] = "/tmp"
-    # The flow runs last among the rows of CI, when most cores are free. Four threads route in
-    # 102 s instead of 114 s on their own, with the same result.
-    environment.setdefault("NUM_CORES", "4")
+    # The blocks run one after the other, each on two threads.
+    environment.setdefault("NUM_CORES", "2")
 
+    before = children_cpu()
+    os.makedirs(work, exist_ok=True)
     for folder in FLOW_FOLDERS:
         shutil.rmtree(os.path.join(work, folder), ignore_errors=True)
     with open(os.path.join(work, LOG_NAME), "w"):
         pass
 
-    make(work, environment, "finish", "drc")
+    make(work, environment, design, "finish", "drc")
 
     script = os.path.join(work, "corner_timing.tcl")
     with open(script, "w") as handle:
         handle.write(CORNER_TCL)
     for corner, libraries in SESSIONS.items():
-        make(work, dict(environment, TIMING_CORNER=corner, TIMING_LIBS=libraries), "run",
+        make(work, dict(environment, TIMING_CORNER=corner, TIMING_LIBS=libraries), design, "run",
              f"RUN_SCRIPT={script}", f"RUN_LOG_NAME_STEM=corner_{corner}")
+    return children_cpu() - before
 
 
 def main():
-    work = os.environ.get("SIGNOFF_DIR") or DEFAULT_WORK
+    work = os.path.abspath(os.environ.get("SIGNOFF_DIR") or DEFAULT_WORK)
+    blocks = {}
     try:
-        os.makedirs(work, exist_ok=True)
-        run_flow(os.path.abspath(work))
-        values = figures(os.path.abspath(work))
+        for prefix, design in BLOCKS.items():
+            folder = os.path.join(work, prefix)
+            cpu = run_flow(folder, design)
+            blocks[prefix] = dict(figures(folder, design), cpu_s=round(cpu, 1))
+        values = combined(blocks)
     except FlowError as error:
         print(f"run_flow: {error}", file=sys.stderr)
         return 1
     for name, value in values.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"cpu_s = {children_cpu():.1f}")
     return 0
 
 

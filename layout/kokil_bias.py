@@ -30,7 +30,7 @@ LABELLED = ["vbp", "src", "kick"]   # inner nets, labelled so that benches can p
 def use_nets():
     """The stack and spine helpers read their net tables from the core's module."""
     core.PORTS, core.LEFT, core.RIGHT, core.BOTH = PORTS, LEFT, RIGHT, BOTH
-    core.FIRST, core.PARTNER, core.MIRROR, core.BUSES = FIRST, {}, {}, {}
+    core.FIRST, core.PARTNER, core.MIRROR = FIRST, {}, {}
 
 
 # ROWS
@@ -128,7 +128,7 @@ def main(path, png=None):
     geometry, levels, spined, reach, stack_top, xl, xr = core.build_stack(rows, top_nets)
     heights = strip_heights(stack_top)
     column = core.assign_columns(reach, spine_tops(heights))
-    xs, _ = core.route_stack(rows, geometry, levels, spined, reach, column, xl, xr)
+    xs = core.route_stack(rows, geometry, levels, spined, reach, column, xl, xr)
     draw_resistors(heights, xs)
 
     # ports at the foot of their spines, inner nets at the foot of theirs

@@ -1,23 +1,24 @@
 import math
 import os
+import re
 import sys
 
 import klayout.db as db
 
 # SIZES THAT FOLLOW THE SCHEMATIC
-# Parts of the schematic that may still change are kept here.
-NEUT_SIDE = 1.55       # side of each neutralisation MIM, um (xcn1, xcn2)
-REF_STACK = 8          # series 2 x 4 um nfet units of the DAC reference on vbn (xmr0a...)
+NEUT_SIDE = 1.55                 # xcn1, xcn2
+REF_STACK = 8                    # series 2 x 4 um units of the DAC reference on vbn (xmr0a...)
 REF_W, REF_L = 2.0, 4.0
-REF_SPLIT = 4          # gates per diffusion strip of that stack
-MIRROR_W, MIRROR_L = 1.0, 8.0   # PMOS 1:1 mirror of the DAC reference (xmr1, xmr2)
-DIODE_UNITS = 16       # unit sources in the DAC diode (xmd*)
-UNIT_W, UNIT_L = 1.0, 6.0       # DAC unit source
-SWITCH_W, SWITCH_L = 0.42, 0.15  # DAC steering switches
-DAC_COLUMNS = 8        # units in one row of the DAC array, dummies aside
-CS_SIDE = 11.0         # sense units (Cs and Cr), two each
-CO_SIDE = 12.0         # preamp output pole capacitors
-CDSUB_SIDE, CDPM_SIDE = 1.43, 3.01  # dummy electrode
+TAIL_W, TAIL_L = 2.0, 4.0        # xmt1-3, and xmb0 at half the width
+BLEED_W, BLEED_L = 1.0, 4.0      # xmp0, xmp1a..., xmp2a...
+LOAD_W, LOAD_L = 1.0, 8.0        # xm3, xm4
+MIRROR_W, MIRROR_L = 1.0, 8.0    # xmr1, xmr2
+DIODE_UNITS = 16                 # unit sources in the DAC diode (xmd*)
+UNIT_W, UNIT_L = 1.0, 6.0        # DAC unit source
+DAC_COLUMNS = 20                 # units in one row of the DAC array, dummies aside
+DUMMY_L = 1.5                    # rows of dummies below and above the DAC array
+CS_SIDE = 11.0                   # sense units (Cs and Cr), two each
+CO_SIDE = 12.0                   # preamp output pole capacitors
 
 # LAYERS (GDS number, datatype)
 NWELL, DIFF, TAP, POLY, LICON = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44)
@@ -30,9 +31,12 @@ GRID = 0.005
 SHIELD = "shield"      # a level of an order that holds a vss track across the whole stack
 SD = 0.29              # source/drain length with one contact column (the schematic's ad = 0.29 w)
 SD_SPLIT = 0.35        # between two short gates of different nets, so that their heads clear
-TRACK_PITCH = 0.5      # met2 tracks, 0.3 wide
-SPINE_PITCH = 0.9      # met3 spines, 0.4 wide
-M4_PITCH = 0.9         # met4 lines above the stack, 0.4 wide
+TRACK_PITCH = 0.5      # met2 tracks beside the diffusion
+BAND_PITCH = 0.42      # met2 tracks over the long gates of a column row, 0.28 wide
+COLUMN_GAP = 0.5       # between columns that share their poly
+HEAD_GAP = 0.9         # beside a gate contact
+GROUP_GAP = 1.3        # between groups, with a gate contact on each side
+CORE_SPINE_PITCH = 0.4 # met1 spines of the core, 0.26 wide
 
 layout = top = None
 _index = {}
@@ -104,41 +108,17 @@ def via34(x, y):
     rect(VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
 
 
-def stack_3_4(x, y):
-    """A via3 from a met3 spine end up to met4, with landing pads on both."""
-    via34(x, y)
-    rect(MET3, x - 0.2, y - 0.35, x + 0.2, y + 0.35)
-    rect(MET4, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
-
-
-# MIM UNIT
-
-def mim(x0, y0, w, l, pad="C", size=2.0):
-    """A cap_mim_m3_1 of w x l: capm with a met4 contact pad of up to size x size on one side
-    (L, R, B, T) or in the centre (C), joined to the capm by via3 cuts. The rest of the top plate
-    is the capm alone, so no met4 lies over it: met4 there would add nothing real, and Magic
-    would count it as met4 over met3. The caller draws the met3 bottom plate, at least 0.14 um
-    around the capm. Returns the pad's box."""
-    rect(CAPM, x0, y0, x0 + w, y0 + l)
-    a, b = min(size, w), min(size, l)
-    xc, yc = snap(x0 + w / 2), snap(y0 + l / 2)
-    px = {"L": x0, "R": x0 + w - a}.get(pad, snap(xc - a / 2))
-    py = {"B": y0, "T": y0 + l - b}.get(pad, snap(yc - b / 2))
-    rect(MET4, px, py, px + a, py + b)
-    cuts(VIA3, px + 0.25, py + 0.25, px + a - 0.25, py + b - 0.25, 0.2, 0.2)
-    return px, py, px + a, py + b
-
-
 # TRANSISTOR ROWS
 
 class Island:
     """One diffusion strip: nets = [sd, gate, sd, gate, ..., sd], all gates w x l."""
 
-    def __init__(self, nets, w, l, lvt=False, well=None, name="", split=False):
-        """split: short gates are spaced as if on different nets, so that a dummy matches its device."""
+    def __init__(self, nets, w, l, lvt=False, well=None, name="", split=False, kind=None):
+        """split: short gates are spaced as if on different nets, so that a dummy matches its device.
+        kind: n or p where it differs from its row's."""
         if len(nets) % 2 == 0 or len(nets) < 3:
             raise ValueError(f"{name}: nets alternate source/drain and gate")
-        self.nets, self.w, self.l, self.lvt, self.well, self.name = list(nets), w, l, lvt, well, name
+        self.nets, self.w, self.l, self.lvt, self.well, self.name, self.kind = list(nets), w, l, lvt, well, name, kind
         self.tied = len(set(nets)) == 1
         gates = self.nets[1::2]
         self.sd = [SD] + [SD_SPLIT if l < 0.27 and (split or gates[i] != gates[i + 1]) else SD
@@ -177,11 +157,12 @@ class Island:
 class Row:
     """Islands of one kind side by side, centred on x = 0, with one tap rail a well."""
 
-    def __init__(self, kind, items, name, space_below=0.0, order=(), gate_order=()):
+    def __init__(self, kind, items, name, space_below=0.0, order=(), gate_order=(), pitch=TRACK_PITCH, extra=()):
         """order and gate_order: source/drain and gate tracks that take the lowest levels, one level
         a group of net names or SHIELD, so that mirrored nets can be given alternate places from
-        row to row. A level that holds a named net takes no other."""
-        self.kind, self.name, self.space_below = kind, name, space_below
+        row to row. A level that holds a named net takes no other. pitch: of the tracks. extra:
+        (kind, net, x) of points that the row's tracks must reach beyond its own devices."""
+        self.kind, self.name, self.space_below, self.pitch, self.extra = kind, name, space_below, pitch, extra
         self.order, self.gate_order = order, gate_order
         self.islands, x = [], 0.0
         gap = None
@@ -200,8 +181,12 @@ class Row:
         self.xa, self.xb = self.islands[0].x0, self.islands[-1].x0 + self.islands[-1].width
         self.wmax = max(island.w for island in self.islands)
         for island in self.islands:
+            island.kind = island.kind or kind
             if island.well is None:
-                island.well = "vss" if kind == "n" else "vdd"
+                island.well = "vss" if island.kind == "n" else "vdd"
+
+    def draw(self, yb, gate_levels, sd_levels, single):
+        return draw_row(self, yb, gate_levels, sd_levels, single)
 
     def segments(self):
         """Contiguous islands on one rail net: (net, x0, x1)."""
@@ -225,6 +210,8 @@ class Row:
             for net, first, last in island.runs():
                 middle = (first + last) // 2
                 gate_points.append((net, snap(gates[middle][1] + island.l / 2)))
+        for kind, net, x in self.extra:
+            (gate_points if kind == "g" else sd_points).append((net, x))
         return {"g": gate_points, "s": sd_points, "rail": rail_columns}
 
 
@@ -234,14 +221,13 @@ def draw_row(row, yb, gate_levels, sd_levels, single):
     ng = max(gate_levels.values(), default=-1) + 1
     ns = max(sd_levels.values(), default=-1) + 1
     yb = yb + row.space_below
-    gate_y = {net: yb + 0.45 + TRACK_PITCH * level for net, level in gate_levels.items()}
-    yhc = yb + 0.45 + TRACK_PITCH * (ng - 1) + 0.65 if ng else yb + 0.6
+    gate_y = {net: yb + 0.45 + row.pitch * level for net, level in gate_levels.items()}
+    yhc = yb + 0.45 + row.pitch * (ng - 1) + 0.65 if ng else yb + 0.6
     yd = yhc + 0.55
-    sd_y = {net: yd + row.wmax + 0.45 + TRACK_PITCH * level for net, level in sd_levels.items()}
-    yt = yd + row.wmax + 0.45 + TRACK_PITCH * (ns - 1) + 0.55 if ns else yd + row.wmax + 0.45
+    sd_y = {net: yd + row.wmax + 0.45 + row.pitch * level for net, level in sd_levels.items()}
+    yt = yd + row.wmax + 0.45 + row.pitch * (ns - 1) + 0.55 if ns else yd + row.wmax + 0.45
     rail_y = yt + 0.205
     top_y = yt + 0.71
-    well_implant, tap_implant = (NSDM, PSDM) if row.kind == "n" else (PSDM, NSDM)
 
     for island in row.islands:
         x0, w, l = island.x0, island.w, island.l
@@ -294,16 +280,26 @@ def draw_row(row, yb, gate_levels, sd_levels, single):
                 via12(cx, ty)
         if island.tied:
             rect(LI, island.columns()[0][1] - 0.085, yhc - 0.165, island.columns()[-1][1] + 0.085, yhc + 0.165)
-    # implants, threshold marker, nitride cut over the gate heads
-    rect(well_implant, row.xa - 0.125, yd - 0.125, row.xb + 0.125, yd + row.wmax + 0.125)
-    if any(island.lvt for island in row.islands):
-        if not all(island.lvt for island in row.islands):
-            raise ValueError(f"{row.name}: lvt and standard devices in one row")
-        rect(LVTN, row.xa - 0.2, yd - 0.2, row.xb + 0.2, yd + row.wmax + 0.2)
+    # implants and threshold marker over each run of neighbouring islands alike, nitride cut over
+    # the gate heads
+    for key, spec, grow in ((lambda island: island.kind, None, 0.125), (lambda island: island.lvt, LVTN, 0.2)):
+        runs = []
+        for island in row.islands:
+            if runs and runs[-1][0] == key(island):
+                runs[-1][2] = island.x0 + island.width
+            else:
+                runs.append([key(island), island.x0, island.x0 + island.width])
+        for value, x0, x1 in runs:
+            if spec is None:
+                rect(NSDM if value == "n" else PSDM, x0 - grow, yd - grow, x1 + grow, yd + row.wmax + grow)
+            elif value:
+                rect(spec, x0 - grow, yd - grow, x1 + grow, yd + row.wmax + grow)
     rect(NPC, row.xa, yhc - 0.185, row.xb, yhc + 0.185)
     # tap rails and wells
     rails = []
     for net, x0, x1 in row.segments():
+        kind = next(island.kind for island in row.islands if island.x0 >= x0 - 1e-6)
+        tap_implant = PSDM if kind == "n" else NSDM
         rect(TAP, x0, yt, x1, yt + 0.41)
         rect(tap_implant, x0 - 0.125, yt - 0.125, x1 + 0.125, yt + 0.535)
         count = int((x1 - x0 - 0.17 - 0.2) / 0.51) + 1
@@ -313,7 +309,7 @@ def draw_row(row, yb, gate_levels, sd_levels, single):
             rect(LICON, x, yt + 0.12, x + 0.17, yt + 0.29)
             rect(MCON, x, yt + 0.12, x + 0.17, yt + 0.29)
         rect(LI, x0 + 0.05, yt + 0.04, x1 - 0.05, yt + 0.37)
-        if row.kind == "p":
+        if kind == "p":
             rect(NWELL, x0 - 0.6, yb, x1 + 0.6, top_y)
         rails.append((net, x0, x1))
     return {"gate_y": gate_y, "sd_y": sd_y, "rail_y": rail_y, "rails": rails, "top": top_y, "yd": yd}
@@ -345,6 +341,290 @@ def pack(intervals, order=()):
     return {key: used.index(level) for key, level in levels.items()}
 
 
+class Slot:
+    """Room left free across the stack: no devices, tracks or rails."""
+
+    kind, order, gate_order, xa, xb = "slot", (), (), 0.0, 0.0
+
+    def __init__(self, height, name):
+        self.height, self.name = height, name
+
+    def points(self):
+        return {"g": [], "s": [], "rail": []}
+
+    def segments(self):
+        return []
+
+    def draw(self, yb, gate_levels, sd_levels, single):
+        return {"gate_y": {}, "sd_y": {}, "rail_y": yb, "rails": [], "top": snap(yb + self.height), "yd": yb}
+
+
+# COLUMN ROWS
+# Long gates are drawn across their row: the diffusion runs up, the poly along x, and neighbouring
+# columns on one gate net share a poly band. Tracks of the row run over the gates.
+
+class Column:
+    """One device: diffusion w wide from the bottom contact up to the top contact, gate l long.
+    head: sides (L, R) of its poly band that take a gate contact. switch: a steering pair (left,
+    gate_left, gate_right, right) above the top contact, whose middle is the top net."""
+
+    def __init__(self, bottom, gate, top, w, l, head="", switch=None, lvt=False, name=""):
+        self.bottom, self.gate, self.top, self.w, self.l = bottom, gate, top, w, l
+        self.head, self.switch, self.lvt, self.name = head, switch, lvt, name
+        self.x0 = 0.0
+
+    def centre(self):
+        return snap(self.x0 + self.w / 2)
+
+
+def contact_columns(x0, w):
+    """Licon columns across a diffusion w wide: (first x, span, count)."""
+    n = max(1, int((w - 0.12 - 0.17) / 0.34 + 1e-6) + 1)
+    span = 0.34 * n - 0.17
+    return x0 + down((w - span) / 2), span, n
+
+
+class ColumnRow:
+    """Columns side by side over one tap rail at the bottom."""
+
+    def __init__(self, kind, items, name, gate_order=(), order=(), space_below=0.0):
+        self.kind, self.name, self.space_below = kind, name, space_below
+        self.rail = "vss" if kind == "n" else "vdd"
+        self.gate_order, self.order = gate_order, order
+        self.columns, gaps, x, gap = [], [], 0.0, None
+        for item in items:
+            if isinstance(item, Column):
+                if self.columns:
+                    gaps.append(COLUMN_GAP if gap is None else gap)
+                    x += gaps[-1]
+                item.x0 = snap(x)
+                x = item.x0 + item.w
+                self.columns.append(item)
+                gap = None
+            else:
+                gap = item
+        shift = snap(-x / 2)
+        for column in self.columns:
+            column.x0 = snap(column.x0 + shift)
+        self.pieces = []
+        for i, column in enumerate(self.columns):
+            if i and column.gate == self.columns[i - 1].gate and gaps[i - 1] <= COLUMN_GAP + 1e-6:
+                self.pieces[-1][2] = i
+            else:
+                self.pieces.append([column.gate, i, i])
+        self.xa = snap(self.columns[0].x0 - 0.8)
+        self.xb = snap(self.columns[-1].x0 + self.columns[-1].w + 0.8)
+        # nets on the same end of two neighbouring columns and nowhere else take an li jumper
+        ends = {}
+        for i, column in enumerate(self.columns):
+            for end, net in (("b", column.bottom), ("t", column.top)):
+                if net != self.rail and not (end == "t" and column.switch):
+                    ends.setdefault(net, []).append((i, end))
+        self.local = {net: found for net, found in ends.items()
+                      if len(found) == 2 and found[0][1] == found[1][1] and found[1][0] == found[0][0] + 1}
+
+    def head_x(self, piece):
+        """(side, contact x) of each gate contact of a poly piece."""
+        net, first, last = piece
+        found = []
+        if "L" in self.columns[first].head:
+            found.append(("L", snap(self.columns[first].x0 - 0.32)))
+        if "R" in self.columns[last].head:
+            found.append(("R", snap(self.columns[last].x0 + self.columns[last].w + 0.32)))
+        if not found:
+            raise ValueError(f"{self.name}: the poly of {net} has no contact")
+        return found
+
+    def points(self):
+        gate_points, sd_points = [], []
+        for piece in self.pieces:
+            if piece[0] != self.rail:
+                gate_points += [(piece[0], x) for _, x in self.head_x(piece)]
+        for column in self.columns:
+            cx = column.centre()
+            if column.bottom != self.rail and column.bottom not in self.local:
+                gate_points.append((column.bottom, cx))
+            if column.switch:
+                left, gate_left, gate_right, right = column.switch
+                gate_points += [(gate_left, snap(cx - 0.34)), (gate_right, snap(cx + 0.34))]
+                sd_points += [(left, snap(cx - 0.47)), (right, snap(cx + 0.47))]
+            elif column.top != self.rail and column.top not in self.local:
+                gate_points.append((column.top, cx))
+        return {"g": gate_points, "s": sd_points, "rail": []}
+
+    def segments(self):
+        return [[self.rail, self.xa, self.xb]]
+
+    def draw(self, yb, gate_levels, sd_levels, single):
+        yb = yb + self.space_below
+        yt = yb + 0.35
+        yd = yt + 0.71
+        lmin = min(column.l for column in self.columns)
+        gate_y = {net: snap(yd + 0.64 + BAND_PITCH * level) for net, level in gate_levels.items()}
+        if gate_y and max(gate_y.values()) + 0.3 > yd + 0.29 + lmin:
+            raise ValueError(f"{self.name}: {len(gate_y)} tracks do not fit over the gates")
+        tops = [snap(yd + 0.58 + column.l) for column in self.columns]
+        switched = [column for column in self.columns if column.switch]
+        ysw = snap(max(tops) + 0.7) if switched else None
+        sd_y = {net: snap(ysw + 0.67 + BAND_PITCH * level) for net, level in sd_levels.items()}
+        if sd_y:
+            top_y = max(sd_y.values()) + 0.3
+        elif switched:
+            top_y = ysw + 0.9
+        else:
+            top_y = max(tops) + 0.35
+        diff_implant, tap_implant = (NSDM, PSDM) if self.kind == "n" else (PSDM, NSDM)
+
+        # gates
+        for net, first, last in self.pieces:
+            band = min(column.l for column in self.columns[first:last + 1])
+            for i in range(first, last + 1):
+                column = self.columns[i]
+                rect(POLY, column.x0 - 0.13, yd + 0.29, column.x0 + column.w + 0.13, yd + 0.29 + column.l)
+                if i < last:
+                    rect(POLY, column.x0 + column.w, yd + 0.29, self.columns[i + 1].x0, yd + 0.29 + band)
+            for side, hx in self.head_x((net, first, last)):
+                edge = self.columns[first].x0 if side == "L" else self.columns[last].x0 + self.columns[last].w
+                if net == self.rail:
+                    hy = snap(min(tops[first:last + 1]) - 0.29 - 0.4)
+                else:
+                    hy = gate_y[net]
+                rect(POLY, edge, hy - 0.165, hx + (0.165 if side == "R" else -0.165), hy + 0.165)
+                rect(LICON, hx - 0.085, hy - 0.085, hx + 0.085, hy + 0.085)
+                rect(NPC, hx - 0.185, hy - 0.185, hx + 0.185, hy + 0.185)
+                if net == self.rail:
+                    # dummies: gate, top contacts and tap joined on li
+                    ytop = min(tops[first:last + 1])
+                    rect(LI, hx - 0.085, yt + 0.04, hx + 0.085, ytop + 0.02)
+                    x0 = contact_columns(self.columns[first].x0, self.columns[first].w)[0]
+                    lx, span, _ = contact_columns(self.columns[last].x0, self.columns[last].w)
+                    rect(LI, min(hx - 0.085, x0), ytop - 0.31, max(hx + 0.085, lx + span), ytop + 0.02)
+                else:
+                    rect(LI, hx - 0.085, hy - 0.165, hx + 0.085, hy + 0.165)
+                    rect(MCON, hx - 0.085, hy - 0.085, hx + 0.085, hy + 0.085)
+                    rect(MET1, hx - 0.145, hy - 0.16, hx + 0.145, hy + 0.16)
+                    via12(hx, hy)
+
+        runs = []
+        for i, column in enumerate(self.columns):
+            if column.lvt:
+                if runs and runs[-1][1] == i - 1:
+                    runs[-1][1] = i
+                else:
+                    runs.append([i, i])
+        for first, last in runs:
+            rect(LVTN, self.columns[first].x0 - 0.18, yd + 0.11, self.columns[last].x0 + self.columns[last].w + 0.18,
+                 yd + 0.47 + max(column.l for column in self.columns[first:last + 1]))
+
+        # diffusion and contacts
+        for i, column in enumerate(self.columns):
+            x0, w, cx, ytop = column.x0, column.w, column.centre(), tops[i]
+            rect(DIFF, x0, yd, x0 + w, ytop)
+            lx, span, n = contact_columns(x0, w)
+            for y in (yd + 0.06, ytop - 0.23):
+                for k in range(n):
+                    rect(LICON, lx + 0.34 * k, y, lx + 0.34 * k + 0.17, y + 0.17)
+                rect(LI, lx, y - 0.08, lx + span, y + 0.25)
+            if column.bottom == self.rail:
+                rect(LI, cx - 0.085, yt + 0.04, cx + 0.085, yd + 0.31)
+            elif column.bottom not in self.local:
+                ty = gate_y[column.bottom]
+                rect(MCON, cx - 0.085, yd + 0.06, cx + 0.085, yd + 0.23)
+                rect(MET1, cx - 0.145, yd, cx + 0.145, yd + 0.29)
+                rect(MET1, cx - 0.07, yd, cx + 0.07, ty)
+                rect(MET1, cx - 0.13, ty - 0.16, cx + 0.13, ty + 0.16)
+                via12(cx, ty)
+            if column.switch:
+                self.draw_switch(column, ytop, ysw, gate_y, sd_y)
+            elif column.top != self.rail and column.top not in self.local:
+                ty = gate_y[column.top]
+                rect(MCON, cx - 0.085, ytop - 0.23, cx + 0.085, ytop - 0.06)
+                rect(MET1, cx - 0.145, ty - 0.16, cx + 0.145, ytop - 0.03)
+                via12(cx, ty)
+            elif column.top == self.rail and column.gate != self.rail:
+                raise ValueError(f"{self.name}: a top contact on the rail needs a dummy's gate")
+        for net, ((a, end), (b, _)) in self.local.items():
+            y = yd + 0.06 if end == "b" else tops[a] - 0.23
+            x0 = contact_columns(self.columns[a].x0, self.columns[a].w)[0]
+            lx, span, _ = contact_columns(self.columns[b].x0, self.columns[b].w)
+            rect(LI, x0, y - 0.08, lx + span, y + 0.25)
+
+        # implants and well
+        implant_top = (ysw + 0.42 if switched else max(tops)) + 0.125
+        rect(diff_implant, self.xa, yd - 0.125, self.xb, implant_top)
+        rect(tap_implant, self.xa - 0.125, yt - 0.125, self.xb + 0.125, yt + 0.535)
+        if self.kind == "p":
+            # the well steps down over short columns, which leaves the room above them free
+            rect(NWELL, self.xa - 0.6, yb, self.xb + 0.6, min(tops) + 0.35)
+            tall = []
+            for i, column in enumerate(self.columns):
+                if tops[i] > min(tops):
+                    if tall and column.x0 - tall[-1][1] < 2.5:
+                        tall[-1][1:] = [column.x0 + column.w, max(tall[-1][2], tops[i])]
+                    else:
+                        tall.append([column.x0, column.x0 + column.w, tops[i]])
+            for x0, x1, y1 in tall:
+                rect(NWELL, x0 - 0.6, yb, x1 + 0.6, y1 + 0.35)
+
+        # tap rail
+        rail_y = yt + 0.205
+        rect(TAP, self.xa, yt, self.xb, yt + 0.41)
+        count = int((self.xb - self.xa - 0.17 - 0.2) / 0.51) + 1
+        start_x = down(self.xa + (self.xb - self.xa - (count - 1) * 0.51 - 0.17) / 2)
+        for k in range(count):
+            x = start_x + 0.51 * k
+            rect(LICON, x, yt + 0.12, x + 0.17, yt + 0.29)
+            rect(MCON, x, yt + 0.12, x + 0.17, yt + 0.29)
+        rect(LI, self.xa + 0.05, yt + 0.04, self.xb - 0.05, yt + 0.37)
+        return {"gate_y": gate_y, "sd_y": sd_y, "rail_y": rail_y, "rails": [(self.rail, self.xa, self.xb)],
+                "top": top_y, "yd": yd}
+
+    def draw_switch(self, column, ytop, ysw, gate_y, sd_y):
+        """The steering pair, its gate contacts below it towards the source, and its outer
+        contacts up to the row's upper tracks. The source's drain reaches the middle on li."""
+        left, gate_left, gate_right, right = column.switch
+        cx = column.centre()
+        yh = snap(ytop + 0.36)
+        rect(DIFF, cx - 0.615, ysw, cx + 0.615, ysw + 0.42)
+        for sign, net in ((-1, gate_left), (1, gate_right)):
+            rect(POLY, cx + sign * 0.175, yh - 0.165, cx + sign * 0.325, ysw + 0.55)
+            hx = snap(cx + sign * 0.34)
+            rect(POLY, hx - 0.135, yh - 0.165, hx + 0.135, yh + 0.165)
+            rect(LICON, hx - 0.085, yh - 0.085, hx + 0.085, yh + 0.085)
+            rect(LI, hx - 0.085, yh - 0.165, hx + 0.085, yh + 0.165)
+            rect(MCON, hx - 0.085, yh - 0.085, hx + 0.085, yh + 0.085)
+            rect(MET1, hx - 0.145, gate_y[net] - 0.16, hx + 0.145, yh + 0.145)
+            via12(hx, gate_y[net])
+        rect(NPC, cx - 0.525, yh - 0.185, cx + 0.525, yh + 0.185)
+        rect(LICON, cx - 0.085, ysw + 0.125, cx + 0.085, ysw + 0.295)
+        rect(LI, cx - 0.085, ytop - 0.31, cx + 0.085, ysw + 0.375)
+        for sign, net in ((-1, left), (1, right)):
+            ox = snap(cx + sign * 0.47)
+            rect(LICON, ox - 0.085, ysw + 0.125, ox + 0.085, ysw + 0.295)
+            rect(LI, ox - 0.085, ysw + 0.045, ox + 0.085, ysw + 0.375)
+            rect(MCON, ox - 0.085, ysw + 0.125, ox + 0.085, ysw + 0.295)
+            rect(MET1, ox - 0.145, ysw + 0.065, ox + 0.145, sd_y[net] + 0.16)
+            via12(ox, sd_y[net])
+
+
+class Slot:
+    """Room left free across the stack: no devices, tracks or rails."""
+
+    kind, order, gate_order, xa, xb = "slot", (), (), 0.0, 0.0
+
+    def __init__(self, height, name):
+        self.height, self.name = height, name
+
+    def points(self):
+        return {"g": [], "s": [], "rail": []}
+
+    def segments(self):
+        return []
+
+    def draw(self, yb, gate_levels, sd_levels, single):
+        return {"gate_y": {}, "sd_y": {}, "rail_y": yb, "rails": [], "top": snap(yb + self.height), "yd": yb}
+
+
 # BLOCKS
 # Nets carry the core's flat names: the preamp's tail is pa_tail, the latch's regeneration nodes
 # are la_op and la_on, the DAC's unit gate is da_vgu, and so on.
@@ -367,26 +647,55 @@ def dummy(w, l, net, lvt=False):
     return Island([net] * 3, w, l, lvt, net if net not in ("vss",) else None, "dummy")
 
 
-def sense_rows():
-    left = Island(["elec", "rst_n", "vpre"], 0.42, 0.35, lvt=True, well="vpre", name="xmrs")
-    return [Row("p", [left, 5.0, mirrored(left, "xmrr")], "reset switches", space_below=1.4)]
-
-
-def preamp_rows():
-    tail = Island(["vss", "vbn", "pa_tail", "vbn", "vss", "vbn", "pa_tail"], 2, 4, name="xmt1-3")
-    bias = Island(["vss", "vbn", "pa_vbp"], 1, 4, name="xmb0")
+def pair_rows():
+    """xm1 and xm2 as e r r e r e e r, two fingers of 2 um a device in each island. The pair has a
+    row of its own, so that no track of the latch runs beside elec and eref."""
     pair1 = Island(["outn", "elec", "pa_tail", "eref", "outp", "eref", "pa_tail", "elec", "outn"], 2, 1, name="xm1 xm2 a")
     pair2 = Island(["outp", "eref", "pa_tail", "elec", "outn", "elec", "pa_tail", "eref", "outp"], 2, 1, name="xm1 xm2 b")
-    loads = Island(["outp", "outp", "vdd", "outn", "outn"], 1, 8, lvt=True, name="xm4 xm3")
-    bleed = Island(["outp", "pa_vbp", "vdd", "pa_vbp", "outn", "pa_vbp", "vdd", "pa_vbp", "outp"], 1, 4, name="xmp2 xmp1")
-    diode = Island(["vdd", "pa_vbp", "pa_vbp"], 1, 4, name="xmp0")
-    return [
-        Row("n", [dummy(2, 4, "vss"), tail, dummy(2, 4, "vss"), 1.0, bias], "preamp tail"),
-        Row("n", [dummy(2, 1, "vss"), pair1, dummy(2, 1, "vss")], "preamp pair a", order=[("outp",), ("pa_tail",), ("outn",)]),
-        Row("n", [dummy(2, 1, "vss"), pair2, dummy(2, 1, "vss")], "preamp pair b", order=[("outn",), ("pa_tail",), ("outp",)]),
-        Row("p", [dummy(1, 8, "vdd", True), loads, dummy(1, 8, "vdd", True)], "preamp loads"),
-        Row("p", [dummy(1, 4, "vdd"), bleed, dummy(1, 4, "vdd"), 1.0, diode], "preamp bleeders"),
-    ]
+    return [Row("n", [dummy(2, 1, "vss"), pair1, pair2, dummy(2, 1, "vss")], "preamp pair",
+                order=[("outp",), ("pa_tail",), ("outn",)], pitch=BAND_PITCH)]
+
+
+def sense_rows():
+    """The reset switches. Their row's tracks also take the drops of the sense capacitors above."""
+    left = Island(["elec", "rst_n", "vpre"], 0.42, 0.35, lvt=True, well="vpre", name="xmrs")
+    extra = [("s", net, x) for net, found in drop_points().items() for x in found]
+    return [Row("p", [left, 3.0, mirrored(left, "xmrr")], "reset switches", pitch=BAND_PITCH, extra=extra,
+                order=[("outp", "outn"), ("elec", "eref")])]
+
+
+def bias_row():
+    """The tail, the bleeders' bias and the DAC reference stack on one vbn poly each."""
+    def edge(head):
+        return Column("vss", "vss", "vss", TAIL_W, TAIL_L, head=head, name="dummy")
+
+    tails = [Column("vss", "vbn", "pa_tail", TAIL_W, TAIL_L, head=head, name=f"xmt{k + 1}")
+             for k, head in enumerate(("L", "", "R"))]
+    bias = Column("vss", "vbn", "pa_vbp", TAIL_W / 2, TAIL_L, head="R", name="xmb0")
+    chain = ["vss"] + [f"da_ref{k}" for k in range(REF_STACK - 1, 0, -1)] + ["da_pref"]
+    stack = []
+    for k in range(REF_STACK):
+        bottom, top = (chain[k], chain[k + 1]) if k % 2 == 0 else (chain[k + 1], chain[k])
+        head = "L" if k == 0 else "R" if k == REF_STACK - 1 else ""
+        stack.append(Column(bottom, "vbn", top, REF_W, REF_L, head=head, name="xmr0"))
+    return [ColumnRow("n", [edge("L"), HEAD_GAP] + tails + [HEAD_GAP, edge("R"), GROUP_GAP, bias, GROUP_GAP] + stack,
+                      "vbn devices")]
+
+
+def load_rows():
+    """Bleeders as 2 1 0 1 2 about their diode, lvt loads, and the DAC reference mirror."""
+    def edge(head, l, lvt=False):
+        return Column("vdd", "vdd", "vdd", BLEED_W, l, head=head, lvt=lvt, name="dummy")
+
+    bleeders = [Column("vdd", "pa_vbp", net, BLEED_W, BLEED_L, head=head, name=name) for net, head, name in
+                [("outp", "L", "xmp2a"), ("outn", "", "xmp1a"), ("pa_vbp", "", "xmp0"), ("outn", "", "xmp1b"), ("outp", "R", "xmp2b")]]
+    loads = [Column("vdd", "outp", "outp", LOAD_W, LOAD_L, head="L", lvt=True, name="xm4"),
+             Column("vdd", "outn", "outn", LOAD_W, LOAD_L, head="R", lvt=True, name="xm3")]
+    mirror = [Column("vdd", "da_pref", "da_pref", MIRROR_W, MIRROR_L, name="xmr1"),
+              Column("vdd", "da_pref", "da_vgu", MIRROR_W, MIRROR_L, head="R", name="xmr2")]
+    items = [edge("L", BLEED_L), HEAD_GAP] + bleeders + [HEAD_GAP, edge("R", BLEED_L), GROUP_GAP,
+             edge("L", LOAD_L, True), HEAD_GAP] + loads + [HEAD_GAP, edge("R", LOAD_L, True), GROUP_GAP] + mirror
+    return [ColumnRow("p", items, "preamp loads and mirror")]
 
 
 def regeneration_order(kind, lower=(), upper=()):
@@ -415,7 +724,7 @@ def latch_rows():
     hit = Island(["hit", "la_qb", "vss"], 0.5, 0.5, name="xmhn")
     left = [q, s, rd, ro, cn]
     nrow = Row("n", left + [ck, hit] + [mirrored(one) for one in reversed(left)], "latch n",
-               order=regeneration_order("s"), gate_order=regeneration_order("g", ("la_op",), ("la_on",)))
+               order=regeneration_order("s"), gate_order=regeneration_order("g", ("la_op",), ("la_on",)), pitch=BAND_PITCH)
     qp = Island(["vdd", "la_setb", "la_q", "la_qb", "vdd"], 0.42, 0.5, name="xmq1p xmq2p")
     sp = Island(["vdd", "la_op", "la_setb"], 0.42, 0.15, name="xmsp")
     cp = Island(["la_dip", "la_on", "la_op"], 1, 0.3, name="xmcpp")
@@ -424,10 +733,18 @@ def latch_rows():
     ckp = Island(["la_clkb", "clk", "vdd"], 1, 0.5, name="xmckp")
     left = [qp, sp, cp]
     prow = Row("p", left + [hitp, tail, ckp] + [mirrored(one) for one in reversed(left)], "latch p",
-               order=regeneration_order("s"), gate_order=regeneration_order("g", ("la_on",), ("la_op",)))
+               order=regeneration_order("s"), gate_order=regeneration_order("g", ("la_on",), ("la_op",)), pitch=BAND_PITCH)
     pair = Island(["la_dip", "outp", "la_tail", "outn", "la_din"], 5, 1, lvt=True, well="la_tail", name="xminp xminn")
-    lvt = Row("p", [dummy(5, 1, "la_tail", True), pair, dummy(5, 1, "la_tail", True)], "latch input", space_below=1.4)
-    return [nrow, prow, lvt]
+    # the input pair's well on la_tail lies between n rows, apart from the other wells
+    lvt = Row("p", [dummy(5, 1, "la_tail", True), pair, dummy(5, 1, "la_tail", True)], "latch input", pitch=BAND_PITCH)
+    return [prow, nrow, lvt]
+
+
+def complement_rows():
+    bits = [f"t{k}" for k in range(6)] + ["th"]
+    inverters_n = [Island(["vss", bit, f"da_{bit}b"], 0.42, 0.15, name=f"xmin {bit}") for bit in bits]
+    inverters_p = [Island(["vdd", bit, f"da_{bit}b"], 0.84, 0.15, name=f"xmip {bit}", kind="p") for bit in bits]
+    return [Row("n", inverters_n + [2.0] + inverters_p, "dac complements", pitch=BAND_PITCH)]
 
 
 def dac_plan():
@@ -468,62 +785,48 @@ def dac_plan():
 
 
 def dac_rows():
-    plan = dac_plan()
-    rows, unit = [], 0
+    """The unit array as dac_plan places it, each unit a column with its steering pair above it,
+    a dummy column at each end of a row and a row of dummies below and above."""
+    def edge(head):
+        return Column("vss", "vss", "vss", UNIT_W, UNIT_L, head=head, name="dummy")
 
-    def dummy_unit():
-        return [dummy(UNIT_W, UNIT_L, "vss"), Island(["vss"] * 5, SWITCH_W, SWITCH_L, name="dummy", split=True)]
+    plan, rows, unit = dac_plan(), [], 0
+    def line():
+        return [Column("vss", "vss", "vss", UNIT_W, DUMMY_L, head="L" if c == 0 else "", name="dummy")
+                for c in range(DAC_COLUMNS + 2)]
 
-    edge = sum([dummy_unit() for _ in range(DAC_COLUMNS + 2)], [])
-    rows.append(Row("n", edge, "dac dummies bottom"))
-    for r, line in enumerate(plan):
-        items = dummy_unit()
-        for g in line:
-            if g == "-":
-                items += dummy_unit()
+    rows.append(ColumnRow("n", line(), "dac dummies bottom"))
+    for r, groups in enumerate(plan):
+        units = []
+        for g in groups:
+            if g == "d":
+                units.append(Column("vss", "da_vgu", "da_vgu", UNIT_W, UNIT_L, name="xmd"))
             elif g == "h":
-                items += [Island(["vss", "da_vgu", "da_hmid", "da_vgu", "da_hsrc"], UNIT_W, UNIT_L, name="xhs1 xhs2"),
-                          Island(["outp", "th", "da_hsrc", "da_thb", "outn"], SWITCH_W, SWITCH_L, name="xhp xhn")]
-            elif g == "d":
-                items += [Island(["vss", "da_vgu", "da_vgu"], UNIT_W, UNIT_L, name="xmd"),
-                          Island(["vss"] * 5, SWITCH_W, SWITCH_L, name="dummy", split=True)]
+                units += [Column("vss", "da_vgu", "da_hmid", UNIT_W, UNIT_L, name="xhs1"),
+                          Column("da_hmid", "da_vgu", "da_hsrc", UNIT_W, UNIT_L, switch=("outp", "th", "da_thb", "outn"), name="xhs2")]
             else:
-                src = f"da_src{unit}"
+                units.append(Column("vss", "da_vgu", f"da_src{unit}", UNIT_W, UNIT_L,
+                                    switch=("outp", f"t{g}", f"da_t{g}b", "outn"), name=f"xu{g}"))
                 unit += 1
-                items += [Island(["vss", "da_vgu", src], UNIT_W, UNIT_L, name=f"xu{g} xms"),
-                          Island(["outp", f"t{g}", src, f"da_t{g}b", "outn"], SWITCH_W, SWITCH_L, name=f"xu{g} xmp xmn")]
-        items += dummy_unit()
-        # outp and outn, kept apart by the unit sources' track, swap levels from row to row so
-        # that each sees the same neighbours
-        ends = [("outp",), ("outn",)] if r % 2 == 0 else [("outn",), ("outp",)]
-        rows.append(Row("n", items, f"dac array {r}", order=[ends[0], ("da_src",), ends[1]]))
-    rows.append(Row("n", edge, "dac dummies top"))
-    # complements and unit reference
-    stack = ["da_pref"] + sum([["vbn", f"da_ref{i + 1}"] for i in range(REF_STACK - 1)], []) + ["vbn", "vss"]
-    strips = []
-    for first in range(0, REF_STACK, REF_SPLIT):
-        strips.append(Island(stack[2 * first: 2 * min(first + REF_SPLIT, REF_STACK) + 1], REF_W, REF_L, name="xmr0"))
-    inverters_n = [Island(["vss", f"t{k}", f"da_t{k}b"], 0.42, 0.15, name=f"xmin{k}") for k in range(6)]
-    inverters_n.append(Island(["vss", "th", "da_thb"], 0.42, 0.15, name="xminh"))
-    rows.append(Row("n", inverters_n + [1.0] + strips, "dac complements n"))
-    inverters_p = [Island(["vdd", f"t{k}", f"da_t{k}b"], 0.84, 0.15, name=f"xmip{k}") for k in range(6)]
-    inverters_p.append(Island(["vdd", "th", "da_thb"], 0.84, 0.15, name="xmiph"))
-    mirror = Island(["da_pref", "da_pref", "vdd", "da_pref", "da_vgu"], MIRROR_W, MIRROR_L, name="xmr1 xmr2")
-    rows.append(Row("p", inverters_p + [1.0, mirror], "dac complements p"))
+        units[0].head, units[-1].head = "L", "R"
+        # outp and outn swap levels from row to row, so that each sees the same neighbours
+        order = [("outp",), ("outn",)] if r % 2 == 0 else [("outn",), ("outp",)]
+        rows.append(ColumnRow("n", [edge("L"), 1.0] + units + [1.0, edge("R")], f"dac array {r}",
+                              gate_order=[("da_hmid",), ("da_vgu",)], order=order))
+    rows.append(ColumnRow("n", line(), "dac dummies top"))
     return rows
 
 
 # SPINE SIDES
-LEFT = {"outp", "vpre", "la_dip", "la_op", "la_setb", "la_q",
-        "vbn", "da_vgu", "th"} | {f"t{k}" for k in range(6)}
-RIGHT = {"outn", "vpref", "la_din", "la_on", "la_resetb", "la_qb", "pa_vbp", "da_pref", "da_thb"} | {f"da_t{k}b" for k in range(6)}
+LEFT = {"outp", "vpre", "la_dip", "la_op", "la_setb", "la_q", "vbn", "da_vgu", "th", "elec"} | {f"t{k}" for k in range(6)}
+RIGHT = {"outn", "vpref", "la_din", "la_on", "la_resetb", "la_qb", "pa_vbp", "da_pref", "da_thb", "eref"} \
+    | {f"da_t{k}b" for k in range(6)}
 # The latch's clock, tail and output nets take both sides, so that they meet la_op and la_on, and
 # outp and outn, alike.
 BOTH = {"vss", "vdd", "pa_tail", "rst_n", "clk", "la_clkb", "la_tail", "hit"}
 PORTS = ["elec", "eref", "vpre", "vpref", "rst_n", "clk", "t0", "t1", "t2", "t3", "t4", "t5", "th", "hit", "vbn", "vdd", "vss"]
-# The floating nodes take no spine: their met4 buses come straight down from the sense array over
-# the preamp, and drop to each track of theirs with a via stack.
-BUSES = {"elec": "L", "eref": "R"}
+CLOCKS = [f"clocks{k}" for k in range(16)]
+FULL = {"vbn"}         # spines that are column lines, the core's whole height
 # Spines taken first, innermost: outp and outn between the supplies, then the latch's la_op and
 # la_on between vdd and rst_n, which is still while the latch decides.
 FIRST = ["vss", "outp", "vdd", "la_op", "rst_n"]
@@ -553,9 +856,10 @@ def sides(net):
 
 # STACK AND SPINES
 
-def build_stack(rows, top_nets):
-    """Draw the rows bottom up with their tracks, and the spines that join them.
-    top_nets: {net: side} that must reach above the stack. Returns (spine x by (net, side), stack top y, spine ends)."""
+def build_stack(rows, top_nets, down=None, bottom=-1.2):
+    """Draw the rows bottom up with their tracks, and find the spans of the spines that join them.
+    top_nets: {net: sides} that must reach above the stack; down: nets whose spines run to the
+    bottom edge (at bottom), the ports unless given."""
     points = [row.points() for row in rows]
     groups, counts = {}, {}
     for r, (row, found) in enumerate(zip(rows, points)):
@@ -566,7 +870,7 @@ def build_stack(rows, top_nets):
         for net, _, _ in row.segments():
             groups.setdefault(net, set()).add((r, "rail"))
             counts[net] = counts.get(net, 0) + 2
-    spined = {net for net, found in groups.items() if (len(found) > 1 or net in PORTS or net in top_nets) and net not in BUSES}
+    spined = {net for net, found in groups.items() if len(found) > 1 or net in PORTS or net in top_nets}
     single = {net for net, count in counts.items() if count == 1 and net not in spined}
     xl = min(row.xa for row in rows) - 1.4
     xr = max(row.xb for row in rows) + 1.4
@@ -583,10 +887,9 @@ def build_stack(rows, top_nets):
             for net in list(spans):
                 x0, x1 = spans[net]
                 if net in spined:
-                    x0 = xl if "L" in sides(net) else x0
-                    x1 = xr if "R" in sides(net) else x1
-                elif net in BUSES:
-                    x0, x1 = min(x0, bus_x(net)), max(x1, bus_x(net))
+                    for side, edge in (("L", xl), ("R", xr)):
+                        if side in sides(net):
+                            x0, x1 = min(x0, edge), max(x1, edge)
                 elif x0 == x1:
                     del spans[net]
                     continue
@@ -602,7 +905,7 @@ def build_stack(rows, top_nets):
     # rows
     y, geometry = 0.0, []
     for row, level in zip(rows, levels):
-        drawn = draw_row(row, y, level["g"][1], level["s"][1], single)
+        drawn = row.draw(y, level["g"][1], level["s"][1], single)
         geometry.append(drawn)
         y = drawn["top"]
     stack_top = y
@@ -611,18 +914,19 @@ def build_stack(rows, top_nets):
     reach = {}
     for r, (drawn, level) in enumerate(zip(geometry, levels)):
         for kind, key in (("g", "gate_y"), ("s", "sd_y")):
-            for net in level[kind][0]:
+            for name in level[kind][0]:
+                net = net_of(name)
                 if net in spined:
                     for side in sides(net):
                         low, high = reach.get((net, side), (math.inf, -math.inf))
-                        reach[(net, side)] = (min(low, drawn[key][net]), max(high, drawn[key][net]))
+                        reach[(net, side)] = (min(low, drawn[key][name]), max(high, drawn[key][name]))
         for net, x0, x1 in drawn["rails"]:
             for side in sides(net):
                 low, high = reach.get((net, side), (math.inf, -math.inf))
                 reach[(net, side)] = (min(low, drawn["rail_y"]), max(high, drawn["rail_y"]))
     for (net, side), (low, high) in list(reach.items()):
-        if net in PORTS:
-            low = -1.2
+        if net in (PORTS if down is None else down):
+            low = bottom
         if net in top_nets and side in top_nets[net]:
             high = stack_top + 1.0
         reach[(net, side)] = (low - 0.25, high + 0.25)
@@ -664,238 +968,362 @@ def assign_columns(reach, top_levels):
     return column
 
 
-def bus_x(net):
-    return -places()[1] if BUSES[net] == "L" else places()[1]
+def spine_x(side, k, xl, xr, pitch):
+    return snap(xl - 0.2 - pitch * k) if side == "L" else snap(xr + 0.2 + pitch * k)
 
 
-def spine_x(side, k, xl, xr):
-    return snap(xl - 0.2 - SPINE_PITCH * k) if side == "L" else snap(xr + 0.2 + SPINE_PITCH * k)
-
-
-def route_stack(rows, geometry, levels, spined, reach, column, xl, xr):
-    xs = {key: spine_x(key[1], k, xl, xr) for key, k in column.items()}
-    bus_low = {}
+def route_stack(rows, geometry, levels, spined, reach, column, xl, xr, spine=MET3, lines=None):
+    """Spines, tracks and rails. Spines on met3 (the bias) cross everything. Spines on met1 (the
+    core, under its vss plane) take the tracks by via1, and the rails reach them on met2 from their
+    ends. lines: {(net, side): x} of supply lines beyond the spines that the rails run on to."""
+    pitch, half = (0.9, 0.2) if spine == MET3 else (CORE_SPINE_PITCH, 0.13)
+    track = 0.15 if spine == MET3 else 0.14
+    xs = {key: spine_x(key[1], k, xl, xr, pitch) for key, k in column.items()}
+    via = via23 if spine == MET3 else via12
     for key, x in xs.items():
         low, high = reach[key]
-        rect(MET3, x - 0.2, low, x + 0.2, high)
+        rect(spine, x - half, low, x + half, high)
     for row, drawn, level in zip(rows, geometry, levels):
         for kind, key in (("g", "gate_y"), ("s", "sd_y")):
             spans = level[kind][0]
-            for track, (x0, x1) in spans.items():
-                y, net = drawn[key][track], net_of(track)
+            for name, (x0, x1) in spans.items():
+                y, net = drawn[key][name], net_of(name)
                 if net in spined:
                     for side in sides(net):
                         x = xs[(net, side)]
                         x0, x1 = min(x0, x - 0.2), max(x1, x + 0.2)
-                        via23(x, y)
-                if net in BUSES:
-                    x = bus_x(net)
-                    via23(x, y)
-                    stack_3_4(x, y)
-                    bus_low[net] = min(bus_low.get(net, math.inf), y)
-                rect(MET2, x0, y - 0.15, x1, y + 0.15)
-        for net, x0, x1 in drawn["rails"]:
-            y = drawn["rail_y"]
+                        via(x, y)
+                rect(MET2, x0, y - track, x1, y + track)
+        y = drawn["rail_y"]
+        rails = sorted(drawn["rails"], key=lambda rail: rail[1])
+        for i, (net, x0, x1) in enumerate(rails):
             a, b = x0, x1
             for side in sides(net):
                 x = xs[(net, side)]
-                a, b = min(a, x - 0.3), max(b, x + 0.3)
+                if spine == MET3:
+                    a, b = min(a, x - 0.3), max(b, x + 0.3)
+                    via12(x, y)
+                    rect(MET2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+                    via23(x, y)
+                    continue
+                if (side == "L" and i > 0) or (side == "R" and i < len(rails) - 1):
+                    # a rail between two others of its row reaches no spine on that side
+                    if not any(i == (0 if other == "L" else len(rails) - 1) for other in sides(net)):
+                        raise ValueError(f"the {net} rail of a row is closed in on both sides")
+                    continue
+                end = snap(x0 + 0.2 if side == "L" else x1 - 0.2)
+                far = (lines or {}).get((net, side), x)
+                via12(end, y)
                 via12(x, y)
-                rect(MET2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-                via23(x, y)
+                rect(MET2, min(end, far) - 0.2, y - track, max(end, far) + 0.2, y + track)
+                if far != x:
+                    via12(far, y)
             rect(MET1, a, y - 0.17, b, y + 0.17)
-    return xs, bus_low
+    return xs
 
 
-# CAPACITORS ABOVE THE STACK
-
-def places():
-    """x of the capacitor region: array pitch, bus centre, inner edge of the output capacitors,
-    and on the right, inner edges of the neutralisation capacitor and of the pm dummy's plate."""
-    p = CS_SIDE + 2.5
-    bus = CS_SIDE / 2 + 1.25
-    neut = bus + 1.4
-    return p, bus, p + CS_SIDE / 2 + 2.5, neut, snap(neut + NEUT_SIDE + 0.3 + 1.25)
-
-
-def cdpm_x0():
-    return places()[4] + 1.8
-
-
-def top_points():
-    """The met4 exits of the capacitor region: (level, net, x), innermost lowest."""
-    p, bus, co_x, neut, _ = places()
-    neut += NEUT_SIDE / 2
-    co = co_x + CO_SIDE / 2
-    found = [
-        (1, "outp", -neut), (1, "outn", neut),
-        # the dummy electrode's vdd line, and its mirror on the left, which only balances the lines
-        (2, "vdd", snap(cdpm_x0() + CDPM_SIDE / 2)), (2, "vdd", -snap(cdpm_x0() + CDPM_SIDE / 2)),
-        (3, "outp", -co), (3, "outn", co),
-        (4, "vss", -(co + CO_SIDE / 2 + 0.8)), (4, "vss", co + CO_SIDE / 2 + 0.8),
-    ]
-    return [(level, net, snap(x)) for level, net, x in found]
+# CAPACITORS, PLANE AND ELECTRODE
+# The sense units lie in one row over the top of the stack, Cs on the outer units and Cr on the
+# inner ones, with the neutralisation capacitors between them. Only xcn1 and xcn2 drop through
+# holes of the met3 vss plane, onto mirrored tracks of the reset switches' row, and every hole
+# lies inside the stack, away from the spines and the clocks bus. The output capacitors sit over
+# the DAC and drop onto its outp and outn tracks. The electrode plate on met5 covers the core but
+# for vss shields over Cr and xcn2, over the eref dummy and over the output capacitors.
+SLOT = 10.0            # free square kept in the plate region for the charge-packet block
+SLOT_ROW = 6.2         # the stack's room above the bleeders' row that makes up its height
+DUMMY_WIDTH, DUMMY_HEIGHT = 40.0, 17.6  # eref dummy plate on met4 under a vss shield, sized from the extraction
+# Cs (elec), Cr (eref) and the neutralisation capacitors xcn1 (-1) and xcn2 (1) under the reset
+# switches' tracks: (kind, width, gap to the next)
+SENSE_ROW = [("elec", CS_SIDE, 1.9), (-1, NEUT_SIDE, 1.9), ("eref", CS_SIDE, 1.2), ("eref", CS_SIDE, 1.9),
+             (1, NEUT_SIDE, 1.9), ("elec", CS_SIDE, 0.0)]
+NEUTRALISATION = ((-1, "elec", "outp"), (1, "eref", "outn"))  # side, top and bottom plate of xcn1, xcn2
+CO_INNER = 14.35       # inner edge of the output capacitors, clear of the Cr shield
+PLANE_CLEAR = 1.34     # met3 apart from a bottom plate, from its capm (0.14 + 1.2)
+GUARD, GAP5 = 1.6, 1.6
 
 
-def draw_capacitors(stack_top, xs, bus_low):
-    """The sense array, the preamp's capacitors and the dummy electrode, with their met4 exits
-    to the spines. Returns where the elec and eref labels go."""
-    p = CS_SIDE + 2.5
+def drop(x, y):
+    """met4 at (x, y) down to the met2 track under it, through a met3 island."""
+    via34(x, y)
+    via23(x, y)
+    rect(MET3, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+    rect(MET4, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+    rect(MET2, x - 0.3, y - 0.14, x + 0.3, y + 0.14)
+    return db.Box(*(_dbu(v) for v in (x - 0.3, y - 0.3, x + 0.3, y + 0.3)))
+
+
+def pad(x0, y0, x1, y1):
+    """A met4 contact of a top plate inside its capm."""
+    rect(MET4, x0, y0, x1, y1)
+    cuts(VIA3, x0 + 0.25, y0 + 0.25, x1 - 0.25, y1 - 0.25, 0.2, 0.2)
+
+
+def via_4(x, y):
+    """via4 with its met4 pad; the caller draws the met5."""
+    rect(VIA4, x - 0.4, y - 0.4, x + 0.4, y + 0.4)
+    rect(MET4, x - 0.6, y - 0.6, x + 0.6, y + 0.6)
+
+
+def tie_down(x, y):
+    """A met5 vss shape down to the plane: via4, met4 and via3."""
+    via_4(x, y)
+    cuts(VIA3, x - 0.5, y - 0.5, x + 0.5, y + 0.5, 0.2, 0.2)
+
+
+def sense_row():
+    """The capacitors under the reset switches' tracks, left to right and centred on the stack:
+    (net or sign, x0, width). A unit is named by its net, a neutralisation capacitor by its side."""
+    found, x = [], snap(-sum(width + gap for _, width, gap in SENSE_ROW) / 2)
+    for kind, width, gap in SENSE_ROW:
+        found.append((kind, x, width))
+        x = snap(x + width + gap)
+    return found
+
+
+def neutralisation_x(x0, sign):
+    """Centre of a neutralisation capacitor at x0, and its top and bottom plates' drops."""
+    xc = snap(x0 + NEUT_SIDE / 2)
+    return xc, snap(xc - sign * 0.5), snap(xc + sign * 0.7)
+
+
+def drop_points():
+    """x of every drop onto the reset switches' tracks, by net. Only the neutralisation
+    capacitors drop: Cs joins xcn1 and the plate, Cr joins xcn2."""
+    found = {}
+    for kind, x0, width in sense_row():
+        if kind in (-1, 1):
+            _, top_net, bottom_net = next(n for n in NEUTRALISATION if n[0] == kind)
+            _, xt, xb = neutralisation_x(x0, kind)
+            found[top_net], found[bottom_net] = [xt], [xb]
+    return found
+
+
+def draw_capacitors(band, dac_tracks):
+    """Returns the met3 islands (holes of the plane) and the vss shields."""
+    islands, shields = db.Region(), []
     half = CS_SIDE / 2
-    points = top_points()
-    level_y = {k: snap(stack_top + 1.5 + M4_PITCH * k) for k in range(5)}
-    ym = snap(level_y[4] + 1.5)
-    side = lambda x: "L" if x < 0 else "R"
+    yc1 = snap(min(band.values()) - 0.3 - PLANE_CLEAR - 0.05)
+    yc0 = yc1 - CS_SIDE
+    row = sense_row()
 
-    # met4 lines from each exit down to its level and across to its spine
-    exit_top = {}
-    for level, net, x in points:
-        y = level_y[level]
-        sx = xs[(net, side(x))]
-        stack_3_4(sx, y)
-        rect(MET4, min(sx, x) - 0.2, y - 0.2, max(sx, x) + 0.2, y + 0.2)
-        exit_top[(net, x)] = y
+    # sense units: a unit beside a neutralisation capacitor on its own net joins its top plate on
+    # met4, and every elec unit reaches the plate
+    for k, (kind, x0, width) in enumerate(row):
+        if kind not in ("elec", "eref"):
+            continue
+        rect(CAPM, x0, yc0, x0 + CS_SIDE, yc1)
+        for other in (k - 1, k + 1):
+            if 0 <= other < len(row) and row[other][0] in (-1, 1) and NEUTRALISATION[row[other][0] > 0][1] == kind:
+                edge, inward = (x0, 2.0) if other < k else (x0 + CS_SIDE, -2.0)
+                pad(min(edge, edge + inward), yc1 - 2.0, max(edge, edge + inward), yc1)
+                rect(MET4, edge, yc1 - 1.2, row[other][1] + NEUT_SIDE / 2, yc1 - 0.4)
+        xc = snap(x0 + half)
+        if kind == "elec":
+            # the plate's via4 lies over the capm, clear of the pad's via3
+            pad(xc - 1.0, yc1 - 2.0, xc + 1.0, yc1)
+            via_4(xc, snap(yc1 - 2.6))
+        else:
+            pad(xc - 1.0, yc0, xc + 1.0, yc0 + 2.0)
+    cr = [x0 for kind, x0, _ in row if kind == "eref"]
+    neut = {kind: x0 for kind, x0, _ in row if kind in (-1, 1)}
 
-    # cap row: neutralisation capacitors each side, dummy electrode's pm capacitor on the right
-    bus = half + 1.25
-    for sign, top_net, bottom_net in ((-1, "elec", "outp"), (1, "eref", "outn")):
-        s = NEUT_SIDE
-        inner = places()[3]
-        x0 = snap(-(inner + s)) if sign < 0 else snap(inner)
-        cy0 = ym + 2.0
-        mim(x0, cy0, s, s)
-        rect(MET3, x0 - 0.3, ym, x0 + s + 0.3, cy0 + s + 0.3)
-        xc = snap(x0 + s / 2)
-        cuts(VIA3, xc - 0.2, ym + 0.45, xc + 0.2, ym + 0.75, 0.2, 0.2)
-        rect(MET4, xc - 0.3, ym + 0.35, xc + 0.3, ym + 0.85)
-        rect(MET4, xc - 0.2, exit_top[(bottom_net, xc)], xc + 0.2, ym + 0.85)
-        # top plate to the bus
-        ymid = snap(cy0 + s / 2)
-        a, b = sorted((x0 + s / 2, sign * bus))
-        rect(MET4, a, ymid - 0.3, b, ymid + 0.3)
-    # dummy electrode: 3.01 um to vdd on an eref plate, right of the eref capacitor. Its vdd
-    # contact is one via3 at the capm's lower edge, so that little vdd met4 lies over the capm:
-    # Magic takes met4 over a capm for met4 over the eref plate, which would unbalance the two
-    # nodes' coupling to vdd. The plate reaches left, where a via3 takes it up to a line to the
-    # eref bus that passes above the neutralisation capacitor's outn plate; the elec bus has the
-    # same line, open at its end.
-    x0, cy0, s = cdpm_x0(), ym + 2.0, CDPM_SIDE
-    plate = places()[4]
-    rect(CAPM, x0, cy0, x0 + s, cy0 + s)
-    xv = snap(x0 + s / 2)
-    rect(MET4, xv - 0.25, cy0, xv + 0.25, cy0 + 0.5)
-    via34(xv, cy0 + 0.25)
-    rect(MET3, plate, cy0 - 0.3, x0 + s + 0.3, cy0 + s + 0.3)
-    yline = snap(cy0 + NEUT_SIDE + 0.3 + 0.9)
-    cuts(VIA3, plate + 0.3, yline - 0.2, plate + 0.8, yline + 0.2, 0.2, 0.2)
-    for sign in (-1, 1):
-        a, b = sorted((sign * (bus - 0.25), sign * (plate + 0.9)))
-        rect(MET4, a, yline - 0.3, b, yline + 0.3)
-    rect(MET4, xv - 0.2, exit_top[("vdd", xv)], xv + 0.2, cy0 + 0.5)
+    # eref dummy below the sense row, joined to the lower pads of Cr; one shield over Cr, xcn2 and
+    # their drops
+    rect(MET4, cr[0] + half - 1.0, yc0 - 1.0, cr[1] + half + 1.0, yc0 + 2.0)
+    rect(MET4, -DUMMY_WIDTH / 2, yc0 - 1.0 - DUMMY_HEIGHT, DUMMY_WIDTH / 2, yc0 - 1.0)
+    _, _, xb = neutralisation_x(neut[1], 1)
+    shields.append(((cr[0] - 0.5, yc0 - 1.5, xb + 0.8, max(band.values()) + 0.5), (cr[0] + 0.4, max(band.values()) - 0.4)))
+    shields.append(((-DUMMY_WIDTH / 2 - 0.5, yc0 - 3.5 - DUMMY_HEIGHT, DUMMY_WIDTH / 2 + 0.5, yc0 - 0.5),
+                    (-DUMMY_WIDTH / 2 + 0.4, yc0 - 2.6 - DUMMY_HEIGHT)))
 
-    # sense array: 3 columns by 6 rows; Cs (elec) and Cr (eref) in the middle column as A B B A
-    ysb = snap(ym + 2.0 + max(NEUT_SIDE, CDPM_SIDE) + 1.7)
-    y0 = snap(ysb + 1.5 + CDSUB_SIDE + 1.5)
-    co_x = places()[2]
-    sheet = (-(co_x + CO_SIDE + 1.5), ysb, co_x + CO_SIDE + 1.5, y0 + 5 * p + CS_SIDE + 1.5)
-    # the sheet leaves a slot under each bus, which keeps the floating nodes' wiring off vss
-    plate = db.Region(db.Box(*map(_dbu, sheet)))
-    slot_top = snap(y0 + 4 * p + half + 1.5)
-    for sign in (-1, 1):
-        plate -= db.Region(db.Box(_dbu(sign * bus - 0.75), _dbu(sheet[1]), _dbu(sign * bus + 0.75), _dbu(slot_top)))
-    top.shapes(layer(MET3)).insert(plate)
-    role = {(1, 1): "elec", (1, 4): "elec", (1, 2): "eref", (1, 3): "eref"}
-    for c in range(3):
-        for r in range(6):
-            x0, ry = snap((c - 1) * p - half), snap(y0 + r * p)
-            net = role.get((c, r))
-            side = {"elec": "L", "eref": "R"}.get(net) or ("L" if c == 0 else "R" if c == 2 else "B" if r == 0 else "T")
-            mim(x0, ry, CS_SIDE, CS_SIDE, side)
-            yc = snap(ry + half)
-            if net == "elec":
-                rect(MET4, -bus - 0.25, yc - 0.7, x0, yc + 0.7)
-                # the electrode's landing on met5, beside the capm so that via4 stays off via3
-                xv = snap((-bus - 0.25 + x0) / 2)
-                rect(VIA4, xv - 0.4, yc - 0.4, xv + 0.4, yc + 0.4)
-                rect(MET5, xv - 1.2, yc - 1.1, xv + 1.2, yc + 1.1)
-            elif net == "eref":
-                rect(MET4, x0 + CS_SIDE, yc - 0.7, bus + 0.25, yc + 0.7)
-            else:
-                # a dummy, its top plate tied to the vss sheet on the array's outer side, so
-                # that LVS drops it
-                xc = snap(x0 + half)
-                if c == 0:
-                    rect(MET4, x0 - 1.2, yc - 2, x0, yc + 2)
-                    cuts(VIA3, x0 - 1.0, yc - 1.8, x0 - 0.4, yc + 1.8, 0.2, 0.2)
-                elif c == 2:
-                    rect(MET4, x0 + CS_SIDE, yc - 2, x0 + CS_SIDE + 1.2, yc + 2)
-                    cuts(VIA3, x0 + CS_SIDE + 0.4, yc - 1.8, x0 + CS_SIDE + 1.0, yc + 1.8, 0.2, 0.2)
-                elif r == 0:
-                    rect(MET4, xc - 2, ry - 1.2, xc + 2, ry)
-                    cuts(VIA3, xc - 1.8, ry - 1.0, xc + 1.8, ry - 0.4, 0.2, 0.2)
-                else:
-                    rect(MET4, xc - 2, ry + CS_SIDE, xc + 2, ry + CS_SIDE + 1.2)
-                    cuts(VIA3, xc - 1.8, ry + CS_SIDE + 0.4, xc + 1.8, ry + CS_SIDE + 1.0, 0.2, 0.2)
-    # the buses, from the upper A unit down to their lowest tracks
-    ytop = snap(y0 + 4 * p + half + 1.0)
-    rect(MET4, -bus - 0.25, bus_low["elec"] - 0.3, -bus + 0.25, ytop)
-    rect(MET4, bus - 0.25, bus_low["eref"] - 0.3, bus + 0.25, ytop)
-    # shield over Cr on vss, held by a met4 strip between the two Cr units
-    gy0, gy1 = snap(y0 + 2 * p + CS_SIDE), snap(y0 + 3 * p)
-    gc = snap((gy0 + gy1) / 2)
-    rect(MET4, -4.0, gc - 0.6, 4.0, gc + 0.6)
-    cuts(VIA3, -3.8, gc - 0.1, 3.8, gc + 0.1, 0.2, 0.2)
-    for x in (-3.0, -1.0, 1.0, 3.0):
-        rect(VIA4, x - 0.4, gc - 0.4, x + 0.4, gc + 0.4)
-    rect(MET5, -half, snap(y0 + 2 * p), half, snap(y0 + 3 * p + CS_SIDE))
-    # dummy electrode to the substrate: under the array, right of the eref bus; its mirror on
-    # the elec side is a met4 stub of the same length
-    dx0, dy0 = snap(bus + 0.4 + 1.45), snap(ysb + 1.5)
-    mim(dx0, dy0, CDSUB_SIDE, CDSUB_SIDE)
-    dyc = snap(dy0 + CDSUB_SIDE / 2)
-    rect(MET4, bus, dyc - 0.3, dx0, dyc + 0.3)
-    rect(MET4, -dx0 - CDSUB_SIDE, dyc - 0.3, -bus, dyc + 0.3)
-    # output pole capacitors in the sheet, left (outp) and right (outn)
-    yc = snap(y0 + (5 * p + CS_SIDE) / 2)
+    # neutralisation capacitors: top plate to elec or eref, bottom plate an outp or outn island
+    for sign, top_net, bottom_net in NEUTRALISATION:
+        x0 = neut[sign]
+        xc, xt, xb = neutralisation_x(x0, sign)
+        y0 = yc1 - NEUT_SIDE
+        rect(CAPM, x0, y0, x0 + NEUT_SIDE, yc1)
+        pad(x0, y0, x0 + NEUT_SIDE, yc1)
+        rect(MET4, xt - 0.3, yc1 - 0.5, xt + 0.3, band[top_net] + 0.3)
+        islands.insert(drop(xt, band[top_net]))
+        plate = db.Region(db.Box(*(_dbu(v) for v in (x0 - 0.14, y0 - 0.14, x0 + NEUT_SIDE + 0.14, yc1 + 0.14))))
+        plate += db.Region(db.Box(*(_dbu(v) for v in (xb - 0.3, yc1, xb + 0.3, band[bottom_net] + 0.3))))
+        top.shapes(layer(MET3)).insert(plate)
+        via23(xb, band[bottom_net])
+        rect(MET2, xb - 0.3, band[bottom_net] - 0.14, xb + 0.3, band[bottom_net] + 0.14)
+        islands += plate.sized(_dbu(PLANE_CLEAR - 0.14 - 0.45))
+
+    # output capacitors on the DAC's tracks, below the dummy's shield with room for the plate to
+    # pass between them
+    reach = yc0 - 3.5 - DUMMY_HEIGHT - 3 * GAP5 - 0.5 - CO_SIDE - PLANE_CLEAR - 0.35
+    row = max((r for r in dac_tracks if max(dac_tracks[r].values()) <= reach), key=lambda r: dac_tracks[r]["outp"])
     for sign, net in ((-1, "outp"), (1, "outn")):
-        x0 = -co_x - CO_SIDE if sign < 0 else co_x
-        mim(x0, yc - CO_SIDE / 2, CO_SIDE, CO_SIDE, "B")
-        xc = snap(x0 + CO_SIDE / 2)
-        rect(MET4, xc - 0.2, exit_top[(net, xc)], xc + 0.2, yc - CO_SIDE / 2 + 0.5)
-        # the sheet's own exit to vss, outside the capacitor
-        xv = snap(sign * (co_x + CO_SIDE + 0.8))
-        cuts(VIA3, xv - 0.2, ysb + 0.3, xv + 0.2, ysb + 1.1, 0.2, 0.2)
-        rect(MET4, xv - 0.3, exit_top[("vss", xv)], xv + 0.3, ysb + 1.2)
-    return {"elec": (MET5, snap(-bus + 0.5), snap(y0 + p + half)), "eref": (MET4, bus, snap(level_y[0] + 3.0))}, sheet
+        y = dac_tracks[row][net]
+        y0 = snap(max(dac_tracks[row].values()) + 0.3 + PLANE_CLEAR)
+        x0 = -CO_INNER - CO_SIDE if sign < 0 else CO_INNER
+        # the drop lies on the side towards the stack's middle, over the DAC's tracks
+        xc = snap(x0 + CO_SIDE - 1.0) if sign < 0 else snap(x0 + 1.0)
+        rect(CAPM, x0, y0, x0 + CO_SIDE, y0 + CO_SIDE)
+        pad(xc - 1.0, y0, xc + 1.0, y0 + 2.0)
+        rect(MET4, xc - 0.3, y - 0.3, xc + 0.3, y0 + 1.0)
+        islands.insert(drop(xc, y))
+        tie = x0 + 0.6 if sign < 0 else x0 + CO_SIDE - 0.6
+        shields.append(((x0 - 0.5, y - 0.8, x0 + CO_SIDE + 0.5, y0 + CO_SIDE + 0.5), (tie, y + 0.1)))
+    return islands, shields
 
+
+def draw_planes(box, islands, shields, vss_ties):
+    """The met3 vss plane with its holes, the met5 guard and shields tied down to it, and the
+    electrode plate over the rest. box: the core's outline."""
+    outline = db.Region(box)
+    plane = outline - islands.sized(_dbu(0.45))
+    plane = plane.sized(-_dbu(0.2)).sized(_dbu(0.2))
+    top.shapes(layer(MET3)).insert(plane)
+    for x, y in vss_ties:
+        via23(x, y)
+        rect(MET2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+    guard = outline - outline.sized(-_dbu(GUARD))
+    b = box.to_dtype(layout.dbu)
+    step = 12.0
+    holes = islands.sized(_dbu(1.2))
+    for k in range(int((b.width() - 2 * GUARD) / step) + 1):
+        x = snap(b.left + GUARD + 1.0 + k * step)
+        for y in (snap(b.bottom + GUARD / 2), snap(b.top - GUARD / 2)):
+            if not holes.interacting(db.Region(db.Box(_dbu(x), _dbu(y), _dbu(x) + 1, _dbu(y) + 1))):
+                tie_down(x, y)
+    shield = db.Region()
+    for (x0, y0, x1, y1), (x, y) in shields:
+        shield.insert(db.Box(*(_dbu(snap(v)) for v in (x0, y0, x1, y1))))
+        tie_down(snap(x), snap(y))
+    # shields closer than the met5 spacing to each other or to the guard join them
+    vss = (shield + guard).merged()
+    vss = vss.sized(_dbu(GAP5 / 2)).sized(-_dbu(GAP5 / 2)) & outline
+    top.shapes(layer(MET5)).insert(vss)
+    plate = outline.sized(-_dbu(GUARD + GAP5)) - vss.sized(_dbu(GAP5))
+    plate = plate.sized(-_dbu(GUARD / 2)).sized(_dbu(GUARD / 2)).merged()
+    if plate.count() != 1:
+        raise ValueError(f"the electrode plate falls into {plate.count()} pieces")
+    top.shapes(layer(MET5)).insert(plate)
+    return plate
+
+
+# MAIN
 
 def main(path, png=None):
+    strip = strip_height()
     start("kokil_core")
-    rows = dac_rows() + latch_rows() + preamp_rows() + sense_rows()
-    top_nets = {}
-    for level, net, x in top_points():
-        top_nets.setdefault(net, set()).add("L" if x < 0 else "R")
-    geometry, levels, spined, reach, stack_top, xl, xr = build_stack(rows, top_nets)
-    level_y = {k: snap(stack_top + 1.5 + M4_PITCH * k) for k in range(5)}
-    raised = {}
-    for level, net, x in top_points():
-        key = (net, "L" if x < 0 else "R")
-        raised[key] = max(raised.get(key, -math.inf), level_y[level])
-    column = assign_columns(reach, raised)
-    xs, bus_low = route_stack(rows, geometry, levels, spined, reach, column, xl, xr)
-    where, sheet = draw_capacitors(stack_top, xs, bus_low)
-    for net in PORTS:
-        if net in where:
-            spec, x, y = where[net]
-            label(spec, net, x, y)
-        else:
+    # the free slot lies over the short bleeders, where the long loads leave their row's top empty
+    # the pair lies between the quiet vbn row and the reset switches, away from the latch's tracks
+    rows = complement_rows() + dac_rows() + load_rows() + [Slot(SLOT_ROW, "free slot")] + latch_rows() + bias_row() \
+        + pair_rows() + sense_rows()
+    geometry, levels, spined, reach, stack_top, xl, xr = build_stack(rows, {}, FULL, bottom=-0.25)
+    band = {net: geometry[-1]["sd_y"][net] for net in ("outp", "elec", "eref", "outn")}
+    y0, y1 = -0.5, snap(max(stack_top, max(band.values())) + 0.5)
+    for key in reach:
+        if key[0] in FULL:
+            reach[key] = (y0, y1)
+    column = assign_columns(reach, {})
+    outer = {side: spine_x(side, max(k for (_, s), k in column.items() if s == side), xl, xr, CORE_SPINE_PITCH) for side in "LR"}
+    lines = {("vss", "L"): snap(outer["L"] - 0.7), ("vdd", "R"): snap(outer["R"] + 0.7)}
+    clocks_x = snap(lines[("vss", "L")] - 0.6 - 0.3 * (len(CLOCKS) - 1))
+    xs = route_stack(rows, geometry, levels, spined, reach, column, xl, xr, spine=MET1, lines=lines)
+    if any(not xl + 0.6 <= x <= xr - 0.6 for found in drop_points().values() for x in found):
+        raise ValueError("a drop of the sense row lies outside the stack")
+    dac = {r: geometry[r]["sd_y"] for r, row in enumerate(rows) if row.name.startswith("dac array")}
+    islands, shields = draw_capacitors(band, dac)
+
+    # the outline is the column's pitch, so that the guard rings and planes of neighbouring tiles meet
+    x0 = snap(clocks_x - 0.5)
+    x1 = snap(max(lines[("vdd", "R")] + 0.5, top.dbbox().right + 0.5))
+    if x1 - x0 > TILE_PITCH:
+        raise ValueError(f"the core is {x1 - x0:.2f} um wide, more than the column's pitch")
+    x0, x1 = snap(x0 - (TILE_PITCH - (x1 - x0)) / 2), snap(x0 - (TILE_PITCH - (x1 - x0)) / 2 + TILE_PITCH)
+
+    # column lines: the clocks bus, vss between it and the spines, vdd on the right
+    column_lines = {net: x for (net, _), x in lines.items()}
+    column_lines |= {net: snap(clocks_x + 0.3 * k) for k, net in enumerate(CLOCKS)}
+    for net, x in column_lines.items():
+        half = 0.2 if net in ("vss", "vdd") else 0.07
+        rect(MET1, x - half, y0, x + half, y1)
+        label(MET1, net, x, y0 + 0.2)
+    for net in PORTS + ["outp", "outn"]:
+        if net not in ("vss", "vdd"):
             key = (net, "L") if (net, "L") in xs else (net, "R")
-            label(MET3, net, xs[key], -1.0)
+            label(MET1, net, xs[key], reach[key][0] + 0.3)
+    capm = db.Region(top.begin_shapes_rec(layer(CAPM))).sized(_dbu(0.5))
+    ties = [(lines[("vss", "L")], drawn["rail_y"]) for row, drawn in zip(rows, geometry) if row.kind == "n"]
+    ties = [(x, y) for x, y in ties if not capm.interacting(db.Region(db.Box(_dbu(x), _dbu(y), _dbu(x) + 1, _dbu(y) + 1)))]
+    plate = draw_planes(db.Box(_dbu(x0), _dbu(y0), _dbu(x1), _dbu(y1)), islands, shields, ties)
+
+    # the free slot: nothing but the plane and the plate over it
+    loads, drawn = next((row, drawn) for row, drawn in zip(rows, geometry) if row.name == "preamp loads and mirror")
+    slot_x, slot_y = snap(loads.columns[0].x0 - 0.5), snap(drawn["yd"] + 0.58 + BLEED_L + 0.4)
+    slot = db.Box(_dbu(slot_x), _dbu(slot_y), _dbu(slot_x + SLOT), _dbu(slot_y + SLOT))
+    if not (plate & db.Region(slot)).area() == slot.area():
+        raise ValueError("the free slot is not wholly under the plate")
+    for spec in (NWELL, DIFF, TAP, POLY, LI, MET1, MET2, MET4, CAPM, VIA1, VIA2, VIA3, VIA4, MCON, LICON):
+        if not (db.Region(top.begin_shapes_rec(layer(spec))) & db.Region(slot)).is_empty():
+            raise ValueError(f"the free slot holds shapes on {spec}")
+
     layout.write(path)
     box = top.dbbox()
-    print(f"kokil_core: {box.width():.2f} x {box.height():.2f} um, {len(rows)} rows, {len(xs)} spines")
+    print(f"kokil_core: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2, {len(rows)} rows, "
+          f"{len(xs)} spines, plate {plate.area() * layout.dbu ** 2:.0f} um2, free slot at {slot.to_dtype(layout.dbu)}")
+    draw_tile(os.path.join(os.path.dirname(path), "kokil_tile.gds"), column_lines, strip)
     if png:
-        picture(path, png)
+        picture(path, png, height=800)
+
+
+# TILE
+# The core over the tile's logic strip, at the column's pitch. The strip's height is the die of
+# the pixel logic's flow. The column lines run on through the strip, and the strip stays empty
+# for the logic.
+TILE_PITCH = 60.0
+PIXEL_LOGIC = "flow/kokil_pixel_logic.mk"
+BOUNDARY = (235, 4)
+
+
+def strip_height():
+    if not os.path.exists(PIXEL_LOGIC):
+        sys.exit(f"kokil_core.py: {PIXEL_LOGIC} is missing, so the logic strip has no height")
+    found = re.findall(r"^\s*export\s+DIE_AREA\s*=\s*(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", open(PIXEL_LOGIC).read(), re.M)
+    if len(found) != 1:
+        sys.exit(f"kokil_core.py: {PIXEL_LOGIC} holds no single DIE_AREA line of four numbers")
+    try:
+        x0, y0, x1, y1 = map(float, found[0])
+    except ValueError:
+        sys.exit(f"kokil_core.py: the DIE_AREA of {PIXEL_LOGIC} is not four numbers")
+    if (x0, y0, x1) != (0.0, 0.0, TILE_PITCH) or y1 <= 0:
+        sys.exit(f"kokil_core.py: the DIE_AREA of {PIXEL_LOGIC} is not 0 0 {TILE_PITCH:g} H")
+    return snap(y1)
+
+
+def draw_tile(path, column_lines, height):
+    """kokil_tile: the strip, height tall, at the bottom and the core above it. Every port of the
+    core is labelled again in the tile's own cell, on a pad over the core's label."""
+    global top
+    core = top
+    box = core.dbbox()
+    left = snap((TILE_PITCH - box.width()) / 2)
+    shift = db.DTrans(left - box.left, height - box.bottom)
+    tile = layout.create_cell("kokil_tile")
+    tile.insert(db.DCellInstArray(core.cell_index(), shift))
+    top = tile
+    for net, x in column_lines.items():
+        half = 0.2 if net in ("vss", "vdd") else 0.07
+        rect(MET1, x + shift.disp.x - half, 0.0, x + shift.disp.x + half, height + 0.5)
+        label(MET1, net, x + shift.disp.x, 0.2)
+    for text in core.each_shape(layer(LABEL[MET1])):
+        name = text.text.string
+        if name in PORTS and name not in ("vss", "vdd"):
+            x, y = snap(text.text.x * layout.dbu + shift.disp.x), snap(text.text.y * layout.dbu + shift.disp.y)
+            rect(MET1, x - 0.13, y - 0.13, x + 0.13, y + 0.13)
+            label(MET1, name, x, y)
+    rect(BOUNDARY, 0.0, 0.0, TILE_PITCH, snap(height + box.height()))
+    layout.write(path)
+    top = core
+    tile_box = tile.dbbox()
+    print(f"kokil_tile: {tile_box.width():.2f} x {tile_box.height():.2f} um, {tile_box.width() * tile_box.height():.0f} um2, strip {height:g} um")
 
 
 def picture(gds, png, height=1400):

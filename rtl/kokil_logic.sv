@@ -1,4 +1,4 @@
-// Logic of one kokil-hit channel: the power-up trim search and the frame modes.
+// Logic of one kokil-hit channel: the column's foot and one tile joined.
 
 module kokil_logic (
   input  logic        clk,
@@ -18,29 +18,56 @@ module kokil_logic (
   output logic        saturated
 );
 
-  kokil_cal cal (
-    .clk      (clk),
-    .por_n    (por_n),
-    .hit      (hit),
-    .trim     (trim),
-    .cal_done (cal_done),
-    .cal_sat  (cal_sat)
-  );
+  // COLUMN BUS
+  logic [15:0] clocks;
+  logic [2:0]  sar;
+  logic        start;
+  logic        run;
+  logic        counting;
 
-  kokil_modes modes (
+  // TILE RESULTS
+  logic [15:0] hits;
+  logic [15:0] hit_clock;
+  logic        held;
+
+  kokil_column_logic column (
     .clk         (clk),
     .por_n       (por_n),
-    .hit         (hit),
-    .cal_done    (cal_done),
     .mode        (mode),
     .frame       (frame),
+    .clocks      (clocks),
+    .sar         (sar),
+    .start       (start),
+    .run         (run),
+    .counting    (counting),
+    .cal_done    (cal_done),
     .arm         (arm),
-    .rst_ch_n    (rst_ch_n),
-    .count       (count),
-    .last        (last),
     .count_valid (count_valid),
+    .hits        (hits),
+    .hit_clock   (hit_clock),
+    .held        (held),
     .overflow    (overflow),
-    .saturated   (saturated)
+    .count       (count),
+    .last        (last)
+  );
+
+  kokil_pixel_logic pixel (
+    .clk       (clk),
+    .por_n     (por_n),
+    .hit       (hit),
+    .clocks    (clocks),
+    .sar       (sar),
+    .start     (start),
+    .run       (run),
+    .counting  (counting),
+    .trim      (trim),
+    .cal_sat   (cal_sat),
+    .rst_ch_n  (rst_ch_n),
+    .hits      (hits),
+    .hit_clock (hit_clock),
+    .held      (held),
+    .overflow  (overflow),
+    .saturated (saturated)
   );
 
 endmodule

@@ -62,22 +62,32 @@ BENCHES = {
     },
     "dac_transfer": {
         "target": "dac-transfer",
-        "about": "The 64 codes are operating points with the trim bits at 0 and vdd, the DAC "
-                 "sinking from the preamp loads with both inputs at 0.95 V and vbn from the real "
-                 "bias. The current is that of outp less that of outn. DNL and INL are in code "
-                 "steps from the line through the end codes. The devices are nominal, so DNL shows "
-                 "only its systematic part. The bench prints every code, and the table shows four "
-                 "of them.",
+        "about": "The 64 codes are operating points with the trim bits at 0 and vdd. The DAC alone "
+                 "sinks from the loads of a preamp with both inputs at 0.95 V and vbn from the real "
+                 "bias, and its current is that of outp less that of outn. The same bits drive the "
+                 "core, extracted, with both nodes in reset on 0.95 V and clk low, and its output is "
+                 "outp less outn. DNL and INL are in code steps from the line through the end codes. "
+                 "The half step of the core is taken against its mean step from code 24 to 40, "
+                 "because the loads bow the output's transfer. The devices are nominal, so DNL shows "
+                 "only its systematic part. The bench prints every code, and the table shows four of "
+                 "them.",
         "figures": [
-            ("lsb_na", "mean code step", "nA"),
-            ("dnl_lsb_max", "largest DNL", "LSB"),
-            ("inl_lsb_max", "largest INL", "LSB"),
-            ("monotonic", "monotonic, 1 or 0", ""),
-            ("half_step_lsb", "move as th rises at code 32", "LSB"),
+            ("lsb_na", "mean code step of the DAC alone", "nA"),
+            ("dnl_lsb_max", "largest DNL of the DAC alone", "LSB"),
+            ("inl_lsb_max", "largest INL of the DAC alone", "LSB"),
+            ("monotonic", "DAC alone monotonic, 1 or 0", ""),
+            ("dac_half_step_lsb", "move of the DAC alone as th rises at code 32", "LSB"),
+            ("out_lsb_mv", "mean code step of the core's output", "mV"),
+            ("out_dnl_lsb_max", "largest DNL of the core's output", "LSB"),
+            ("out_inl_lsb_max", "largest INL of the core's output", "LSB"),
+            ("half_step_lsb", "move of the core's output as th rises at code 32", "LSB"),
             ("code0_idiff_na", "current at code 0", "nA"),
             ("code31_idiff_na", "current at code 31", "nA"),
             ("code32_idiff_na", "current at code 32", "nA"),
             ("code63_idiff_na", "current at code 63", "nA"),
+            ("code0_vdiff_mv", "core's output at code 0", "mV"),
+            ("code32_vdiff_mv", "core's output at code 32", "mV"),
+            ("code63_vdiff_mv", "core's output at code 63", "mV"),
         ],
     },
     "latch_decision": {
@@ -182,9 +192,10 @@ def document(sections):
     lines = [
         "# Block benches",
         "",
-        "These figures are schematic. Each comes from the block bench named in its section, "
-        f"run by `make blocks` through `signoff sim {CONFIG}` on the blocks' schematics at the "
-        "corners of its columns. `make blocks` writes this file again.",
+        "These figures are schematic, except those of the core in dac_transfer, which come from "
+        "its extraction. Each comes from the block bench named in its section, run by "
+        f"`make blocks` through `signoff sim {CONFIG}` at the corners of its columns. "
+        "`make blocks` writes this file again.",
         "",
     ]
     for section in sections:

@@ -1,4 +1,4 @@
-kokil_core capacitance of the elec and eref nodes by 10 fC charge steps, electrode model on elec
+kokil_core capacitance of the elec and eref nodes by 10 fC charge steps, drawn electrode on elec
 
 * PARAMETERS
 * As in the channel's C window, both nodes float from one precharge level. The reset opens at
@@ -36,17 +36,15 @@ vt5 t5 0 {vdd}
 vth th 0 {vdd}
 
 * ELECTRODE
-* 5 fF to the substrate and 20 fF to the protective metal on vdd, as in the channel benches.
-* The core's dummy electrode gives eref the same two elements.
-xcelsub elec 0 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
-xcelpm vdd elec sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
+* The drawn plate of the extracted core is the electrode, and the core's drawn dummy loads eref.
 
 * TEST CHARGES
 iqelec elec 0 pulse(0 {qtest / 1u} {tq1} 10n 10n 990n 1)
 iqeref eref 0 pulse(0 {qtest / 1u} {tq2} 10n 10n 990n 1)
 
 * CORE
-xcore elec eref vpre vpref rst_n clk t0 t1 t2 t3 t4 t5 th hit vbn vdd 0 kokil_core
+xcore elec eref vpre vpref rst_n clk t0 t1 t2 t3 t4 t5 th hit vbn vdd 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 kokil_core
 
 .tran 10n {tstop} 0 20n
 .csparam qtest = {qtest}

@@ -43,12 +43,9 @@ xbclk clk_src 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
 xbpor por_src 0 0 vbench vbench por_n sky130_fd_sc_hd__buf_2
 
 * ELECTRODE
-* Current out of elec from tflux, 5 fF to the substrate and 20 fF to the protective
-* metal on vdd. The dummy in kokil_core uses the same two elements.
+* Current out of elec from tflux. The electrode's capacitance is the drawn plate in the core.
 viflux elec flux_node 0
 iflux flux_node 0 pwl(0 0 {tflux} 0 {tflux + 1u} {iflux})
-xcelsub elec 0 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
-xcelpm vdd elec sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
 
 * TEST CHARGE
 vqtest elec qtest_node 0
@@ -60,7 +57,10 @@ iqtest qtest_node 0 pulse(0 {qtest / 10u} {tcpulse} 100n 100n {10u - 100n} 1)
 * xcore.xlatch_q) only where the deck places that cell. tests/unit/test_channel_placement.py
 * holds these lines to spice/kokil_channel.spice. Both blocks are drawn and extracted, and the
 * vbn wire between them is the one estimate left, 15 fF.
-xcore elec eref vpre vpref rst_n clk t0 t1 t2 t3 t4 t5 th hit vbn vdd_channel 0 kokil_core
+* The column's clocks bus passes the core on clocks0 to clocks15, driven by the frame logic or
+* held low by the column include.
+xcore elec eref vpre vpref rst_n clk t0 t1 t2 t3 t4 t5 th hit vbn vdd_channel 0
++ clocks0 clocks1 clocks2 clocks3 clocks4 clocks5 clocks6 clocks7 clocks8 clocks9 clocks10 clocks11 clocks12 clocks13 clocks14 clocks15 kokil_core
 xbias vbn vdd_channel 0 kokil_bias
 cwvbn vbn 0 15f
 

@@ -23,3 +23,23 @@ vpref_src vpref_set 0 pwl(0 0 {tramp} 0 {tramp + 1u} {vpre} {tarm} {vpre} {tarm 
 vrst rst_src 0 pwl(0 0 {tcopen} 0 {tcopen + 2n} {window * vdd} {tcclose} {window * vdd} {tcclose + 2n} 0
 + {tint} 0 {tint + 2n} {integrate * vdd})
 xbrst rst_src 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2
+
+* CLOCKS BUS
+* No frame runs, so the column's clock count stays at zero. Each line is held low through the
+* output resistance of a kit buffer.
+rbus0 clocks0 0 1k
+rbus1 clocks1 0 1k
+rbus2 clocks2 0 1k
+rbus3 clocks3 0 1k
+rbus4 clocks4 0 1k
+rbus5 clocks5 0 1k
+rbus6 clocks6 0 1k
+rbus7 clocks7 0 1k
+rbus8 clocks8 0 1k
+rbus9 clocks9 0 1k
+rbus10 clocks10 0 1k
+rbus11 clocks11 0 1k
+rbus12 clocks12 0 1k
+rbus13 clocks13 0 1k
+rbus14 clocks14 0 1k
+rbus15 clocks15 0 1k

@@ -24,8 +24,8 @@ MODEL_NAMES = ("C_NODE", "PULL", "VOS_MID", "LSB", "PEDESTAL", "LEAK")
 CLOCK_PERIOD = 50e-6     # s
 FRAME_CLOCKS = 20000     # falling edges from the release to the close, 1 s
 COUNT_TOP = 65535
-FRAMES_SOURCES = ["benches/model/frames_tb.sv", "model/kokil_model.sv", "rtl/kokil_cal.sv", "rtl/kokil_modes.sv",
-                  "rtl/kokil_logic.sv"]
+FRAMES_SOURCES = ["benches/model/frames_tb.sv", "model/kokil_model.sv", "rtl/kokil_column_logic.sv",
+                  "rtl/kokil_pixel_logic.sv", "rtl/kokil_logic.sv"]
 FRAME_FIGURES = ("trim", "cal_sat", "mode", "frame_clocks", "count", "last", "releases", "overflow", "saturated")
 SHORT_FRAMES = {50: 26, 10: 70}   # pA: clocks of the transistor frames deck in counting mode
 SHORT_CORNER = "tt"
@@ -290,12 +290,12 @@ def transistor_frame(folder, flux):
     printed = printed_figures(log, ("count", "last", "count_valid", "overflow", "saturated"))
     if printed["count_valid"] < 0.5 or printed["overflow"] > 0.5:
         raise LinearityError(f"{log}: count_valid {printed['count_valid']:g}, overflow {printed['overflow']:g}")
-    measured = printed_figures(post, ("frame_clocks", "cycle_clocks", "tau_us", "threshold_mv"))
+    measured = printed_figures(post, ("frame_clocks", "cycle_clocks", "tau_us"))
     return {"count": whole(printed["count"], "count", log), "last": whole(printed["last"], "last", log),
             "saturated": whole(printed["saturated"], "saturated", log),
             "frame_clocks": whole(measured["frame_clocks"], "frame_clocks", post),
             "cycle": whole(measured["cycle_clocks"], "cycle_clocks", post),
-            "tau_us": measured["tau_us"], "threshold_mv": measured["threshold_mv"], "run": runs[0]}
+            "tau_us": measured["tau_us"], "run": runs[0]}
 
 
 # RECORD
@@ -460,9 +460,8 @@ def short_section(model_frames, transistor_frames):
                      + ".")
     else:
         lines.append("The model counts exactly as the transistors do, with the same last clock.")
-    lines += ["", "The transistor tau comes from the first cycle, with the threshold taken halfway between the levels "
-              "read before the last decision without a hit and before the one that flags it. It is therefore known "
-              "only to half the fall of one period, and differs from the model's tau* by "
+    lines += ["", "The transistor tau is C·20 mV/I, with C from the deck's own charge step. It leaves out the "
+              "channel's offset, pull and pedestal, which the model's tau* holds, and differs from tau* by "
               + " and ".join(f"{100 * (transistor_frames[flux]['tau_us'] / model_frames[flux]['tau_us'] - 1):+.1f}% "
                              f"at {flux:g} pA" for flux in SHORT_FRAMES)
               + ", while both give the same cycle.", ""]

@@ -43,12 +43,6 @@ vt5 t5 0 {vdd}
 * th high, as after the search
 vth th 0 {vdd}
 
-* ELECTRODE
-* 5 fF to the substrate and 20 fF to the protective metal on vdd, as in the channel benches.
-* The core's dummy electrode gives eref the same two elements.
-xcelsub elec 0 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
-xcelpm vdd elec sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-
 * TEST CURRENTS
 * One AC ampere at a time reads the admittance of a node. iacelec is also the input
 * source that .noise needs, which leaves the output noise unchanged.
@@ -60,7 +54,9 @@ iaceref 0 eref dc 0 ac 0
 iacout 0 xcore.outp dc 0 ac 0
 
 * CORE
-xcore elec eref vpre vpref rst_n clk t0 t1 t2 t3 t4 t5 th hit vbn vdd 0 kokil_core
+* The column's clocks bus is held at vss.
+xcore elec eref vpre vpref rst_n clk t0 t1 t2 t3 t4 t5 th hit vbn vdd 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 kokil_core
 
 .control
 set sqrnoise

@@ -9,10 +9,21 @@ FIXTURE = ROOT / "benches" / "include" / "channel_bench.inc"
 BENCH_NETS = {"vdd": "vdd_channel", "vss": "0"}
 
 
+def joined(text):
+    """Lines with their SPICE continuations (a leading +) joined on."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
 def elements(text):
     """Element lines of kokil_channel's body, with their ports renamed to the fixture's nets."""
     lines, inside = [], False
-    for line in text.splitlines():
+    for line in joined(text):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
@@ -28,7 +39,7 @@ def elements(text):
 
 
 def missing(channel_text, fixture_text):
-    placed = {" ".join(line.split()) for line in fixture_text.splitlines()}
+    placed = {" ".join(line.split()) for line in joined(fixture_text)}
     return [line for line in elements(channel_text) if line not in placed]
 
 
@@ -45,6 +56,10 @@ class ChannelPlacement(unittest.TestCase):
     def test_swapped_supply_is_found(self):
         fixture = FIXTURE.read_text().replace("xbias vbn vdd_channel 0 kokil_bias", "xbias vbn 0 vdd_channel kokil_bias")
         self.assertEqual(missing(CHANNEL.read_text(), fixture), ["xbias vbn vdd_channel 0 kokil_bias"])
+
+    def test_swapped_bus_lines_are_found(self):
+        fixture = FIXTURE.read_text().replace("clocks3 clocks4", "clocks4 clocks3")
+        self.assertEqual(len(missing(CHANNEL.read_text(), fixture)), 1)
 
     def test_text_without_the_subcircuit_fails(self):
         with self.assertRaises(ValueError):

@@ -9,7 +9,8 @@ sys.path.insert(0, os.path.join(ROOT, "flow"))
 
 import run_flow  # noqa: E402
 
-TAIL = os.path.join(run_flow.PLATFORM, run_flow.DESIGN, "base")
+DESIGN = run_flow.BLOCKS["pixel"]
+TAIL = os.path.join(run_flow.PLATFORM, DESIGN, "base")
 
 ROUTE_METRICS = {
     "detailedroute__route__drc_errors__iter:0": 9,
@@ -20,6 +21,8 @@ ROUTE_METRICS = {
 FINISH_METRICS = {
     "finish__design__instance__count": 113,
     "finish__design__instance__area": 854.57,
+    "finish__design__die__area": 3180,
+    "finish__design__instance__utilization": 0.6125,
     "finish__timing__setup__ws": 7.0,
     "finish__timing__drv__max_slew": 1,
     "finish__timing__drv__max_cap": 0,
@@ -30,7 +33,7 @@ FINISH_METRICS = {
 DRC_ITEM = """  <item>
    <tags/>
    <category>'m1.2'</category>
-   <cell>kokil_logic</cell>
+   <cell>kokil_pixel_logic</cell>
    <visited>false</visited>
    <multiplicity>1</multiplicity>
    <values>
@@ -85,26 +88,28 @@ class KnownAnswer(unittest.TestCase):
 
     def test_figures(self):
         make_tree(self.work)
-        figures = run_flow.figures(self.work)
+        figures = run_flow.figures(self.work, DESIGN)
         self.assertEqual(figures["setup_slack_ns"], 999.5)
         self.assertEqual(figures["hold_slack_ns"], 0.26)
         # route 3 + antenna nets 2 + slew 1 + fanout 4 + hold 6 + KLayout 2
         self.assertEqual(figures["violations"], 18)
         self.assertEqual(figures["cells"], 113)
         self.assertAlmostEqual(figures["area_um2"], 854.57)
+        self.assertAlmostEqual(figures["die_um2"], 3180)
+        self.assertAlmostEqual(figures["utilization"], 0.6125)
         self.assertAlmostEqual(figures["power_typical_uw"], 0.061)
         self.assertAlmostEqual(figures["power_slow_uw"], 0.507)
 
     def test_typical_not_judged(self):
         make_tree(self.work)
-        figures = run_flow.figures(self.work)
+        figures = run_flow.figures(self.work, DESIGN)
         self.assertGreater(figures["setup_slack_ns"], CORNERS["typical"]["setup_slack_ns"])
 
     def test_clean_run(self):
         clean_route = dict(ROUTE_METRICS, **{key: 0 for key in run_flow.ROUTE_COUNTS})
         clean_finish = dict(FINISH_METRICS, **{key: 0 for key in run_flow.FINISH_COUNTS})
         make_tree(self.work, route=clean_route, finish=clean_finish, markers=0)
-        self.assertEqual(run_flow.figures(self.work)["violations"], 0)
+        self.assertEqual(run_flow.figures(self.work, DESIGN)["violations"], 0)
 
 
 class WorstCorner(unittest.TestCase):
@@ -121,7 +126,7 @@ class WorstCorner(unittest.TestCase):
         corners["slow"] = dict(CORNERS["slow"], setup_slack_ns=slow[0], hold_slack_ns=slow[1])
         corners["fast"] = dict(CORNERS["fast"], setup_slack_ns=fast[0], hold_slack_ns=fast[1])
         make_tree(self.work, corners=corners)
-        figures = run_flow.figures(self.work)
+        figures = run_flow.figures(self.work, DESIGN)
         return figures["setup_slack_ns"], figures["hold_slack_ns"]
 
     def test_slow_worse(self):
@@ -135,6 +140,47 @@ class WorstCorner(unittest.TestCase):
         self.assertEqual(self.worst((3.0, -0.1), (-2.0, 0.4)), (-2.0, -0.1))
 
 
+class WorstBlock(unittest.TestCase):
+
+    PIXEL = {"setup_slack_ns": 16.9, "hold_slack_ns": 0.25, "violations": 0, "cells": 232}
+    COLUMN = {"setup_slack_ns": 4.2, "hold_slack_ns": 0.31, "violations": 3, "cells": 150}
+
+    def test_each_block_named(self):
+        figures = run_flow.combined({"pixel": self.PIXEL, "column": self.COLUMN})
+        self.assertEqual(figures["pixel_cells"], 232)
+        self.assertEqual(figures["column_cells"], 150)
+        self.assertEqual(figures["pixel_setup_slack_ns"], 16.9)
+        self.assertEqual(figures["column_hold_slack_ns"], 0.31)
+
+    def test_worst_in_either_block(self):
+        for order in (("pixel", "column"), ("column", "pixel")):
+            with self.subTest(order=order):
+                blocks = {name: {"pixel": self.PIXEL, "column": self.COLUMN}[name] for name in order}
+                figures = run_flow.combined(blocks)
+                self.assertEqual(figures["setup_slack_ns"], 4.2)    # column's
+                self.assertEqual(figures["hold_slack_ns"], 0.25)    # pixel's
+                self.assertEqual(figures["violations"], 3)
+
+    def test_swapped_blocks(self):
+        figures = run_flow.combined({"pixel": self.COLUMN, "column": self.PIXEL})
+        self.assertEqual((figures["setup_slack_ns"], figures["hold_slack_ns"]), (4.2, 0.25))
+
+    def test_negative_slack_wins(self):
+        pixel = dict(self.PIXEL, setup_slack_ns=-0.5, hold_slack_ns=2.0)
+        column = dict(self.COLUMN, setup_slack_ns=3.0, hold_slack_ns=-0.02)
+        for blocks in ({"pixel": pixel, "column": column}, {"column": column, "pixel": pixel}):
+            figures = run_flow.combined(blocks)
+            self.assertEqual((figures["setup_slack_ns"], figures["hold_slack_ns"]), (-0.5, -0.02))
+
+    def test_violations_of_both_add(self):
+        figures = run_flow.combined({"pixel": dict(self.PIXEL, violations=2), "column": self.COLUMN})
+        self.assertEqual(figures["violations"], 5)
+
+    def test_no_block(self):
+        with self.assertRaises(run_flow.FlowError):
+            run_flow.combined({})
+
+
 class BadInput(unittest.TestCase):
 
     def setUp(self):
@@ -146,7 +192,7 @@ class BadInput(unittest.TestCase):
 
     def assertFails(self):
         with self.assertRaises(run_flow.FlowError):
-            run_flow.figures(self.work)
+            run_flow.figures(self.work, DESIGN)
 
     def test_empty_folder(self):
         self.assertFails()
@@ -183,6 +229,13 @@ class BadInput(unittest.TestCase):
                 make_tree(self.work, route=route)
                 self.assertFails()
         for key in run_flow.FINISH_COUNTS:
+            with self.subTest(key=key):
+                finish = {name: value for name, value in FINISH_METRICS.items() if name != key}
+                make_tree(self.work, finish=finish)
+                self.assertFails()
+
+    def test_missing_size(self):
+        for key in ("finish__design__die__area", "finish__design__instance__utilization"):
             with self.subTest(key=key):
                 finish = {name: value for name, value in FINISH_METRICS.items() if name != key}
                 make_tree(self.work, finish=finish)

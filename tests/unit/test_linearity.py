@@ -191,7 +191,7 @@ count_valid = 1.0000000000e+00
 overflow = 0.0000000000e+00
 saturated = 0.0000000000e+00
 """
-POST_LOG = "frame_clocks = 26\nthreshold_mv = 17.9536\ntau_us = 199.195\ncycle_clocks = 5\npredicted_count = 5\n"
+POST_LOG = "frame_clocks = 26\nrepeat_bracket_mv = 17.9536\ntau_us = 199.195\ncycle_clocks = 5\npredicted_count = 5\n"
 
 
 class TransistorFrames(unittest.TestCase):

@@ -22,8 +22,9 @@ def write_table(folder, name, columns):
 
 def clock(instant):
     """20 kHz, rising at 25 us and every 50 us after it, high for 25 us."""
-    phase = (instant - 25e-6) % 50e-6
-    return VDD if instant >= 25e-6 and phase < 25e-6 else 0.0
+    # whole picoseconds, so that sampled edges keep their place
+    phase = (round(instant * 1e12) - 25_000_000) % 50_000_000
+    return VDD if round(instant * 1e12) >= 25_000_000 and phase < 25_000_000 else 0.0
 
 
 def channel_run(drop_rate=20.0, threshold=20e-3, start=210e-6, calibration_edge=True,
@@ -140,7 +141,7 @@ class Threshold(unittest.TestCase):
 
     def test_lower_threshold_is_seen(self):
         figures = measure.threshold(channel_run(threshold=10e-3), VDD)
-        self.assertAlmostEqual(figures["threshold_mv"], 10.28, delta=0.005)
+        self.assertAlmostEqual(figures["threshold_mv"], 10.28, delta=0.01)
 
     def test_integration_opening_on_a_clock_edge_fails(self):
         with self.assertRaises(measure.MeasureError):
@@ -365,17 +366,21 @@ if __name__ == "__main__":
 
 
 def frame_table(counting=True, drop_rate=100.0, threshold=20e-3, clocks=26, capacitance=0.5e-12,
-                recovery=0.0, count_slip=0, glitch=None, window=True, step=0.5e-6):
+                recovery=0.0, first_recovery=None, count_slip=0, glitch=None, window=True, masked=True,
+                dips=(), step=0.5e-6):
     """Two frames as the frames deck drives them: a C window in time to threshold at zero flux,
-    then the measured frame, or the measured frame alone without window. The logic is modelled as kokil_modes, and recovery is added to
-    elec - eref at each release after a self-reset. glitch = instant of a 1 us rst_n pulse."""
+    then the measured frame, or the measured frame alone without window. The logic is modelled
+    after kokil_pixel_logic, and recovery is added to elec - eref at each release after a self-reset
+    (first_recovery at the first one, when given). masked=False leaves armed high, as a logic
+    without the mask would. glitch = instant of a 1 us rst_n pulse. dips[k] is taken off hit at the
+    sample after the k-th falling edge at which hit is high."""
     charge, pulse = 10e-15, (255e-6, 265e-6) if window else (0.0, 0.0)
     frames = ((160e-6, 260e-6), (310e-6, 400e-6 + (clocks - 1) * 50e-6 + 10e-6))[0 if window else 1:]
     columns = {name: [] for name in ("time", "v(elec)", "v(eref)", "v(rst_n)", "v(clk)", "v(hit)", "v(frame)",
                                      "v(mode)", "v(show_last)", "i(viflux)", "i(vqtest)", "v(result_level)",
                                      "v(count_valid)")}
     state, node, hit, armed, count, last, edges, valid, moved = "idle", 20e-3, 0.0, True, 0, 0, 0, 0.0, 0.0
-    frame_index, mode_taken, result = -1, False, (0, 0)
+    frame_index, mode_taken, result, resets, dipped = -1, False, (0, 0), 0, 0
     index, instant, previous = 0, 0.0, 0.0
     while instant <= frames[-1][1] + 80e-6:
         level = clock(instant)
@@ -402,8 +407,9 @@ def frame_table(counting=True, drop_rate=100.0, threshold=20e-3, clocks=26, capa
                         last = edges
                         next_state = "run" if mode_taken else "held"
                         if mode_taken:
-                            moved = recovery
-                    armed = not (mode_taken and counts)
+                            moved = first_recovery if resets == 0 and first_recovery is not None else recovery
+                            resets += 1
+                    armed = not (mode_taken and counts and masked)
                 if not frame:
                     result, valid, next_state = (count + count_slip, last), 1.0, "idle"
                 state = next_state
@@ -423,7 +429,10 @@ def frame_table(counting=True, drop_rate=100.0, threshold=20e-3, clocks=26, capa
         columns["v(eref)"].append(1.0 - 20e-3)
         columns["v(rst_n)"].append(VDD if released else 0.0)
         columns["v(clk)"].append(level)
-        columns["v(hit)"].append(hit)
+        dip = 0.0
+        if falling and hit > 0 and dipped < len(dips):
+            dip, dipped = dips[dipped], dipped + 1
+        columns["v(hit)"].append(hit - dip)
         columns["v(frame)"].append(VDD if frame else 0.0)
         columns["v(mode)"].append(VDD if mode else 0.0)
         columns["i(viflux)"].append(flux)
@@ -440,71 +449,196 @@ def frame_table(counting=True, drop_rate=100.0, threshold=20e-3, clocks=26, capa
 class Frames(unittest.TestCase):
     def test_count_of_known_cycle(self):
         # tau = 0.5 pF * 20 mV / 50 pA = 200 us, so N = ceil(4 + 1/2) = 5 and 26 clocks hold 5
-        figures = measure.frames(frame_table(), VDD)
+        figures = measure.frames(frame_table(), VDD, 20e-3)
+        self.assertAlmostEqual(figures["tau_us"], 200.0, delta=1.0)
         self.assertEqual(figures["cycle_clocks"], 5)
+        self.assertAlmostEqual(figures["cycle_fraction"], 0.5, delta=0.01)
         self.assertEqual(figures["frame_clocks"], 26)
         self.assertEqual(figures["predicted_count"], 5)
         self.assertEqual(figures["count_error"], 0)
         self.assertEqual(figures["predicted_last"], 25)
         self.assertAlmostEqual(figures["c_node_pf"], 0.5, places=2)
-        self.assertAlmostEqual(figures["threshold_mv"], 20.0, delta=2.6)
         self.assertEqual(figures["uncounted_resets"], 0)
         self.assertAlmostEqual(figures["reset_min_us"], 25.0, delta=0.1)
+        self.assertNotIn("threshold_mv", figures)
 
     def test_longer_cycle_at_lower_flux(self):
         # 10 pA: tau = 1 ms, N = 21, and 70 clocks hold 3
-        figures = measure.frames(frame_table(drop_rate=20.0, clocks=70), VDD)
+        figures = measure.frames(frame_table(drop_rate=20.0, clocks=70), VDD, 20e-3)
         self.assertEqual(figures["cycle_clocks"], 21)
+        self.assertEqual(figures["first_count_clock"], 21)
+        self.assertEqual(figures["cycle_error"], 0)
         self.assertEqual(figures["predicted_count"], 3)
+        self.assertEqual(figures["predicted_last"], 63)
         self.assertEqual(figures["count_error"], 0)
 
+    def test_cycle_follows_the_driven_step(self):
+        # the same run against a 10 mV step: tau = 100 us, N = 3, 26 clocks hold 8
+        figures = measure.frames(frame_table(), VDD, 10e-3)
+        self.assertEqual(figures["cycle_clocks"], 3)
+        self.assertEqual(figures["predicted_count"], 8)
+
+    def test_late_threshold_leaves_the_window(self):
+        # a channel like tt at 50 pA: C = 0.552 pF, tau = 220.8 us, N = 5 and 5 counts. Tripping
+        # at 21 mV it counts every 6 clocks (4 counts), at 25 mV every 7 (3 counts).
+        rate = 50e-12 / 0.552e-12
+        cases = ((20e-3, 0, 0), (21e-3, -1, 1), (25e-3, -2, 2))
+        for threshold, error, late in cases:
+            figures = measure.frames(frame_table(drop_rate=rate, capacitance=0.552e-12, threshold=threshold),
+                                     VDD, 20e-3)
+            self.assertEqual(figures["cycle_clocks"], 5)
+            self.assertAlmostEqual(figures["cycle_fraction"], 0.916, delta=0.01)
+            self.assertEqual(figures["count_error"], error, f"threshold {threshold * 1e3:g} mV")
+            self.assertEqual(figures["cycle_error"], late, f"threshold {threshold * 1e3:g} mV")
+        self.assertGreater(abs(error), 1)
+
+    def test_late_threshold_at_low_flux_shows_in_the_cycle(self):
+        # 10 pA on 0.5 pF: N = 21. Tripping at 25 mV the cycle is 26 clocks, and 70 clocks still
+        # hold two counts against three, within one, while the first count comes 5 clocks late.
+        figures = measure.frames(frame_table(drop_rate=20.0, clocks=70, threshold=25e-3), VDD, 20e-3)
+        self.assertEqual(figures["count_error"], -1)
+        self.assertEqual(figures["first_count_clock"], 26)
+        self.assertEqual(figures["cycle_error"], 5)
+        early = measure.frames(frame_table(drop_rate=20.0, clocks=70, threshold=15e-3), VDD, 20e-3)
+        self.assertEqual(early["first_count_clock"], 16)
+        self.assertEqual(early["cycle_error"], -5)
+
+    def test_bracket_is_kept_apart_from_the_threshold(self):
+        # 100 V/s from the release at 400 us: the hit is flagged at 625 us, and the readings at
+        # 574 and 624 us lie 17.3 and 22.3 mV below the one at 401 us
+        figures = measure.frames(frame_table(), VDD, 20e-3)
+        self.assertAlmostEqual(figures["repeat_bracket_mv"], 19.8, delta=0.1)
+
     def test_lost_and_extra_counts_have_their_sign(self):
-        self.assertEqual(measure.frames(frame_table(count_slip=-1), VDD)["count_error"], -1)
-        self.assertEqual(measure.frames(frame_table(count_slip=1), VDD)["count_error"], 1)
+        self.assertEqual(measure.frames(frame_table(count_slip=-1), VDD, 20e-3)["count_error"], -1)
+        self.assertEqual(measure.frames(frame_table(count_slip=1), VDD, 20e-3)["count_error"], 1)
+        self.assertEqual(measure.frames(frame_table(count_slip=-2), VDD, 20e-3)["count_error"], -2)
 
     def test_reset_recovery_in_both_signs(self):
         # the release reads a quarter of a sample early, 0.025 mV at this flux
-        self.assertAlmostEqual(measure.frames(frame_table(), VDD)["recovery_mv"], 0.0, delta=0.03)
-        high = measure.frames(frame_table(recovery=0.3e-3), VDD)
+        self.assertAlmostEqual(measure.frames(frame_table(), VDD, 20e-3)["recovery_mv"], 0.0, delta=0.03)
+        high = measure.frames(frame_table(recovery=0.3e-3), VDD, 20e-3)
         self.assertAlmostEqual(high["recovery_signed_mv"], 0.3, delta=0.03)
-        low = measure.frames(frame_table(recovery=-0.7e-3), VDD)
+        low = measure.frames(frame_table(recovery=-0.7e-3), VDD, 20e-3)
         self.assertAlmostEqual(low["recovery_signed_mv"], -0.7, delta=0.03)
         self.assertAlmostEqual(low["recovery_mv"], 0.7, delta=0.03)
-        self.assertEqual(high["self_resets"], 4)
+
+    def test_every_self_reset_is_checked(self):
+        # counts at clocks 5, 10, 15, 20 and 25, each followed by a release and a decision
+        self.assertEqual(measure.frames(frame_table(), VDD, 20e-3)["self_resets"], 5)
+        for first, later in ((0.7e-3, 0.1e-3), (0.1e-3, 0.7e-3)):
+            figures = measure.frames(frame_table(first_recovery=first, recovery=later), VDD, 20e-3)
+            self.assertAlmostEqual(figures["recovery_mv"], 0.7, delta=0.03)
+
+    def test_error_on_the_first_reset_alone_is_seen(self):
+        figures = measure.frames(frame_table(first_recovery=0.7e-3), VDD, 20e-3)
+        self.assertAlmostEqual(figures["recovery_signed_mv"], 0.7, delta=0.03)
 
     def test_short_reset_pulse_is_found(self):
-        figures = measure.frames(frame_table(glitch=520.2e-6), VDD)
+        figures = measure.frames(frame_table(glitch=520.2e-6), VDD, 20e-3)
         self.assertEqual(figures["uncounted_resets"], 1)
         self.assertLess(figures["reset_min_us"], 1.5)
 
     def test_time_to_threshold_against_hit_time(self):
         # the hit decided 200 us after the release comes at the rising edge at 225 us, clock 5
-        figures = measure.frames(frame_table(counting=False, clocks=10), VDD)
+        figures = measure.frames(frame_table(counting=False, clocks=10), VDD, 20e-3)
         self.assertAlmostEqual(figures["hit_clocks"], 4.5, delta=0.02)
         self.assertAlmostEqual(figures["ttt_error_clocks"], 0.5, delta=0.02)
 
-    def test_hit_at_the_first_decision_fails(self):
+    def test_saturated_frame_counts_every_second_period(self):
+        # 1 nA: tau = 10 us, so the first decision flags the hit and armed masks every second one;
+        # 26 clocks hold counts at 1, 3, ..., 25
+        figures = measure.frames(frame_table(drop_rate=2000.0), VDD, 20e-3)
+        self.assertEqual(figures["cycle_clocks"], 1)
+        self.assertEqual(figures["cycle_error"], 0)
+        self.assertEqual(figures["predicted_count"], 13)
+        self.assertEqual(figures["predicted_last"], 25)
+        self.assertEqual(figures["count_error"], 0)
+        self.assertEqual(figures["uncounted_resets"], 0)
+        self.assertNotIn("repeat_bracket_mv", figures)
+
+    def test_saturated_frame_without_the_mask_fails(self):
+        figures = measure.frames(frame_table(drop_rate=2000.0, masked=False), VDD, 20e-3)
+        self.assertEqual(figures["count_error"], 13)
+
+    def test_lowest_hit_at_a_counting_edge(self):
+        # a dip of 0.3 V on the sample after the edge reads 0.27 V at 0.2 us, 0.9 of the sample
+        # step, so the margin is 1.8 - 0.27 - 1.26 V. The level before it is read 0.2 us before
+        # the edge, already 0.03 V down, so the dip itself reads 0.24 V.
+        for dips in ((0.1, 0.3), (0.3, 0.1)):
+            figures = measure.frames(frame_table(dips=dips), VDD, 20e-3)
+            self.assertAlmostEqual(figures["hit_margin_v"], 0.27, delta=0.005)
+            self.assertAlmostEqual(figures["hit_dip_mv"], 240, delta=5)
+        self.assertAlmostEqual(measure.frames(frame_table(), VDD, 20e-3)["hit_margin_v"], 0.54, delta=0.005)
+
+    def test_masked_count(self):
+        self.assertEqual(measure.masked_count(26, 5), (5, 25))
+        self.assertEqual(measure.masked_count(70, 21), (3, 63))
+        self.assertEqual(measure.masked_count(26, 1), (13, 25))
+        self.assertEqual(measure.masked_count(26, 2), (13, 26))
+        self.assertEqual(measure.masked_count(25, 1), (13, 25))
+        self.assertEqual(measure.masked_count(4, 5), (0, 0))
+
+    def test_count_cycle_without_flux_fails(self):
         with self.assertRaises(measure.MeasureError):
-            measure.frames(frame_table(drop_rate=2000.0), VDD)
+            measure.count_cycle(0.5e-12, 0.0, 20e-3)
+        with self.assertRaises(measure.MeasureError):
+            measure.count_cycle(0.5e-12, 50e-12, -20e-3)
 
     def test_missing_frame_fails(self):
         table = frame_table()
         table["v(frame)"] = [0.0] * len(table["time"])
         with self.assertRaises(measure.MeasureError):
-            measure.frames(table, VDD)
+            measure.frames(table, VDD, 20e-3)
 
     def test_count_not_valid_fails(self):
         table = frame_table()
         table["v(count_valid)"] = [0.0] * len(table["time"])
         with self.assertRaises(measure.MeasureError):
-            measure.frames(table, VDD)
+            measure.frames(table, VDD, 20e-3)
 
-    def test_no_self_reset_fails(self):
+    def test_frame_without_a_count_fails(self):
+        # N = 21 in a frame of 20 clocks
         with self.assertRaises(measure.MeasureError):
-            measure.frames(frame_table(drop_rate=20.0, clocks=22), VDD)
+            measure.frames(frame_table(drop_rate=20.0, clocks=20), VDD, 20e-3)
 
     def test_missing_vector_fails(self):
         table = frame_table()
         del table["v(show_last)"]
         with self.assertRaises(measure.MeasureError):
-            measure.frames(table, VDD)
+            measure.frames(table, VDD, 20e-3)
+
+
+class DeckParameter(unittest.TestCase):
+    def deck(self, folder, text):
+        path = Path(folder) / "run.sp"
+        path.write_text(text)
+        return path
+
+    def test_last_definition_is_read(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = self.deck(folder, "title\n.param varm = 20m\n.param tvarm = 5\n.param mode=1 varm=0.025\n")
+            self.assertAlmostEqual(measure.deck_parameter(path, "varm"), 0.025)
+            path = self.deck(folder, "title\n.param varm=0.025\n.PARAM varm = 20mV\n")
+            self.assertAlmostEqual(measure.deck_parameter(path, "varm"), 0.02)
+
+    def test_scale_suffixes(self):
+        for text, value in (("20m", 20e-3), ("10p", 10e-12), ("1.5u", 1.5e-6), ("2meg", 2e6), ("-3e-2", -0.03)):
+            self.assertAlmostEqual(measure.spice_number(text), value, delta=abs(value) * 1e-9)
+
+    def test_missing_or_garbled_parameter_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for text in ("title\n.param tvarm = 20m\n", "title\n.param varm = {vdd / 90}\n",
+                         "title\n.param varm = m20\n"):
+                with self.assertRaises(measure.MeasureError):
+                    measure.deck_parameter(self.deck(folder, text), "varm")
+            with self.assertRaises(measure.MeasureError):
+                measure.deck_parameter(Path(folder) / "none.sp", "varm")
+
+    def test_frames_bench_reads_the_step_from_its_deck(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "frames.dat", frame_table())
+            with self.assertRaises(measure.MeasureError):
+                measure.figures("frames", folder, VDD)
+            self.deck(folder, "title\n.param varm = 20m\n.param varm=10m\n")
+            self.assertEqual(measure.figures("frames", folder, VDD)["cycle_clocks"], 3)

@@ -1,3 +1,4 @@
+import math
 import os
 import shutil
 import sys
@@ -62,11 +63,13 @@ class Decks(unittest.TestCase):
 
 
 class Parameters(unittest.TestCase):
-    def table(self, slope):
-        time = [index * 1e-6 for index in range(700)]
+    def table(self, slope, tail=0.0, end=1700e-6):
+        """elec - eref from a release at 100 us: a slope, and a tail that settles with 150 us."""
+        time = [index * 1e-6 for index in range(round(end / 1e-6))]
         reset = [1.8 if instant >= 100e-6 else 0.0 for instant in time]
-        diff = [20e-3 + (slope * (instant - 100e-6) if instant >= 100e-6 else 0.0) for instant in time]
-        clk = [1.8 if instant >= 25e-6 and (instant - 25e-6) % 50e-6 < 25e-6 else 0.0 for instant in time]
+        diff = [20e-3 + (slope * (instant - 100e-6) + tail * (1 - math.exp(-(instant - 100e-6) / 150e-6))
+                         if instant >= 100e-6 else 0.0) for instant in time]
+        clk = [1.8 if instant >= 25e-6 and (round(instant * 1e9) - 25000) % 50000 < 25000 else 0.0 for instant in time]
         return {"time": time, "v(rst_n)": reset, "v(diff)": diff, "v(clk)": clk}
 
     def test_leakage_sign_and_size(self):
@@ -74,11 +77,31 @@ class Parameters(unittest.TestCase):
         self.assertAlmostEqual(model.leakage(self.table(-1.0), 1.8, 0.5e-12), 0.5e-12, delta=1e-15)
         self.assertAlmostEqual(model.leakage(self.table(2.0), 1.8, 0.5e-12), -1e-12, delta=1e-15)
 
+    def test_settling_after_the_release_stays_out(self):
+        # 16 uV settling with 150 us reads as about -15 fA from 10 us on; from 1 ms on it is gone
+        early = model.leakage(self.table(0.0, tail=16e-6), 1.8, 0.5e-12, delay=10e-6)
+        self.assertAlmostEqual(early, -15e-15, delta=1e-15)
+        late = model.leakage(self.table(0.0, tail=16e-6), 1.8, 0.5e-12)
+        self.assertAlmostEqual(late, 0.0, delta=0.1e-15)
+        late = model.leakage(self.table(-0.1, tail=16e-6), 1.8, 0.5e-12)
+        self.assertAlmostEqual(late, 50e-15, delta=0.1e-15)
+
+    def test_window_opens_a_millisecond_after_the_release(self):
+        self.assertGreaterEqual(model.LEAK_START, 1e-3)
+        with self.assertRaises(measure.MeasureError):
+            model.leakage(self.table(-1.0, end=1500e-6), 1.8, 0.5e-12)
+
     def test_leakage_short_window_fails(self):
         table = self.table(-1.0)
         cut = {name: values[:150] for name, values in table.items()}
         with self.assertRaises(measure.MeasureError):
             model.leakage(cut, 1.8, 0.5e-12)
+
+    def test_leakage_without_a_release_fails(self):
+        table = self.table(-1.0)
+        table["v(rst_n)"] = [0.0] * len(table["time"])
+        with self.assertRaises(measure.MeasureError):
+            model.leakage(table, 1.8, 0.5e-12)
 
     def test_dac_step(self):
         # +0.08 mV at code 32 and -0.176 mV once the half step is on: 0.512 mV a code

@@ -1,13 +1,8 @@
-export DESIGN_NAME = kokil_logic
-export PLATFORM    = sky130hd
+export PLATFORM = sky130hd
 
 PROJECT_DIR := $(abspath $(dir $(DESIGN_CONFIG))..)
 
-# SOURCES
-export VERILOG_FILES      = $(PROJECT_DIR)/rtl/kokil_cal.sv \
-                            $(PROJECT_DIR)/rtl/kokil_modes.sv \
-                            $(PROJECT_DIR)/rtl/kokil_logic.sv
-export SDC_FILE           = $(PROJECT_DIR)/flow/kokil_logic.sdc
+# SYNTHESIS
 export SYNTH_HDL_FRONTEND = slang
 export SYNTH_ARGS         = -noabc
 
@@ -16,11 +11,6 @@ LIB_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
-
-# FLOORPLAN
-export DIE_AREA      = 0 0 130 130
-export CORE_AREA     = 5 5 125 125
-export PLACE_DENSITY = 0.5
 
 # REPAIR AND ROUTING
 # Hold is repaired to 0.1 ns, so that both corners keep positive slack after extraction.
