@@ -9,7 +9,10 @@ ports of the trim DAC, the core and the channel, was reviewed the same way once 
 gave R24 to R30. The signed-off channel was then tried as a new user would, on a fresh clone with
 an empty HOME, and its benches and extracted core were read and simulated at the three corners,
 which gave R31 to R36. The plan of the logic's counting modes was reviewed by working its frames
-through the extracted channel's figures at the three corners, which gave R37 to R41. Each finding below is a fault that was shown with a failing case. Severity is
+through the extracted channel's figures at the three corners, which gave R37 to R41. The counting
+channel was then read and run on its extracted frames, which gave R42 to R49, and the plan of the
+tile was read against the built design and the kit's extraction coefficients, which gave R50 and
+R51. Each finding below is a fault that was shown with a failing case. Severity is
 *blocks* (the channel would not work at some corner), *costs margin* (a row would be met with
 little margin or by luck) or *minor*. The figures in the last column are schematic unless
 stated otherwise.
@@ -375,3 +378,78 @@ stated otherwise.
        has a budget of its own, 1.5%, which the plan sets and no row gates.
      - hit at every corner prints c_node_pf, c_diff_pf and eref_pull_pct (pull -0.93 to +0.42%
        at 2 pA in the CI run of 38a64e5); the frames bench takes C the same way
+   * - R42
+     - count_exact took the threshold halfway between the readings that bracket the flagging
+       decision, so its N was the clock of the first hit whatever C, I or the threshold were. A
+       channel that trips at 25 mV passed with a count error of 0.
+     - silently weak row
+     - N = ceil(C·20 mV/(I·T) + 1/2) from the deck's own charge step and the 20 mV that it drives.
+       The count must lie within one of it, the fractional part is printed (cycle_fraction), and
+       the bracket is printed as repeat_bracket_mv. count_cycle holds the first count within one
+       clock of N.
+     - count_exact and count_cycle (frames at every corner, RUN_FIGURES_COUNT); unit cases with a
+       25 mV threshold, which fails at 50 pA on the count and at 10 pA on the first cycle
+   * - R43
+     - reset_recovery skipped the first self-reset, and its unit test expected the skip.
+     - weak check
+     - Every self-reset is checked.
+     - reset_recovery; a unit case with 0.7 mV of error on the first reset only, which reads
+       0.7 mV
+   * - R44
+     - time_to_threshold is +0.50 clock by construction, and its window of -1 to +1 also passed a
+       logic one clock early.
+     - weak check
+     - The window is 0.4 to 0.6 clock.
+     - time_to_threshold (frames in mode 0 at every corner)
+   * - R45
+     - In counting mode rst_n rises on the falling edge that samples hit, and no row read the
+       margin of hit there.
+     - costs margin
+     - The counting frames print their lowest hit at a sampling edge, with a row of their own
+       beside the func row.
+     - hit_edge_margin and hit_edge_margin_counting (RUN_FIGURES_MARGIN)
+   * - R46
+     - Above about 0.44 nA a stale hit with armed high drops rst_ch_n before the latch has decided.
+       saturated flags it, but no transistor run showed the flag or the counts.
+     - robustness
+     - A counting frame of 10 clocks at 1 nA on the extracted channel, which must flag saturated
+       and count exactly what the mask allows (every second decision).
+     - saturated_flag and saturated_count (frames at 1 nA at every corner, RUN_FIGURES_SAT)
+   * - R47
+     - The flow's setup slack was the margin of a 20 ns bound on the combinational path from clk
+       to rst_ch_n, not of a register path.
+     - minor
+     - The datasheet names the path of every slack of both logic blocks.
+     - the datasheet's flow table
+   * - R48
+     - half_step was the one figure of our own still read on the schematic.
+     - minor
+     - The deck places kokil_core and reads the preamp's outputs on the extraction, against the
+       mean output step from code 24 to 40.
+     - half_step (RUN_FIGURES_HALF); the planted fault trim_steering_crossed reads -0.536 code
+   * - R49
+     - The model's leakage of -19.8 fA at ss_cold came from a window that began inside the
+       search's wake after the release.
+     - minor
+     - The window opens 1.01 ms after the release. The steps that the old window saw are charge
+       that the solver leaves at the latch's kicks (doc/notes.md, "Leakage read in the search's
+       wake").
+     - model bench's parameter table (RUN_FIGURES_LEAK)
+   * - R50
+     - The whole channel logic (737 cells, 5,321 um2) does not fit in any tile beside the core.
+     - blocks
+     - What every channel shares (the clocks counter, the search's step, frame and mode) moves to
+       kokil_column_logic at the column's foot, and each tile keeps kokil_pixel_logic: its trim,
+       armed, raw count, the bus value at its last count and its flags.
+     - the flow bench: the tile's logic routed on a 60 x 53 um strip with no violation
+       (RUN_FIGURES_FLOW); tile_area
+   * - R51
+     - The electrode plate lies over the tile's wiring, which no netlist held, and 15 aF from a
+       1.8 V line is 0.05 mV on the node.
+     - blocks
+     - The core is drawn under its plate: met3 is a vss plane of MIM bottom plates and fill, only
+       elec runs on met4 under the plate, every other wire stays on met2 or below, and the
+       reference and the output capacitors lie under met5 vss shields. The eref dummy is a drawn
+       met4 plate sized to the electrode plate.
+     - node_match and logic_kick on the extraction (RUN_FIGURES_KICK); the extraction holds no
+       capacitance from any clocks line to elec or eref

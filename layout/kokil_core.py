@@ -37,6 +37,9 @@ COLUMN_GAP = 0.5       # between columns that share their poly
 HEAD_GAP = 0.9         # beside a gate contact
 GROUP_GAP = 1.3        # between groups, with a gate contact on each side
 CORE_SPINE_PITCH = 0.4 # met1 spines of the core, 0.26 wide
+WELL_GAP = 1.2         # between n and p islands of one row
+WELL_SPACE = 1.3       # between rows whose n-wells are on different nets
+RAISE = 0.5            # a rail closed in by others reaches its spine on met2 this far above the rail
 
 layout = top = None
 _index = {}
@@ -341,24 +344,6 @@ def pack(intervals, order=()):
     return {key: used.index(level) for key, level in levels.items()}
 
 
-class Slot:
-    """Room left free across the stack: no devices, tracks or rails."""
-
-    kind, order, gate_order, xa, xb = "slot", (), (), 0.0, 0.0
-
-    def __init__(self, height, name):
-        self.height, self.name = height, name
-
-    def points(self):
-        return {"g": [], "s": [], "rail": []}
-
-    def segments(self):
-        return []
-
-    def draw(self, yb, gate_levels, sd_levels, single):
-        return {"gate_y": {}, "sd_y": {}, "rail_y": yb, "rails": [], "top": snap(yb + self.height), "yd": yb}
-
-
 # COLUMN ROWS
 # Long gates are drawn across their row: the diffusion runs up, the poly along x, and neighbouring
 # columns on one gate net share a poly band. Tracks of the row run over the gates.
@@ -461,7 +446,7 @@ class ColumnRow:
         yd = yt + 0.71
         lmin = min(column.l for column in self.columns)
         gate_y = {net: snap(yd + 0.64 + BAND_PITCH * level) for net, level in gate_levels.items()}
-        if gate_y and max(gate_y.values()) + 0.3 > yd + 0.29 + lmin:
+        if gate_y and max(gate_y.values()) + 0.15 > yd + 0.29 + lmin:
             raise ValueError(f"{self.name}: {len(gate_y)} tracks do not fit over the gates")
         tops = [snap(yd + 0.58 + column.l) for column in self.columns]
         switched = [column for column in self.columns if column.switch]
@@ -607,24 +592,6 @@ class ColumnRow:
             via12(ox, sd_y[net])
 
 
-class Slot:
-    """Room left free across the stack: no devices, tracks or rails."""
-
-    kind, order, gate_order, xa, xb = "slot", (), (), 0.0, 0.0
-
-    def __init__(self, height, name):
-        self.height, self.name = height, name
-
-    def points(self):
-        return {"g": [], "s": [], "rail": []}
-
-    def segments(self):
-        return []
-
-    def draw(self, yb, gate_levels, sd_levels, single):
-        return {"gate_y": {}, "sd_y": {}, "rail_y": yb, "rails": [], "top": snap(yb + self.height), "yd": yb}
-
-
 # BLOCKS
 # Nets carry the core's flat names: the preamp's tail is pa_tail, the latch's regeneration nodes
 # are la_op and la_on, the DAC's unit gate is da_vgu, and so on.
@@ -639,7 +606,7 @@ def mirrored(island, name=""):
     """The island for the other half: nets reversed and exchanged with their mirror nets."""
     nets = [MIRROR.get(net, net) for net in reversed(island.nets)]
     well = MIRROR.get(island.well, island.well) if island.well else None
-    return Island(nets, island.w, island.l, island.lvt, well, name or island.name + "_m")
+    return Island(nets, island.w, island.l, island.lvt, well, name or island.name + "_m", kind=island.kind)
 
 
 def dummy(w, l, net, lvt=False):
@@ -647,21 +614,18 @@ def dummy(w, l, net, lvt=False):
     return Island([net] * 3, w, l, lvt, net if net not in ("vss",) else None, "dummy")
 
 
-def pair_rows():
-    """xm1 and xm2 as e r r e r e e r, two fingers of 2 um a device in each island. The pair has a
-    row of its own, so that no track of the latch runs beside elec and eref."""
+def sense_rows():
+    """The preamp pair, xm1 and xm2 as e r r e r e e r with two fingers of 2 um a device in each
+    island, between the reset switches. The row's tracks also take the drops of the sense
+    capacitors above."""
     pair1 = Island(["outn", "elec", "pa_tail", "eref", "outp", "eref", "pa_tail", "elec", "outn"], 2, 1, name="xm1 xm2 a")
     pair2 = Island(["outp", "eref", "pa_tail", "elec", "outn", "elec", "pa_tail", "eref", "outp"], 2, 1, name="xm1 xm2 b")
-    return [Row("n", [dummy(2, 1, "vss"), pair1, pair2, dummy(2, 1, "vss")], "preamp pair",
-                order=[("outp",), ("pa_tail",), ("outn",)], pitch=BAND_PITCH)]
-
-
-def sense_rows():
-    """The reset switches. Their row's tracks also take the drops of the sense capacitors above."""
-    left = Island(["elec", "rst_n", "vpre"], 0.42, 0.35, lvt=True, well="vpre", name="xmrs")
+    switch = Island(["elec", "rst_n", "vpre"], 0.42, 0.35, lvt=True, well="vpre", name="xmrs", kind="p")
     extra = [("s", net, x) for net, found in drop_points().items() for x in found]
-    return [Row("p", [left, 3.0, mirrored(left, "xmrr")], "reset switches", pitch=BAND_PITCH, extra=extra,
-                order=[("outp", "outn"), ("elec", "eref")])]
+    items = [switch, WELL_GAP, dummy(2, 1, "vss"), pair1, pair2, dummy(2, 1, "vss"), WELL_GAP, mirrored(switch, "xmrr")]
+    # a vss track keeps outn's track, which runs on to the right spines, from eref's
+    return [Row("n", items, "preamp pair and reset switches", pitch=BAND_PITCH, extra=extra,
+                order=[("outp",), ("pa_tail",), ("outn",), SHIELD, ("elec", "eref")])]
 
 
 def bias_row():
@@ -712,32 +676,36 @@ def regeneration_order(kind, lower=(), upper=()):
 
 
 def latch_rows():
+    """The latch's n and p devices in one row, the p devices between the two n halves."""
     q = Island(["la_q", "la_setb", "la_qmid", "la_qb", "vss"], 0.84, 0.5, name="xmq1n xmq2n")
     s = Island(["vss", "la_op", "la_setb"], 0.42, 0.15, name="xmsn")
     rd = Island(["la_dip", "la_clkb", "vss"], 0.42, 0.5, name="xmrdp")
     ro = Island(["la_op", "la_clkb", "vss"], 0.42, 0.5, name="xmrop")
     cn = Island(["vss", "la_on", "la_op"], 1, 0.3, name="xmcnp")
-    # The clock inverter and the hit driver turn their supply columns outwards, towards la_op and
-    # la_on. They change sides in the p row, so that the gate heads of clk and la_qb each lie once
+    # The clock inverter and the hit driver turn their supply columns outwards. The n and p
+    # devices of each take opposite sides, so that the gate heads of clk and la_qb each lie once
     # beside la_op's and once beside la_on's.
     ck = Island(["vss", "clk", "la_clkb"], 0.5, 0.5, name="xmckn")
     hit = Island(["hit", "la_qb", "vss"], 0.5, 0.5, name="xmhn")
-    left = [q, s, rd, ro, cn]
-    nrow = Row("n", left + [ck, hit] + [mirrored(one) for one in reversed(left)], "latch n",
-               order=regeneration_order("s"), gate_order=regeneration_order("g", ("la_op",), ("la_on",)), pitch=BAND_PITCH)
-    qp = Island(["vdd", "la_setb", "la_q", "la_qb", "vdd"], 0.42, 0.5, name="xmq1p xmq2p")
-    sp = Island(["vdd", "la_op", "la_setb"], 0.42, 0.15, name="xmsp")
-    cp = Island(["la_dip", "la_on", "la_op"], 1, 0.3, name="xmcpp")
-    hitp = Island(["vdd", "la_qb", "hit"], 1, 0.5, name="xmhp")
-    tail = Island(["vdd", "la_clkb", "la_tail"], 2, 0.5, name="xmtail")
-    ckp = Island(["la_clkb", "clk", "vdd"], 1, 0.5, name="xmckp")
-    left = [qp, sp, cp]
-    prow = Row("p", left + [hitp, tail, ckp] + [mirrored(one) for one in reversed(left)], "latch p",
-               order=regeneration_order("s"), gate_order=regeneration_order("g", ("la_on",), ("la_op",)), pitch=BAND_PITCH)
-    pair = Island(["la_dip", "outp", "la_tail", "outn", "la_din"], 5, 1, lvt=True, well="la_tail", name="xminp xminn")
-    # the input pair's well on la_tail lies between n rows, apart from the other wells
-    lvt = Row("p", [dummy(5, 1, "la_tail", True), pair, dummy(5, 1, "la_tail", True)], "latch input", pitch=BAND_PITCH)
-    return [prow, nrow, lvt]
+    qp = Island(["vdd", "la_setb", "la_q", "la_qb", "vdd"], 0.42, 0.5, name="xmq1p xmq2p", kind="p")
+    sp = Island(["vdd", "la_op", "la_setb"], 0.42, 0.15, name="xmsp", kind="p")
+    cp = Island(["la_dip", "la_on", "la_op"], 1, 0.3, name="xmcpp", kind="p")
+    hitp = Island(["vdd", "la_qb", "hit"], 1, 0.5, name="xmhp", kind="p")
+    tail = Island(["vdd", "la_clkb", "la_tail"], 2, 0.5, name="xmtail", kind="p")
+    ckp = Island(["la_clkb", "clk", "vdd"], 1, 0.5, name="xmckp", kind="p")
+    left, middle = [q, s, rd, ro, cn], [qp, sp, cp]
+    right = [mirrored(one) for one in reversed(middle)]
+    items = left + [ck, WELL_GAP] + middle + [hitp, tail, ckp] + right + [WELL_GAP, hit] + [mirrored(one) for one in reversed(left)]
+    row = Row("n", items, "latch", order=regeneration_order("s"), gate_order=regeneration_order("g", ("la_op",), ("la_on",)),
+              pitch=BAND_PITCH, space_below=WELL_SPACE)
+    # input pair as two fingers of 2.5 um a device, in common centroid
+    pair = Island(["la_dip", "outp", "la_tail", "outn", "la_din", "outn", "la_tail", "outp", "la_dip"], 2.5, 1, lvt=True,
+                  well="la_tail", name="xminp xminn")
+    # The input pair lies below the latch, away from the sense units: the extraction couples a
+    # capm unit to a well under it through the plane.
+    lvt = Row("p", [dummy(2.5, 1, "la_tail", True), pair, dummy(2.5, 1, "la_tail", True)], "latch input", pitch=BAND_PITCH,
+              space_below=WELL_SPACE)
+    return [lvt, row]
 
 
 def complement_rows():
@@ -818,21 +786,21 @@ def dac_rows():
 
 
 # SPINE SIDES
-LEFT = {"outp", "vpre", "la_dip", "la_op", "la_setb", "la_q", "vbn", "da_vgu", "th", "elec"} | {f"t{k}" for k in range(6)}
-RIGHT = {"outn", "vpref", "la_din", "la_on", "la_resetb", "la_qb", "pa_vbp", "da_pref", "da_thb", "eref"} \
-    | {f"da_t{k}b" for k in range(6)}
+# The trim bits and their complements take the right side only, which leaves the corner beside the
+# complements free for the column lines' fan-out.
+TRIM = [f"t{k}" for k in range(6)] + ["th"] + [f"da_t{k}b" for k in range(6)] + ["da_thb"]
+LEFT = {"outp", "vpre", "la_dip", "la_op", "la_setb", "la_q", "vbn", "da_vgu", "elec"}
+RIGHT = {"outn", "vpref", "la_din", "la_on", "la_resetb", "la_qb", "pa_vbp", "da_pref", "eref"} | set(TRIM)
 # The latch's clock, tail and output nets take both sides, so that they meet la_op and la_on, and
 # outp and outn, alike.
 BOTH = {"vss", "vdd", "pa_tail", "rst_n", "clk", "la_clkb", "la_tail", "hit"}
 PORTS = ["elec", "eref", "vpre", "vpref", "rst_n", "clk", "t0", "t1", "t2", "t3", "t4", "t5", "th", "hit", "vbn", "vdd", "vss"]
 CLOCKS = [f"clocks{k}" for k in range(16)]
-FULL = {"vbn"}         # spines that are column lines, the core's whole height
 # Spines taken first, innermost: outp and outn between the supplies, then the latch's la_op and
 # la_on between vdd and rst_n, which is still while the latch decides.
 FIRST = ["vss", "outp", "vdd", "la_op", "rst_n"]
 # Nets whose spines take the same column on both sides.
-PARTNER = dict(MIRROR) | {f"t{k}": f"da_t{k}b" for k in range(6)} | {f"da_t{k}b": f"t{k}" for k in range(6)} \
-    | {"th": "da_thb", "da_thb": "th"}
+PARTNER = dict(MIRROR)
 
 
 def shield_key(kind, level):
@@ -920,10 +888,11 @@ def build_stack(rows, top_nets, down=None, bottom=-1.2):
                     for side in sides(net):
                         low, high = reach.get((net, side), (math.inf, -math.inf))
                         reach[(net, side)] = (min(low, drawn[key][name]), max(high, drawn[key][name]))
-        for net, x0, x1 in drawn["rails"]:
+        for i, (net, x0, x1) in enumerate(sorted(drawn["rails"], key=lambda rail: rail[1])):
+            y = drawn["rail_y"] + (RAISE if 0 < i < len(drawn["rails"]) - 1 else 0.0)
             for side in sides(net):
                 low, high = reach.get((net, side), (math.inf, -math.inf))
-                reach[(net, side)] = (min(low, drawn["rail_y"]), max(high, drawn["rail_y"]))
+                reach[(net, side)] = (min(low, y), max(high, y))
     for (net, side), (low, high) in list(reach.items()):
         if net in (PORTS if down is None else down):
             low = bottom
@@ -1006,12 +975,17 @@ def route_stack(rows, geometry, levels, spined, reach, column, xl, xr, spine=MET
                     rect(MET2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
                     via23(x, y)
                     continue
-                if (side == "L" and i > 0) or (side == "R" and i < len(rails) - 1):
-                    # a rail between two others of its row reaches no spine on that side
-                    if not any(i == (0 if other == "L" else len(rails) - 1) for other in sides(net)):
-                        raise ValueError(f"the {net} rail of a row is closed in on both sides")
-                    continue
                 end = snap(x0 + 0.2 if side == "L" else x1 - 0.2)
+                if (side == "L" and i > 0) or (side == "R" and i < len(rails) - 1):
+                    # a rail between two others of its row reaches no spine on that side at its
+                    # own level; one closed in on both sides reaches its first side above the row
+                    if any(i == (0 if other == "L" else len(rails) - 1) for other in sides(net)) or side != sides(net)[0]:
+                        continue
+                    via12(end, y)
+                    rect(MET2, end - 0.16, y - 0.16, end + 0.16, y + RAISE)
+                    via12(x, y + RAISE)
+                    rect(MET2, min(end, x) - 0.2, y + RAISE - track, max(end, x) + 0.2, y + RAISE + track)
+                    continue
                 far = (lines or {}).get((net, side), x)
                 via12(end, y)
                 via12(x, y)
@@ -1027,17 +1001,17 @@ def route_stack(rows, geometry, levels, spined, reach, column, xl, xr, spine=MET
 # inner ones, with the neutralisation capacitors between them. Only xcn1 and xcn2 drop through
 # holes of the met3 vss plane, onto mirrored tracks of the reset switches' row, and every hole
 # lies inside the stack, away from the spines and the clocks bus. The output capacitors sit over
-# the DAC and drop onto its outp and outn tracks. The electrode plate on met5 covers the core but
-# for vss shields over Cr and xcn2, over the eref dummy and over the output capacitors.
+# the latch and drop onto the loads' outp and outn tracks, and the eref dummy lies over the DAC.
+# The electrode plate on met5 covers the core but for vss shields over Cr and xcn2, over the
+# output capacitors, over the eref dummy and its strap, and over the column lines' via stacks.
 SLOT = 10.0            # free square kept in the plate region for the charge-packet block
-SLOT_ROW = 6.2         # the stack's room above the bleeders' row that makes up its height
-DUMMY_WIDTH, DUMMY_HEIGHT = 40.0, 17.6  # eref dummy plate on met4 under a vss shield, sized from the extraction
+DUMMY_WIDTH, DUMMY_HEIGHT = 40.0, 13.1  # eref dummy plate on met4 under a vss shield, sized from the extraction
 # Cs (elec), Cr (eref) and the neutralisation capacitors xcn1 (-1) and xcn2 (1) under the reset
 # switches' tracks: (kind, width, gap to the next)
 SENSE_ROW = [("elec", CS_SIDE, 1.9), (-1, NEUT_SIDE, 1.9), ("eref", CS_SIDE, 1.2), ("eref", CS_SIDE, 1.9),
              (1, NEUT_SIDE, 1.9), ("elec", CS_SIDE, 0.0)]
 NEUTRALISATION = ((-1, "elec", "outp"), (1, "eref", "outn"))  # side, top and bottom plate of xcn1, xcn2
-CO_INNER = 14.35       # inner edge of the output capacitors, clear of the Cr shield
+CO_INNER = 0.5         # inner edge of the output capacitors
 PLANE_CLEAR = 1.34     # met3 apart from a bottom plate, from its capm (0.14 + 1.2)
 GUARD, GAP5 = 1.6, 1.6
 
@@ -1098,8 +1072,9 @@ def drop_points():
     return found
 
 
-def draw_capacitors(band, dac_tracks):
-    """Returns the met3 islands (holes of the plane) and the vss shields."""
+def draw_capacitors(band, tracks, strap_x):
+    """Returns the met3 islands (holes of the plane) and the vss shields. tracks: of the loads' row,
+    which the output capacitors drop onto; strap_x: the eref strap under the guard."""
     islands, shields = db.Region(), []
     half = CS_SIDE / 2
     yc1 = snap(min(band.values()) - 0.3 - PLANE_CLEAR - 0.05)
@@ -1127,14 +1102,13 @@ def draw_capacitors(band, dac_tracks):
     cr = [x0 for kind, x0, _ in row if kind == "eref"]
     neut = {kind: x0 for kind, x0, _ in row if kind in (-1, 1)}
 
-    # eref dummy below the sense row, joined to the lower pads of Cr; one shield over Cr, xcn2 and
-    # their drops
-    rect(MET4, cr[0] + half - 1.0, yc0 - 1.0, cr[1] + half + 1.0, yc0 + 2.0)
-    rect(MET4, -DUMMY_WIDTH / 2, yc0 - 1.0 - DUMMY_HEIGHT, DUMMY_WIDTH / 2, yc0 - 1.0)
+    # one shield over Cr, xcn2 and their drops; over Cr it ends at the units, which leaves the plate
+    # room above the stack, and over xcn2 it runs on up over the drops. Its tie lies between Cr and
+    # xcn2, below their met4 link.
     _, _, xb = neutralisation_x(neut[1], 1)
-    shields.append(((cr[0] - 0.5, yc0 - 1.5, xb + 0.8, max(band.values()) + 0.5), (cr[0] + 0.4, max(band.values()) - 0.4)))
-    shields.append(((-DUMMY_WIDTH / 2 - 0.5, yc0 - 3.5 - DUMMY_HEIGHT, DUMMY_WIDTH / 2 + 0.5, yc0 - 0.5),
-                    (-DUMMY_WIDTH / 2 + 0.4, yc0 - 2.6 - DUMMY_HEIGHT)))
+    shields.append(((cr[0] - 0.5, yc0 - 1.5, xb + 0.8, yc1 + 0.5), (snap((cr[1] + CS_SIDE + neut[1]) / 2), yc0 + 4.0)))
+    shields.append(((neut[1] - 0.5, yc1, xb + 0.8, max(band.values()) + 0.5), None))
+    rect(MET4, cr[0] + half - 1.0, yc0 - 1.0, cr[1] + half + 1.0, yc0 + 2.0)
 
     # neutralisation capacitors: top plate to elec or eref, bottom plate an outp or outn island
     for sign, top_net, bottom_net in NEUTRALISATION:
@@ -1152,15 +1126,16 @@ def draw_capacitors(band, dac_tracks):
         rect(MET2, xb - 0.3, band[bottom_net] - 0.14, xb + 0.3, band[bottom_net] + 0.14)
         islands += plate.sized(_dbu(PLANE_CLEAR - 0.14 - 0.45))
 
-    # output capacitors on the DAC's tracks, below the dummy's shield with room for the plate to
-    # pass between them
-    reach = yc0 - 3.5 - DUMMY_HEIGHT - 3 * GAP5 - 0.5 - CO_SIDE - PLANE_CLEAR - 0.35
-    row = max((r for r in dac_tracks if max(dac_tracks[r].values()) <= reach), key=lambda r: dac_tracks[r]["outp"])
+    # Output capacitors over the latch, as high as Cr's shield leaves room, dropping onto the
+    # loads' tracks. The extraction couples a plate to the wells and diffusions under the plane,
+    # so the latch's switching nodes lie under these shields rather than under the plate.
+    y0 = down(yc0 - 1.5 - 3 * GAP5 - 0.5 - CO_SIDE)
+    if y0 < max(tracks.values()) + 0.3 + PLANE_CLEAR:
+        raise ValueError("the output capacitors leave the plate no room below Cr's shield")
     for sign, net in ((-1, "outp"), (1, "outn")):
-        y = dac_tracks[row][net]
-        y0 = snap(max(dac_tracks[row].values()) + 0.3 + PLANE_CLEAR)
+        y = tracks[net]
         x0 = -CO_INNER - CO_SIDE if sign < 0 else CO_INNER
-        # the drop lies on the side towards the stack's middle, over the DAC's tracks
+        # the drop lies on the side towards the stack's middle
         xc = snap(x0 + CO_SIDE - 1.0) if sign < 0 else snap(x0 + 1.0)
         rect(CAPM, x0, y0, x0 + CO_SIDE, y0 + CO_SIDE)
         pad(xc - 1.0, y0, xc + 1.0, y0 + 2.0)
@@ -1168,6 +1143,19 @@ def draw_capacitors(band, dac_tracks):
         islands.insert(drop(xc, y))
         tie = x0 + 0.6 if sign < 0 else x0 + CO_SIDE - 0.6
         shields.append(((x0 - 0.5, y - 0.8, x0 + CO_SIDE + 0.5, y0 + CO_SIDE + 0.5), (tie, y + 0.1)))
+
+    # The eref dummy lies below the output capacitors, over the DAC, where no net switches while
+    # the channel counts: the extraction couples a met4 plate to the wells under the plane. It
+    # joins Cr's lower pads through a strap under the guard at the right edge.
+    top_y = snap(min(tracks.values()) - 0.8 - 3 * GAP5 - 1.0)
+    rect(MET4, -DUMMY_WIDTH / 2, top_y - DUMMY_HEIGHT, DUMMY_WIDTH / 2, top_y)
+    shields.append(((-DUMMY_WIDTH / 2 - 0.5, top_y - DUMMY_HEIGHT - 2.5, DUMMY_WIDTH / 2 + 0.5, top_y + 0.5),
+                    (-DUMMY_WIDTH / 2 + 0.4, top_y - DUMMY_HEIGHT - 1.6)))
+    rect(MET4, cr[1] + half, yc0 - 1.0, strap_x + 0.3, yc0 - 0.4)
+    rect(MET4, strap_x - 0.3, top_y - 1.0, strap_x + 0.3, yc0 - 0.4)
+    rect(MET4, DUMMY_WIDTH / 2 - 0.5, top_y - 1.0, strap_x + 0.3, top_y - 0.4)
+    shields.append(((xb + 0.8, yc0 - 1.5, strap_x + 2.0, yc0 + 0.1), None))
+    shields.append(((DUMMY_WIDTH / 2, top_y - 1.5, strap_x + 2.0, top_y + 0.5), None))
     return islands, shields
 
 
@@ -1192,9 +1180,10 @@ def draw_planes(box, islands, shields, vss_ties):
             if not holes.interacting(db.Region(db.Box(_dbu(x), _dbu(y), _dbu(x) + 1, _dbu(y) + 1))):
                 tie_down(x, y)
     shield = db.Region()
-    for (x0, y0, x1, y1), (x, y) in shields:
+    for (x0, y0, x1, y1), tie in shields:
         shield.insert(db.Box(*(_dbu(snap(v)) for v in (x0, y0, x1, y1))))
-        tie_down(snap(x), snap(y))
+        if tie:
+            tie_down(snap(tie[0]), snap(tie[1]))
     # shields closer than the met5 spacing to each other or to the guard join them
     vss = (shield + guard).merged()
     vss = vss.sized(_dbu(GAP5 / 2)).sized(-_dbu(GAP5 / 2)) & outline
@@ -1202,9 +1191,67 @@ def draw_planes(box, islands, shields, vss_ties):
     plate = outline.sized(-_dbu(GUARD + GAP5)) - vss.sized(_dbu(GAP5))
     plate = plate.sized(-_dbu(GUARD / 2)).sized(_dbu(GUARD / 2)).merged()
     if plate.count() != 1:
-        raise ValueError(f"the electrode plate falls into {plate.count()} pieces")
+        raise ValueError(f"the electrode plate falls into {plate.count()} pieces: {[str(piece.bbox()) for piece in plate.each()]}")
     top.shapes(layer(MET5)).insert(plate)
     return plate
+
+
+# COLUMN LINES ON MET4
+# The strip carries the column lines on met4, above the logic's routing. At each end of the core the
+# clocks lines step out of their 0.3 um bus one at a time, the line next to vss first, and run on met2
+# to a row of via stacks at 0.65 um pitch under the met5 guard.
+FAN_FIRST, FAN_STEP, FAN_PITCH, FAN_STACK, FAN_SHIELD = 1.65, 0.47, 0.65, 0.4, 9.6
+
+
+def via_stack(x, y, low, net):
+    """A via stack from met1 (low = 1) or met2 up to met4 at (x, y). Its met3 pad is an island of the
+    plane unless it is on vss."""
+    if low == 1:
+        via12(x, y)
+    rect(MET2, x - 0.14, y - 0.185, x + 0.14, y + 0.185)
+    via23(x, y)
+    via34(x, y)
+    half = 0.2 if net == "vss" else 0.175
+    rect(MET4, x - half, y - 0.4, x + half, y + 0.4)
+    rect(MET3, x - half, y - 0.36, x + half, y + 0.36)
+    if net == "vss":
+        return db.Region()
+    return db.Region(db.Box(*(_dbu(v) for v in (x - half, y - 0.36, x + half, y + 0.36))))
+
+
+def fan_out(column_lines, edge, sign):
+    """Fan-out of the column lines at the core's edge (sign 1 at the bottom, -1 at the top).
+    Returns the met3 islands, a vss shield over the stacks and the met4 x of each line at the edge."""
+    islands, strip_x = db.Region(), {}
+    y_stack = snap(edge + sign * FAN_STACK)
+    x_vss = column_lines["vss"]
+    for k, net in enumerate(CLOCKS):
+        x, y = column_lines[net], snap(edge + sign * (FAN_FIRST + FAN_STEP * k))
+        target = snap(x_vss + 0.75 + FAN_PITCH * k)
+        rect(MET1, x - 0.07, y - 0.16, x + 0.28, y + 0.16)
+        via12(snap(x + 0.15), y)
+        rect(MET2, x + 0.02, y - 0.16, x + 0.28, y + 0.16)
+        rect(MET2, x + 0.02, y - 0.07, target + 0.1, y + 0.07)
+        rect(MET2, target - 0.1, y, target + 0.1, y_stack)
+        islands += via_stack(target, y_stack, 2, net)
+        rect(MET4, target - 0.15, edge, target + 0.15, y_stack)
+        strip_x[net] = target
+    for net in ("vss", "vdd"):
+        x = column_lines[net]
+        islands += via_stack(x, y_stack, 1, net)
+        rect(MET4, x - 0.2, edge, x + 0.2, y_stack)
+        strip_x[net] = x
+    # at the top a vss track keeps the lines apart from the tracks of the reset switches; at the
+    # bottom the complements' vss rail does so
+    if sign < 0:
+        y = snap(edge - FAN_FIRST - FAN_STEP * (len(CLOCKS) - 1) - 0.5)
+        rect(MET2, column_lines[CLOCKS[0]] - 0.2, y - 0.14, strip_x[CLOCKS[-1]] + 4.0, y + 0.14)
+        via12(x_vss, y)
+    # the shield keeps the plate beyond the extraction's side halo (8 um) from the stacks
+    far = snap(edge + sign * FAN_SHIELD)
+    shield = ((column_lines[CLOCKS[0]] - 1.0, min(edge, far), strip_x[CLOCKS[-1]] + FAN_SHIELD, max(edge, far)),
+              (strip_x[CLOCKS[len(CLOCKS) // 2]], snap(edge + sign * 2.0)))
+    return islands, shield, strip_x
 
 
 # MAIN
@@ -1212,52 +1259,67 @@ def draw_planes(box, islands, shields, vss_ties):
 def main(path, png=None):
     strip = strip_height()
     start("kokil_core")
-    # the free slot lies over the short bleeders, where the long loads leave their row's top empty
     # the pair lies between the quiet vbn row and the reset switches, away from the latch's tracks
-    rows = complement_rows() + dac_rows() + load_rows() + [Slot(SLOT_ROW, "free slot")] + latch_rows() + bias_row() \
-        + pair_rows() + sense_rows()
-    geometry, levels, spined, reach, stack_top, xl, xr = build_stack(rows, {}, FULL, bottom=-0.25)
+    rows = complement_rows() + dac_rows() + load_rows() + latch_rows() + bias_row() + sense_rows()
+    # vbn's spine ends with its tracks: run on to the core's edges it would cross the fan-outs
+    geometry, levels, spined, reach, stack_top, xl, xr = build_stack(rows, {}, (), bottom=-0.25)
     band = {net: geometry[-1]["sd_y"][net] for net in ("outp", "elec", "eref", "outn")}
-    y0, y1 = -0.5, snap(max(stack_top, max(band.values())) + 0.5)
-    for key in reach:
-        if key[0] in FULL:
-            reach[key] = (y0, y1)
+    # the fan-out at the bottom lies beside the complements, whose tracks all run to the right; the
+    # top one needs a band of its own above the stack
+    if rows[0].name != "dac complements" or any(sides(net) != "R" for net, _ in rows[0].points()["g"] + rows[0].points()["s"]):
+        raise ValueError("the bottom row leaves no room for the column lines' fan-out")
+    y0 = -0.5
+    if geometry[0]["rail_y"] - 0.35 < y0 + FAN_FIRST + FAN_STEP * (len(CLOCKS) - 1) + 0.16:
+        raise ValueError("the column lines' fan-out reaches the rail of the bottom row")
+    y1 = snap(max(stack_top, max(band.values())) + max(1.1 + FAN_FIRST + FAN_STEP * (len(CLOCKS) - 1), SLOT + GUARD + GAP5 + 0.4))
     column = assign_columns(reach, {})
     outer = {side: spine_x(side, max(k for (_, s), k in column.items() if s == side), xl, xr, CORE_SPINE_PITCH) for side in "LR"}
     lines = {("vss", "L"): snap(outer["L"] - 0.7), ("vdd", "R"): snap(outer["R"] + 0.7)}
-    clocks_x = snap(lines[("vss", "L")] - 0.6 - 0.3 * (len(CLOCKS) - 1))
+    clocks_x = snap(lines[("vss", "L")] - 0.65 - 0.3 * (len(CLOCKS) - 1))
     xs = route_stack(rows, geometry, levels, spined, reach, column, xl, xr, spine=MET1, lines=lines)
     if any(not xl + 0.6 <= x <= xr - 0.6 for found in drop_points().values() for x in found):
         raise ValueError("a drop of the sense row lies outside the stack")
-    dac = {r: geometry[r]["sd_y"] for r, row in enumerate(rows) if row.name.startswith("dac array")}
-    islands, shields = draw_capacitors(band, dac)
 
     # the outline is the column's pitch, so that the guard rings and planes of neighbouring tiles meet
+    _, last, width = sense_row()[-1]
     x0 = snap(clocks_x - 0.5)
-    x1 = snap(max(lines[("vdd", "R")] + 0.5, top.dbbox().right + 0.5))
+    x1 = snap(max(lines[("vdd", "R")] + 0.5, top.dbbox().right + 0.3, last + width + 0.3))
     if x1 - x0 > TILE_PITCH:
         raise ValueError(f"the core is {x1 - x0:.2f} um wide, more than the column's pitch")
     x0, x1 = snap(x0 - (TILE_PITCH - (x1 - x0)) / 2), snap(x0 - (TILE_PITCH - (x1 - x0)) / 2 + TILE_PITCH)
+    loads = next(drawn["gate_y"] for row, drawn in zip(rows, geometry) if row.name == "preamp loads and mirror")
+    islands, shields = draw_capacitors(band, loads, snap(x1 - GUARD / 2))
 
-    # column lines: the clocks bus, vss between it and the spines, vdd on the right
+    # column lines: the clocks bus, vss between it and the spines, vdd on the right; each end
+    # fans out onto met4 for the strip
     column_lines = {net: x for (net, _), x in lines.items()}
     column_lines |= {net: snap(clocks_x + 0.3 * k) for k, net in enumerate(CLOCKS)}
+    strip_x = {}
+    for edge, sign in ((y0, 1), (y1, -1)):
+        found, shield, strip_x = fan_out(column_lines, edge, sign)
+        islands += found
+        shields.append(shield)
     for net, x in column_lines.items():
         half = 0.2 if net in ("vss", "vdd") else 0.07
-        rect(MET1, x - half, y0, x + half, y1)
-        label(MET1, net, x, y0 + 0.2)
+        if net in CLOCKS:
+            k = CLOCKS.index(net)
+            rect(MET1, x - half, snap(y0 + FAN_FIRST + FAN_STEP * k - 0.16), x + half, snap(y1 - FAN_FIRST - FAN_STEP * k + 0.16))
+        else:
+            rect(MET1, x - half, y0, x + half, y1)
+        label(MET1, net, x, snap((y0 + y1) / 2))
     for net in PORTS + ["outp", "outn"]:
         if net not in ("vss", "vdd"):
             key = (net, "L") if (net, "L") in xs else (net, "R")
             label(MET1, net, xs[key], reach[key][0] + 0.3)
     capm = db.Region(top.begin_shapes_rec(layer(CAPM))).sized(_dbu(0.5))
-    ties = [(lines[("vss", "L")], drawn["rail_y"]) for row, drawn in zip(rows, geometry) if row.kind == "n"]
+    ties = [(lines[("vss", "L")], drawn["rail_y"]) for row, drawn in zip(rows, geometry)
+            if drawn["rails"] and min(drawn["rails"], key=lambda rail: rail[1])[0] == "vss"]
     ties = [(x, y) for x, y in ties if not capm.interacting(db.Region(db.Box(_dbu(x), _dbu(y), _dbu(x) + 1, _dbu(y) + 1)))]
     plate = draw_planes(db.Box(_dbu(x0), _dbu(y0), _dbu(x1), _dbu(y1)), islands, shields, ties)
 
-    # the free slot: nothing but the plane and the plate over it
-    loads, drawn = next((row, drawn) for row, drawn in zip(rows, geometry) if row.name == "preamp loads and mirror")
-    slot_x, slot_y = snap(loads.columns[0].x0 - 0.5), snap(drawn["yd"] + 0.58 + BLEED_L + 0.4)
+    # the free slot: nothing but the plane and the plate over it, above the stack and right of the
+    # shield over the top fan-out
+    slot_x, slot_y = snap(strip_x[CLOCKS[-1]] + FAN_SHIELD + GAP5 + 0.2), snap(y1 - GUARD - GAP5 - 0.1 - SLOT)
     slot = db.Box(_dbu(slot_x), _dbu(slot_y), _dbu(slot_x + SLOT), _dbu(slot_y + SLOT))
     if not (plate & db.Region(slot)).area() == slot.area():
         raise ValueError("the free slot is not wholly under the plate")
@@ -1269,7 +1331,7 @@ def main(path, png=None):
     box = top.dbbox()
     print(f"kokil_core: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2, {len(rows)} rows, "
           f"{len(xs)} spines, plate {plate.area() * layout.dbu ** 2:.0f} um2, free slot at {slot.to_dtype(layout.dbu)}")
-    draw_tile(os.path.join(os.path.dirname(path), "kokil_tile.gds"), column_lines, strip)
+    draw_tile(os.path.join(os.path.dirname(path), "kokil_tile.gds"), strip_x, strip)
     if png:
         picture(path, png, height=800)
 
@@ -1310,9 +1372,9 @@ def draw_tile(path, column_lines, height):
     tile.insert(db.DCellInstArray(core.cell_index(), shift))
     top = tile
     for net, x in column_lines.items():
-        half = 0.2 if net in ("vss", "vdd") else 0.07
-        rect(MET1, x + shift.disp.x - half, 0.0, x + shift.disp.x + half, height + 0.5)
-        label(MET1, net, x + shift.disp.x, 0.2)
+        half = 0.2 if net in ("vss", "vdd") else 0.15
+        rect(MET4, x + shift.disp.x - half, 0.0, x + shift.disp.x + half, height)
+        label(MET4, net, x + shift.disp.x, 0.2)
     for text in core.each_shape(layer(LABEL[MET1])):
         name = text.text.string
         if name in PORTS and name not in ("vss", "vdd"):

@@ -11,8 +11,8 @@ xtrim t0 t1 t2 t3 t4 t5 th outp outn vbn vdd vss kokil_trimdac
 * ELECTRODE AND ITS DUMMY
 * The electrode is the met5 plate over the drawn core, and its capacitance to the met3 vss
 * plane, the guard ring and the shields is part of the wiring of elec. eref carries a drawn
-* dummy of the same capacitance: a met4 plate between the plane and a met5 vss shield below
-* the sense units (DUMMY_WIDTH and DUMMY_HEIGHT in layout/kokil_core.py). Both are metal, so
+* dummy of the same capacitance: a met4 plate between the plane and a met5 vss shield over
+* the DAC (DUMMY_WIDTH and DUMMY_HEIGHT in layout/kokil_core.py). Both are metal, so
 * they stay matched at every cap corner. Neither has a device here, since LVS compares devices
 * only.
 

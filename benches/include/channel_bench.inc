@@ -85,6 +85,6 @@ bhitlate hit_late 0 v = (time > {tint}) * v(hit) / {vdd}
 
 * ANALYSIS
 * Steps of 1 us or more let the latch settle on the wrong side, so the largest step is 500 ns.
-* KLU takes a sixth off the run time of these transients.
-.option klu
+* The Sparse solver is kept, because KLU needed some 40 iterations a time point at ss_cold with
+* the frame logic on the drawn tile, which made those runs 20 to 30 times slower.
 .tran 100n {tstop} 0 500n

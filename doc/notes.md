@@ -483,3 +483,131 @@ its column include, later in the deck, and nothing else in the netlists changed,
 the mismatch draws follow the order of the devices. The residual worst cases are the same, 0.240,
 0.208 and 0.208 mV. The 100-seed record in doc/mismatch.md was
 made with the old order.
+
+## Tile logic larger than its strip
+
+The first cut of kokil_pixel_logic kept the outputs of today's logic in every tile (count and last
+with their +1, saturation at 65535 and the por_n gating of 32 result bits). It came to 3,063 um2
+of cells after synthesis, more than the whole 60 x 53 um strip (3,180 um2), and placement stopped
+at 118% utilisation. The tile now keeps raw results: hits, which wraps, the bus value at the last
+counted hit, and a held flag. The foot's readout in kokil_column_logic adds the clock of the hit,
+saturates at 65535, gives the time to threshold as count and gates both by por_n, and count_valid
+sits at the foot. That leaves 42 flops and 2,053 um2 after synthesis. Port buffers (about 300 um2)
+are left out with DONT_BUFFER_PORTS, because the ports meet the channel and the column's lines
+inside the tile. A strip of 49 um (88% utilisation) stalled in detailed routing at 14 violations,
+so 53 um stays.
+
+## Clock layer above the strip's routing
+
+With MAX_ROUTING_LAYER = met3 the floorplan stopped with ODB-0137, because the platform's
+MIN_CLK_ROUTING_LAYER (met3) must lie below the maximum. It is met2 in the tile's configuration.
+The platform's power grid puts straps on met4 and met5, so the strip has its own
+(flow/strip_pdn.tcl): met1 rails and a vdd and vss pair of met2 straps at each side, which keeps
+met4 and met5 free for the column's lines.
+
+## Hold buffers in every tile
+
+The foot launches the bus on the falling edge at which the tiles sample it. The tile's constraints
+take the bus 1 ns or more after the edge, and the foot's make its outputs hold that long
+(set_output_delay -min -1). The tile then needs no hold buffers (worst hold 0.25 ns), and the foot
+carries 1,236 um2 of delay buffers once for the column. A budget of 0.5 ns would put hold buffers
+into every tile.
+
+## Spines on the protective plane
+
+The sparse core ran its spines on met3, which is now the vss plane under the electrode. The spines
+moved to met1 and the tracks to met2, and the tap rails reach the spines on met2 from their ends.
+A rail between two others of its row reaches no spine, so mixed rows keep each supply segment at a
+row end.
+
+## Drops through the plane near the MIM units
+
+KLayout's capm.2b_a (1.2 um from a bottom plate) and Magic's capm.11 (1.34 um from a capm) held
+every island where a node drops through the plane 1.34 um from any capm, and the vias that tie the
+plane down off every capm.
+
+## Plate in pieces
+
+The vss shields over the eref dummy and the output capacitors cut the plate into three pieces.
+Only one touched elec, so C(elec) fell. There are now 1.6 um strips of plate between the shields,
+and layout/kokil_core.py stops on a plate in more than one piece. A shield's tie (via4 on via3)
+also landed on the eref dummy and shorted eref to vss; the ties now sit outside eref metal.
+
+## Bus and spines under holes in the plane
+
+While the plane had holes over the clocks bus and the spines, every clocks line coupled 2 to 38 aF
+to elec and none to eref, and elec coupled 4.3 fF to the latch's clkb. All drops now lie inside the
+stack, over the plane's unbroken part, and the extraction holds no capacitance from any clocks
+line to elec or eref.
+
+## Unequal tracks of the floating nodes
+
+The preamp pair in the latch's n row put elec and eref tracks beside the latch's clkb (4.3 and
+4.5 fF), and the packing of the reset switches' row gave elec and eref tracks different levels, so
+rst_n coupled 0.32 fF to elec and 0.52 fF to eref and vpre 1.42 fF against vpref's 0.70 fF. The
+pair has its own row between the quiet vbn row and the reset switches, and that row's tracks take
+a fixed order (outp and outn, then elec and eref), which gives 0.316 and 0.319 fF from rst_n and
+1.42 fF from each precharge line.
+
+## Reset switch wells against the latch's input well
+
+Once the spacing between rows was dropped, the n-wells of the reset switches (vpre and vpref)
+touched the latch input's well (on its tail), and LVS found vpre and vpref shorted. Wells of
+different nets keep an n row or 1.4 um between them.
+
+## Dummy electrode that missed at the corners
+
+The dummy on eref was two MIM units matched to the bench's ideal 5 fF and 20 fF. The plate that
+replaces them is wiring, which Magic extracts with one set of coefficients for every corner, while
+a MIM follows the cap corner by about 11%, so a MIM dummy matched to the plate at tt would miss by
+some 1.5% at the corners. The dummy is now a met4 eref plate of 40 by 17.6 um between the met3
+plane and a met5 vss shield, sized from the extraction. node_match reads -0.063%, -0.068% and
+-0.053% (signoff run of signoff/kokil_core.toml).
+
+## Half step read on the core
+
+With the core placed in dac_transfer beside the DAC alone, at reltol 1e-6, 15 of the 66 operating
+points fell back to gmin stepping and 7 to source stepping and a transient operating point, which
+moved some DAC currents by several steps (code 4 read -473.7 nA instead of -397.5 nA) and took
+169 s. At reltol 1e-5 every operating point converges directly, the DAC's figures equal those of
+the old deck and the run takes about 21 s; 1e-5 of 450 nA is far below a 14 nA step. The DAC's
+INL also read 0 whenever the mean step was negative, because abs() was taken before the division
+by the step. The core's output transfer bows (steps of 4.03 mV at the end codes and 3.89 mV about
+code 32), so the half step is taken against the mean step from code 24 to 40.
+
+## Count within one of the prediction
+
+count_exact now predicts N = ceil(C·20 mV/(I·T) + 1/2) from the deck's own C and the 20 mV that it
+drives, and the count may differ by one near a whole cycle. A channel that trips at 25 mV then
+fails at 50 pA with the tt node (3 counts against 5) but passes at 10 pA at tt (2 against 3) and at
+50 pA at ss_cold (3 against 4). count_cycle holds the first count within one clock of N as well,
+which a 25 mV threshold misses by five clocks at 10 pA.
+
+## Leakage read in the search's wake
+
+The model's leakage was -19.8 fA at ss_cold. On the pedestal deck at ss_cold (schematic core),
+elec - eref rises in steps of 4.28 uV at six rising clock edges between 370 and 920 us after the
+release and then drifts by less than 0.1 uV over 0.7 ms, so a 500 us slope read -10 to -25 fA
+from windows that start 110 to 510 us after the release and +0.03 fA from 1.01 ms. With reltol
+1e-4 the same deck rises smoothly by 0.38 uV a period, and with chgtol 1e-17 in irregular steps, so
+the steps are charge that the solver leaves on the floating nodes at the latch's kicks, not a
+junction leakage. The model now reads its leakage from 1.01 ms after the release.
+
+## Unit test clock off by one sample
+
+The unit tests' clock took its phase from a float modulo, which moved sampled edges by one sample
+and put a reading 0.5 us from an edge in one frame case. The clock now counts whole picoseconds.
+
+## Whole-logic decks stalled at ss_cold
+
+On the drawn tile, every deck with the frame logic at ss_cold (frames, kick) ran 15 to 30 minutes
+of CPU where tt took one to three, and 8 us of power-up alone took 26 to 37 s of analysis with
+some 45 Newton iterations a time point. The same runs on the schematic, and the column decks at
+ss_cold, ran normally. Removing the bus buffers, swapping in the earlier logic library or holding
+arm with a source changed nothing; replacing the B source of vpref by a PWL source, or leaving out
+`.option klu`, brought 8 us back to about 1,100 iterations and 1 to 3 s. KLU is therefore left out
+of the channel decks, which costs func at ss_cold about 8% (31.6 s of analysis against 29.2 s).
+The same solver was behind two misses on the schematic core with the frame logic: a trim search
+that ended on code 23 instead of 31 after the 16 bus buffers were added, and frames that tripped
+some 4 mV late. Without KLU the 50 pA counting frame on the schematic at tt counts 5 against N's 5
+with its first count on N (`signoff sim signoff/kokil.toml frames --corner tt --schematic`).
