@@ -7,15 +7,21 @@ kokil_trimdac transfer over the 64 codes, alone and on the preamp outputs of the
 vdd vdd 0 {vdd}
 
 * TRIM
-* One set of bits drives the DAC alone and the core.
-vt0 t0 0 0
-vt1 t1 0 0
-vt2 t2 0 0
-vt3 t3 0 0
-vt4 t4 0 0
-vt5 t5 0 0
-* th low, as during the search
-vth th 0 0
+* One transient steps the code once a window, from 0 to 63, and the window after them holds code
+* 32 again with th high. Each op of a code alone fell back to a transient op at ss_cold on the
+* extracted core and returned unsettled levels.
+.param tfirst = 20u
+.param twin = 10u
+.param tedge = 10n
+.param tstop = {tfirst + 65 * twin}
+vt0 t0 0 pulse(0 {vdd} {tfirst + twin} {tedge} {tedge} {twin - tedge} {2 * twin})
+vt1 t1 0 pulse(0 {vdd} {tfirst + 2 * twin} {tedge} {tedge} {2 * twin - tedge} {4 * twin})
+vt2 t2 0 pulse(0 {vdd} {tfirst + 4 * twin} {tedge} {tedge} {4 * twin - tedge} {8 * twin})
+vt3 t3 0 pulse(0 {vdd} {tfirst + 8 * twin} {tedge} {tedge} {8 * twin - tedge} {16 * twin})
+vt4 t4 0 pulse(0 {vdd} {tfirst + 16 * twin} {tedge} {tedge} {16 * twin - tedge} {32 * twin})
+vt5 t5 0 pwl(0 0 {tfirst + 32 * twin} 0 {tfirst + 32 * twin + tedge} {vdd})
+* th low, as during the search, until the last window
+vth th 0 pwl(0 0 {tfirst + 64 * twin} 0 {tfirst + 64 * twin + tedge} {vdd})
 
 * DAC ALONE
 * The DAC sinks from the loads of a preamp with both inputs at vcm. The two zero-volt sources
@@ -42,42 +48,37 @@ xcore elec eref vpre vpref rst_n clk t0 t1 t2 t3 t4 t5 th hit vbn vdd 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 kokil_core
 
 * One code step is near 14 nA and 4 mV at the outputs, so the tolerances sit below a thousandth
-* of either. With reltol at 1e-6 the core's operating points fall back to gmin stepping and to a
-* transient op, which moved some codes of the DAC alone by several steps.
-.option reltol=1e-5 vntol=1e-8
+* of either. Gear integration keeps the trapezoidal rule's ringing out of the currents that the
+* ammeters read.
+.option reltol=1e-5 vntol=1e-8 method=gear
+.tran 50n {tstop} 0 1u
+.csparam tfirst = {tfirst}
+.csparam twin = {twin}
 
 .control
-save v(vdd) i(vsinkp) i(vsinkn) v(xcore.outp) v(xcore.outn)
-
-* Each op opens a new plot and hides the vectors of the last one, so the
-* results are kept in the constants plot and each op is read by plot name.
-op
-set run = $curplot
-setplot const
-let supply = {$run}.v(vdd)
+save i(vsinkp) i(vsinkn) v(xcore.outp) v(xcore.outn)
+run
 
 * CODES
-let idiff = vector(64)
-let vdiff = vector(64)
+* Each window is read 0.5 us before its end.
+let idiff = vector(65)
+let vdiff = vector(65)
 let code = 0
-while code lt 64
-  alter vt0 dc = supply * (code % 2)
-  alter vt1 dc = supply * (floor(code / 2) % 2)
-  alter vt2 dc = supply * (floor(code / 4) % 2)
-  alter vt3 dc = supply * (floor(code / 8) % 2)
-  alter vt4 dc = supply * (floor(code / 16) % 2)
-  alter vt5 dc = supply * (floor(code / 32) % 2)
-  op
-  set run = $curplot
-  setplot const
-  let idiff[code] = {$run}.i(vsinkp) - {$run}.i(vsinkn)
-  let vdiff[code] = {$run}.v(xcore.outp) - {$run}.v(xcore.outn)
-  let idiff_na = 1e9 * idiff[code]
-  let vdiff_mv = 1e3 * vdiff[code]
-  set index = "$&code"
-  echo "code{$index}_idiff_na = $&idiff_na"
-  echo "code{$index}_vdiff_mv = $&vdiff_mv"
-  destroy $run
+while code lt 65
+  let tread = tfirst + (code + 1) * twin - 0.5u
+  meas tran sinkp find i(vsinkp) at=$&tread
+  meas tran sinkn find i(vsinkn) at=$&tread
+  meas tran levelp find v(xcore.outp) at=$&tread
+  meas tran leveln find v(xcore.outn) at=$&tread
+  let idiff[code] = sinkp - sinkn
+  let vdiff[code] = levelp - leveln
+  if code lt 64
+    let idiff_na = 1e9 * idiff[code]
+    let vdiff_mv = 1e3 * vdiff[code]
+    set index = "$&code"
+    echo "code{$index}_idiff_na = $&idiff_na"
+    echo "code{$index}_vdiff_mv = $&vdiff_mv"
+  end
   let code = code + 1
 end
 
@@ -126,23 +127,13 @@ let lsb_na = 1e9 * lsb
 let out_lsb_mv = 1e3 * out_lsb
 
 * HALF STEP
-* th high at code 32, as after the search, against the mean step of the core's output from code
-* 24 to 40. The loads bow the output's transfer by 1% there, so the step near code 32 is used and
-* not the line through the end codes. A DAC that steers the wrong way turns the code step
+* th high at code 32 in the last window, against the mean step of the core's output from
+* code 24 to 40. The loads bow the output's transfer by 1% there, so the step near code 32 is used
+* and not the line through the end codes. A DAC that steers the wrong way turns the code step
 * against the half step, and the figure negative.
-alter vt0 dc = 0
-alter vt1 dc = 0
-alter vt2 dc = 0
-alter vt3 dc = 0
-alter vt4 dc = 0
-alter vt5 dc = supply
-alter vth dc = supply
-op
-set run = $curplot
-setplot const
 let mid_lsb = (vdiff[40] - vdiff[24]) / 16
-let half_step_lsb = ({$run}.v(xcore.outp) - {$run}.v(xcore.outn) - vdiff[32]) / mid_lsb
-let dac_half_step_lsb = ({$run}.i(vsinkp) - {$run}.i(vsinkn) - idiff[32]) / lsb
+let half_step_lsb = (vdiff[64] - vdiff[32]) / mid_lsb
+let dac_half_step_lsb = (idiff[64] - idiff[32]) / lsb
 
 * FIGURES
 echo "lsb_na = $&lsb_na"

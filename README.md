@@ -124,9 +124,10 @@ it needs matplotlib.
 `make crossings` runs the shortest bench of each block at the three corners and at the four
 crossings of the ranges (about 4 minutes of CPU) and prints the tables that doc/crossings.md keeps.
 It is not part of `make test` either.
-`make layout` draws the core (layout/kokil_core.py) and the bias (layout/kokil_bias.py, with the
-core's rows and spines) into build/gds. `signoff run signoff/kokil_core.toml` checks the core:
-Magic's and KLayout's DRC, LVS, extraction and the match of the two nodes' capacitances.
+`make layout` draws the core and the tile (layout/kokil_core.py) and the bias
+(layout/kokil_bias.py, with the core's rows and spines) into build/gds. `signoff run
+signoff/kokil_core.toml` checks the core and the tile: Magic's and KLayout's DRC, LVS,
+extraction, the match of the two nodes' capacitances and the size of both.
 `signoff run signoff/kokil_bias.toml` checks the bias the same way, with its start-up row on the
 extracted bias alone. `make layout-png` and `make bias-layout-png` redraw doc/kokil_core_layout.png
 and doc/kokil_bias_layout.png.
@@ -135,8 +136,9 @@ and doc/kokil_bias_layout.png.
 two counting frames at tt, then the model alone from 0.5 to 100 pA, and writes doc/linearity.md,
 doc/hit_vs_flux.png and doc/count_vs_charge.png (about 12 minutes of CPU). `make transient-png`
 redraws doc/calibration_hit.png from one func run, `make frame-png` redraws doc/frame_timing.png
-from one counting frame at 50 pA, and `make flow` takes the whole logic (rtl/kokil_logic.sv)
-through the stock OpenROAD flow into build/flow. These four need matplotlib or OpenROAD and are
+from one counting frame at 50 pA, and `make flow` takes the tile's logic (kokil_pixel_logic, on
+the 60 x 53 um strip) and the foot's (kokil_column_logic) through the stock OpenROAD flow into
+build/flow. These four need matplotlib or OpenROAD and are
 not part of `make test`.
 
 `signoff` is a tool that the project needs. Only its last line SIGNOFF PASS means signed off.
@@ -149,20 +151,22 @@ While rows stand in signoff/pending, a run ends SIGNOFF OPEN.
 | func | benches/func.sp | threshold_mv, idd_ua, hit_dip_mv, hit_margin_v, rst_dip_mv, rst_lowest_v |
 | hit | benches/hit.sp | err_pct, c_node_pf, c_diff_pf, eref_pull_pct at 2 pA and 10 pA |
 | offset | benches/offset.sp | untrimmed_mv, residual_mv, cal_clocks, over ten seeds |
-| frames | benches/frames.sp | a counting or time-to-threshold frame with the whole logic: count_error, recovery_mv, uncounted_resets, ttt_error_clocks |
+| frames | benches/frames.sp | a counting or time-to-threshold frame with the whole logic: count_error, cycle_error, cycle_fraction, recovery_mv, uncounted_resets, hit_margin_v, saturated, ttt_error_clocks |
 | quiet | benches/quiet.sp | hits, the logic's count, cm_drift_mv, diff_drift_mv over a 5 ms counting frame |
+| kick | benches/kick.sp | kick_mv, the move of elec - eref as the clocks bus carries through five bits less that as one bit changes, with the lines that changed |
 | pedestal | benches/pedestal.sp | pedestal_mv |
 | supply | benches/supply_step.sp | step_mv, common_step_mv |
 | startup | benches/startup.sp | settle_us at both ramps, iref_ua, startup_na, kick_mv |
-| dac_transfer | benches/blocks/dac_transfer.sp | half_step_lsb, and the DAC's step, DNL and INL |
+| dac_transfer | benches/blocks/dac_transfer.sp | half_step_lsb on the extracted core's outputs, and the DAC's step, DNL and INL |
 | model | benches/model.py | err_pct of the model against the transistors at 2 pA, with the model's parameters |
 | noise | benches/noise.py | threshold_noise_mv, an estimate from .noise and kT/C |
 | logic | benches/logic.py | failures of the self-checking benches, unknown_outputs of the reset test |
-| flow | flow/run_flow.py | setup_slack_ns, hold_slack_ns, violations of the routed logic |
+| flow | flow/run_flow.py | setup_slack_ns, hold_slack_ns, violations, the worst of the routed tile and foot logic, and each block's own |
 
 The channel decks share benches/include/channel_bench.inc. It powers the channel from a ramped
 supply, drives clk and por_n through kit buffers and the precharge levels through 2 kOhm,
-models the electrode with its current source and couplings, and releases por_n some 58 us after
+draws the electrode's current out of elec, whose capacitance is the drawn plate, and releases
+por_n some 58 us after
 the bias has settled. The node capacitance C is taken from elec alone by a 10 fC charge step while
 both nodes float after calibration, with vpref already 20 mV low, so that elec - eref sweeps from
 +20 mV towards zero as in a hit. The flux starts once that window has closed. Every hit measure and
@@ -171,27 +175,34 @@ latch kicks both floating nodes for about a microsecond after each rising edge, 
 any node reading that lies within 1 us of a clock edge. The hit and func decks stop at the hit
 (func two falling edges later), and tstop only bounds a late one.
 The decks of the specification's rows then include benches/include/column_bench.inc, which drives
-rst_n through a kit buffer and steps vpref from the bench, with the trim search alone in the logic.
+rst_n through a kit buffer and steps vpref from the bench, with the trim search alone in the logic,
+and holds the clocks bus low through 1 kOhm.
 The offset deck finds the trip point with a binary search of its own on V(elec) - V(eref), with
 both nodes held in reset: nine decisions over +-16 mV in 64 uV steps before por_n, and seven over
 +-2 mV in 32 uV steps after cal_done. A trip outside a span fails the measure.
 
-The frames and quiet decks place the whole logic instead (benches/include/frame_logic.inc). Its
-rst_ch_n drives rst_n through the same kit buffer, and arm steps vpref. The frames deck first runs
+The frames, quiet and kick decks place the whole logic instead (benches/include/frame_logic.inc),
+the foot and one tile in one Verilator library. Its rst_ch_n drives rst_n through the same kit
+buffer, arm steps vpref, and the result field drives the clocks bus onto the core through 16 kit
+buffers while a frame runs. Once the frame has closed it shows count, then last. The frames deck first runs
 a frame in time to threshold at zero flux as the C window, with the 10 fC step 5 us after the
-release. The flux then starts, and the measured frame runs in the deck's mode, 26 clocks at 50 pA
-and 70 clocks at 10 pA while counting, 30 clocks in time to threshold. measure.py takes the first
-count cycle, N = ceil(τ/T + 1/2) with τ = C·V/I, from C and from the threshold V bracketed by the
-levels read before the last decision without a hit and the one that flags it. It then compares
-the count with the whole number of cycles in the frame and reads elec - eref 1 us before the first
-decision after each self-reset. The quiet deck runs one counting frame of 100 clocks at zero flux.
+release. The flux then starts, and the measured frame runs in the deck's mode, 26 clocks at 50 pA,
+70 clocks at 10 pA and 10 clocks at 1 nA while counting, 30 clocks in time to threshold.
+measure.py predicts the count cycle N = ceil(τ/T + 1/2) with τ = C·20 mV/I, from the deck's own C
+and the 20 mV step that it drives. It then compares the count with the whole number of cycles in
+the frame (at 1 nA with what the mask allows, every second decision), the first count with N, and
+reads elec - eref 1 us before the first decision after every self-reset. The quiet deck runs one
+counting frame of 100 clocks at zero flux. The kick deck runs a frame in time to threshold at zero
+flux and reads elec - eref 10 us before and after the falling edges where the clocks bus goes from
+15 to 16 and from 16 to 17.
 
 The model bench is one command. At its corner it runs the offset deck, the pedestal deck with a
-longer zero-flux window and the hit deck at 50 pA on the same netlists as the rows, and takes from
+longer zero-flux window (its leakage read from 1.01 ms after the release) and the hit deck at 50 pA
+on the same netlists as the rows, and takes from
 them the node capacitance, the pull of eref, the offset at code 32 and after the search, the
 pedestal and the differential leakage. It then runs the model in Icarus and the hit deck at 2 pA,
 and prints both hit times. The 2 pA hit runs beside the three parameter runs, so the command
-keeps two single-threaded ngspice runs going at a time. The logic bench runs kokil_cal inside the
+keeps two single-threaded ngspice runs going at a time. The logic bench runs the trim search inside the
 model over 909 cases of offset, step and hit timing, with por_n falling during searches. It then runs the whole logic beside a
 behavioural channel through both modes at fluxes from 2 pA to 5 nA, with mode changes in
 mid-frame, refused frames, por_n during a frame, saturation, overflow and the stale hit after a

@@ -36,9 +36,11 @@ on after the search centres what is left. A beta multiplier biases the channel.
 ## Pins
 
 The analog channel (kokil_channel, spice/kokil_channel.spice) and its logic (kokil_logic,
-rtl/kokil_logic.sv, which holds the trim search kokil_cal and the frame logic kokil_modes) are
-separate blocks. The column joins them: trim drives t0 to t5, cal_done drives th, rst_ch_n drives
-rst_n, arm steps the column's vpref, and hit goes back to the logic.
+rtl/kokil_logic.sv) are separate blocks. The logic is two blocks joined: kokil_column_logic, which
+sits once at the column's foot, and kokil_pixel_logic, which sits in every tile's logic strip. The
+column joins them: trim drives t0 to t5, cal_done drives th, rst_ch_n drives rst_n, arm steps the
+column's vpref, and hit goes back to the tile's logic. The clocks bus passes every core on
+clocks0 to clocks15, under the protective plane.
 
 | pin | block | direction | description |
 |---|---|---|---|
@@ -52,6 +54,7 @@ rst_n, arm steps the column's vpref, and hit goes back to the logic.
 | th | channel | input | half step of the trim, driven from cal_done |
 | hit | channel, logic | output, input | decision of the latch, held until the next rising clk edge |
 | vdd, vss | channel | supply | 1.62 to 1.98 V |
+| clocks0 .. clocks15 | channel | pass-through | the column's clocks bus, no device in the core |
 | por_n | logic | input | power-on reset, active low; starts a new search when it rises |
 | mode | logic | input | 0 for time to threshold, 1 for self-reset counting, taken when a frame starts |
 | frame | logic | input | high while a frame runs, sampled on the falling clk edge |
@@ -66,6 +69,42 @@ rst_n, arm steps the column's vpref, and hit goes back to the logic.
 | overflow | logic | output | counting: a hit came with the count at 65535; time to threshold: 65535 clocks passed without a hit |
 | saturated | logic | output | counting: hit was sampled high while the channel was not armed |
 
+The column bus runs from the foot to every tile. Apart from start, every line changes only on a
+falling clk edge and is static while the nodes integrate.
+
+| line | width | meaning |
+|---|---|---|
+| clocks | 16 | falling edges since the release, held at 65535 |
+| sar | 3 | trim bit under test: 0 none, 1 to 6 for bits 5 to 0 |
+| start | 1 | this edge accepts a frame |
+| run | 1 | the channels integrate, from the release to the closing edge |
+| counting | 1 | mode of the accepted frame |
+
+Each tile keeps its trim, armed, a wrapping count of its self-resets, the clocks bus at its last
+counted hit, and its flags (cal_sat, overflow, saturated). The foot's readout adds the clock of the
+hit, holds the count at 65535, gives the time to threshold as count and gates both by por_n.
+
+## Tile
+
+The tile is the pixel. Its core (kokil_core) carries the electrode as a met5 plate over the core,
+with a met5 vss guard at its edge, and a logic strip of 60 by 53 um lies below it.
+
+| figure | value | limit | run |
+|---|---|---|---|
+| core | TILE_CORE | 60 um wide, 4,000 um2 (open) | CI, kokil_core |
+| tile, core and strip | TILE_TILE | 60 um wide, 7,200 um2 (open) | CI, kokil_tile |
+| electrode plate | 3,203 um2 of met5 | | layout/kokil_core.py |
+| free slot beside elec | 10 by 10 um, under the plate | | layout/kokil_core.py |
+
+- met3 under the plate is a vss plane of MIM bottom plates and fill. Under the plate only elec
+  runs on met4, and every other wire stays on met2 or below.
+- Cr, the neutralisation capacitor on eref and the output capacitors lie under met5 vss shields,
+  which also cover the latch, the eref dummy and the column lines' fan-outs.
+- The dummy on eref is a met4 plate between the plane and a vss shield, sized to the electrode
+  plate on the extraction, so that both track over the corners.
+- The column lines (clocks0 to clocks15, vdd, vss) pass the core on met1 under the plane and cross
+  the strip on met4. vbn is not carried past the core, and the column brings it to each tile.
+
 ## Operating conditions
 
 | parameter | value |
@@ -76,7 +115,7 @@ rst_n, arm steps the column's vpref, and hit goes back to the logic.
 | precharge levels | vpre 0.95 V, driven through 2 kOhm or less |
 | threshold step | vpre - vpref = 20 mV after calibration |
 | power-on reset | por_n rises 50 us or more after the supply has settled (59 us in the benches) |
-| electrode | 5 fF to the substrate and 20 fF to the protective metal on vdd, as the core's dummy |
+| electrode | the core's met5 plate; the benches add only the flux current |
 
 ## Operation
 
@@ -255,8 +294,10 @@ the buffered lines.
 
 ![Layout of kokil_core](kokil_core_layout.png)
 
-The core as drawn by layout/kokil_core.py (`make layout-png`): the sense capacitors in common
-centroid at the top, then the preamp, the latch and the trim DAC array.
+The core as drawn by layout/kokil_core.py (`make layout-png`), under its electrode plate (met5)
+and the vss shields: the trim DAC array at the bottom, then the preamp, the latch and its input
+pair, the pair with the reset switches, and the sense row (Cs and Cr in common centroid with the
+neutralisation capacitors) at the top, with the column lines along the left edge.
 
 ![Layout of kokil_bias](kokil_bias_layout.png)
 
@@ -267,7 +308,12 @@ diode, the start-up devices, and the PMOS mirror at the bottom.
 ## Limits of this data
 
 - The vbn wire between the core and the bias is an estimate, 15 fF. Everything else in the
-  channel decks is extracted.
+  channel decks is extracted. The tile's logic strip is empty in the extraction, because the
+  logic runs in ngspice through d_cosim and kit buffers.
+- The core and the tile are larger than the plan's 4,000 and 7,200 um2 (doc/notes.md, "Core area,
+  attempts").
+- The electrode is the drawn plate alone. Its coupling to a neighbour's plate and to anything
+  above the chip is not in these figures.
 - The model's hit at 2 pA lies within one clock of the transistors'. At tt its crossing falls a
   few microseconds before a clock edge and the transistors' just after it, so the model is one
   clock early there (-0.91%, CI).

@@ -611,3 +611,59 @@ The same solver was behind two misses on the schematic core with the frame logic
 that ended on code 23 instead of 31 after the 16 bus buffers were added, and frames that tripped
 some 4 mV late. Without KLU the 50 pA counting frame on the schematic at tt counts 5 against N's 5
 with its first count on N (`signoff sim signoff/kokil.toml frames --corner tt --schematic`).
+
+## Core area, attempts
+
+The core and the tile are held at 4,000 um2 and 7,200 um2 (core_area and tile_area in
+signoff/kokil_core.toml). Both stay open in signoff/pending.
+
+- First attempt: the sparse stack redrawn in place at 60 um width, with long-channel devices as
+  column rows (diffusion up, shared poly along x), each DAC unit's steering pair above its drain,
+  met1 spines at both sides and met2 tracks. 60.0 x 121.08 um = 7,265 um2, tile 10,445 um2. Every
+  spined net takes a full-width track level in each row, and 13 spines a side cost width.
+- Second attempt: the latch's n and p rows merged into one (p devices in the middle), the latch's
+  input pair in two fingers a device in common centroid, the preamp pair and the reset switches in
+  one row, the free slot moved into the band above the stack, and the column lines carried over
+  the strip on met4, which needs a fan-out band of 9.3 um at each end of the core. The steps gave
+  7,823, 7,158, 7,236, 7,136, 6,791, 6,894, 6,869 and 6,894 um2 (the last with a vss track between
+  outn's and eref's tracks). Final: 60.0 x 114.90 um = 6,894 um2, tile 10,074 um2.
+- What sets the height now: the DAC with its complements and dummy rows (55.1 um), the top band
+  (14.1 um), the latch (13.8 um) and its input (8.0 um) with their well spaces, the loads (10 um).
+  A third attempt must place the DAC beside the latch and the loads with local routing between the
+  blocks, which a stack of rows with side spines cannot do. Tiles mirrored in pairs would drop one
+  fan-out band, but the pixel pitch would then alternate, which is the column's decision.
+
+## Falling-edge step from the latch's tail
+
+On the first attempt's drawing elec - eref stepped by 0.17 to 0.21 mV at every falling clock edge
+(kick bench at tt: the same step across an edge with five bus lines changing and one with one), and
+reset_recovery read 0.18 to 0.24 mV instead of 0.01 to 0.03 mV. The extraction couples any plate
+above the plane (the met5 electrode, the met4 eref dummy and the Cr top plates) to the wells and
+diffusions under it, and the latch's tail node sat under Cr and the dummy: 0.01 fF to elec and
+0.10 fF to eref. The output capacitors now lie over the latch and its input pair, whose vss shields
+cover both, and the dummy lies over the DAC. Every latch net is below 0.01 fF to both nodes, and
+the step is 0.9 uV.
+
+## Clocks lines coupled through the plane's holes and to vbn
+
+Where the column lines fan out to their met4 via stacks, the plane has holes within the extraction's
+8 um side halo of the plate, and the lines coupled 2 to 60 aF to elec. met5 vss shields over both
+fan-outs and a vss met2 track above the top one bring that to 0. The fan-outs' met2 runs also
+crossed vbn's spine, which ran the core's whole height, with 1.1 fF to the clocks lines; vbn's spine
+now ends with its tracks, and the column must bring vbn to each tile.
+
+## Merged latch row
+
+The merged latch row's vdd rail lay between two vss rails, which reach no spine, so such a rail now
+reaches its spine on met2 0.5 um above the row. The latch input's well (on its tail) then touched
+the merged row's vdd well, and LVS put the tail on vdd, so 1.3 um of well space lies below the
+latch and below the input pair. In the merged pair row outn's track ran beside eref's (2.00 fF
+against outp's 0.79 fF to elec); a vss track now lies between them.
+
+## Plate in pieces, again
+
+Once the eref dummy's strap got a shield, the plate under Cs fell apart, and the gap between the
+dummy's and the output capacitors' shields was exactly three 1.6 um strips, which the plate's
+opening removes. The Cr shield's tie column went (its tie now lies between Cr and xcn2, so the
+plate joins over Cr), and the gap is 0.5 um wider. node_match moved from -2.4% to +4.6% with each
+change of the plate, and the dummy's height was set again from the extraction, 13.1 um.
