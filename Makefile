@@ -173,7 +173,7 @@ $(BUILD_DIR)/%.v: benches/logic/%.sv
 LOGIC_V := $(BUILD_DIR)/kokil_logic.v $(BUILD_DIR)/kokil_column_logic.v $(BUILD_DIR)/kokil_pixel_logic.v
 
 $(CAL_COSIM): $(BUILD_DIR)/kokil_cal_cosim.v $(LOGIC_V)
-$(OFFSET_COSIM): $(BUILD_DIR)/offset_cosim.v $(LOGIC_V) $(BUILD_DIR)/trip_search.v
+$(OFFSET_COSIM): $(BUILD_DIR)/offset_cosim.v $(BUILD_DIR)/kokil_cal_cosim.v $(LOGIC_V) $(BUILD_DIR)/trip_search.v
 $(LOGIC_COSIM): $(BUILD_DIR)/kokil_logic_cosim.v $(BUILD_DIR)/kokil_column_logic.v $(BUILD_DIR)/kokil_pixel_logic.v
 
 $(CAL_COSIM) $(OFFSET_COSIM) $(LOGIC_COSIM):

@@ -387,7 +387,7 @@ stated otherwise.
        The count must lie within one of it, the fractional part is printed (cycle_fraction), and
        the bracket is printed as repeat_bracket_mv. count_cycle holds the first count within one
        clock of N.
-     - count_exact and count_cycle (frames at every corner, RUN_FIGURES_COUNT); unit cases with a
+     - count_exact and count_cycle (frames at every corner, CI run of fdfab95: count errors and first-count errors 0 at both fluxes and every corner); unit cases with a
        25 mV threshold, which fails at 50 pA on the count and at 10 pA on the first cycle
    * - R43
      - reset_recovery skipped the first self-reset, and its unit test expected the skip.
@@ -407,14 +407,14 @@ stated otherwise.
      - costs margin
      - The counting frames print their lowest hit at a sampling edge, with a row of their own
        beside the func row.
-     - hit_edge_margin and hit_edge_margin_counting (RUN_FIGURES_MARGIN)
+     - hit_edge_margin and hit_edge_margin_counting (0.423 V or more above 0.7 vdd in both, CI run of fdfab95)
    * - R46
      - Above about 0.44 nA a stale hit with armed high drops rst_ch_n before the latch has decided.
        saturated flags it, but no transistor run showed the flag or the counts.
      - robustness
      - A counting frame of 10 clocks at 1 nA on the extracted channel, which must flag saturated
        and count exactly what the mask allows (every second decision).
-     - saturated_flag and saturated_count (frames at 1 nA at every corner, RUN_FIGURES_SAT)
+     - saturated_flag and saturated_count (frames at 1 nA at every corner, CI run of fdfab95: 5 counts in 10 clocks and saturated high at each)
    * - R47
      - The flow's setup slack was the margin of a 20 ns bound on the combinational path from clk
        to rst_ch_n, not of a register path.
@@ -426,7 +426,7 @@ stated otherwise.
      - minor
      - The deck places kokil_core and reads the preamp's outputs on the extraction, against the
        mean output step from code 24 to 40.
-     - half_step (RUN_FIGURES_HALF); the planted fault trim_steering_crossed reads -0.536 code
+     - half_step (0.536, 0.539 and 0.536 code on the extraction, CI run of fdfab95); the planted fault trim_steering_crossed reads -0.536 code
    * - R49
      - The model's leakage of -19.8 fA at ss_cold came from a window that began inside the
        search's wake after the release.
@@ -434,7 +434,7 @@ stated otherwise.
      - The window opens 1.01 ms after the release. The steps that the old window saw are charge
        that the solver leaves at the latch's kicks (doc/notes.md, "Leakage read in the search's
        wake").
-     - model bench's parameter table (RUN_FIGURES_LEAK)
+     - model bench's parameter table (-1.94 fA at tt, CI run of fdfab95)
    * - R50
      - The whole channel logic (737 cells, 5,321 um2) does not fit in any tile beside the core.
      - blocks
@@ -442,7 +442,7 @@ stated otherwise.
        kokil_column_logic at the column's foot, and each tile keeps kokil_pixel_logic: its trim,
        armed, raw count, the bus value at its last count and its flags.
      - the flow bench: the tile's logic routed on a 60 x 53 um strip with no violation
-       (RUN_FIGURES_FLOW); tile_area
+       (CI run of fdfab95: 232 cells at 84%, worst setup and hold slack 3.33 and 0.155 ns over both blocks); tile_area
    * - R51
      - The electrode plate lies over the tile's wiring, which no netlist held, and 15 aF from a
        1.8 V line is 0.05 mV on the node.
@@ -451,5 +451,5 @@ stated otherwise.
        elec runs on met4 under the plate, every other wire stays on met2 or below, and the
        reference and the output capacitors lie under met5 vss shields. The eref dummy is a drawn
        met4 plate sized to the electrode plate.
-     - node_match and logic_kick on the extraction (RUN_FIGURES_KICK); the extraction holds no
+     - node_match and logic_kick on the extraction (node_match +0.17%, +0.15% and +0.20%; logic_kick 0.000 mV at every corner, CI run of fdfab95); the extraction holds no
        capacitance from any clocks line to elec or eref

@@ -44,8 +44,8 @@ xco2 outn vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * NEUTRALISATION
 * Each input couples to the output that falls with it, which cancels the pull of
 * Cgd and Cgs of the other device on the floating eref as elec falls. With the core's
-* wiring, 5.8 fF leaves -0.32% of the fall of elec on eref at tt, -0.93% at ss_cold and
-* +0.38% at ff_hot (hit bench at 2 pA, extracted channel, signoff run).
+* wiring under the plate, 5.8 fF leaves +0.35% of the fall of elec on eref at tt, -0.27% at
+* ss_cold and +1.23% at ff_hot (hit bench at 2 pA, extracted channel, CI run of fdfab95).
 xcn1 inp outp sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55
 xcn2 inn outn sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55
 

@@ -3,9 +3,9 @@
 .subckt kokil_sense elec eref vpre vpref rst_n vss
 
 * SAMPLING CAPACITOR
-* two 11 x 11 um units, 0.497 pF at tt; the elec node is 0.552 pF with the electrode,
+* two 11 x 11 um units, 0.497 pF at tt; the elec node is 0.642 pF with the drawn plate,
 * the pair's gate, the neutralisation and the wiring (hit bench, extracted channel, tt,
-* signoff run)
+* CI run of fdfab95)
 xcs1 elec vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcs2 elec vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 

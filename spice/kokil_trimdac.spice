@@ -59,8 +59,8 @@ xmip5 t5b t5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 * HALF STEP
 * The search ends on the last code whose offset is not negative, which leaves the residual
 * between 0 and one step. th follows cal_done and then moves half a unit to ioutp, which
-* centres the residual about zero (-0.176 mV at code 32 instead of +0.432 mV at code 31, offset
-* run of the model bench without mismatch, extracted channel, tt, signoff run). Two unit
+* centres the residual about zero (-0.080 mV at code 31 with th high, offset run of the model
+* bench without mismatch, extracted channel, tt, CI run of fdfab95). Two unit
 * sources in series carry about half a unit.
 xhs1 hmid vgu vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhs2 hsrc vgu hmid vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58

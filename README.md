@@ -1,107 +1,118 @@
 # kokil-hit
 
-kokil-hit is a self-calibrating electron-hit channel for a direct-detection pixel chip in scanning
-electron microscopes, in SKY130 at 1.8 V (1.62 to 1.98 V) over 0 to 70 C. A floating electrode on a
-0.5 pF MIM capacitor is read against a matched, shielded reference capacitor by one NMOS pair, so
-reset feedthrough and supply coupling cancel in one phase. The reference precharges 20 mV lower, and
-a StrongARM latch clocked at 20 kHz flags the hit once the electrode has lost 20 mV. A 6-bit current
-trim DAC in the preamp loads, set at power-up by a successive-approximation search in SystemVerilog,
-nulls the offset, and a half step switched on after the search centres the residual. A beta
-multiplier biases the channel.
+kokil-hit is one pixel of a direct-detection electron sensor for scanning electron microscopes, in
+SKY130 at 1.8 V (1.62 to 1.98 V) over 0 to 70 C, drawn as a tile that a column stacks at a 60 um
+pitch. The electrode is a met5 plate over the tile's core, above a vss plane on met3, and the tile's
+logic sits in a 60 by 53 um strip below the core.
+
+![The tile's core under its electrode plate](doc/kokil_core_layout.png)
+
+| tile | figure | limit |
+|---|---|---|
+| core, under the plate | 60.0 x 114.90 um, 6,894 um2 | 60 um wide, 4,000 um2 (open) |
+| tile, core and logic strip | 60.0 x 167.90 um, 10,074 um2 | 60 um wide, 7,200 um2 (open) |
+| electrode plate | 3,203 um2 of met5 | |
+| C of the electrode node, tt, ss_cold, ff_hot | 0.642, 0.708, 0.582 pF | |
+
+C is the whole elec node with the plate, taken by a 10 fC charge step in the hit bench on the
+extracted channel (CI run of fdfab95). The plate and its wiring add about 0.14 pF to the 0.52 pF of
+the schematic node. Both sizes stand in signoff/pending after two recorded attempts (doc/notes.md,
+"Core area, attempts").
+
+The channel reads a floating electrode on a 0.5 pF MIM capacitor against a matched, shielded
+reference capacitor with one NMOS pair, so reset feedthrough and supply coupling cancel in one
+phase. The reference precharges 20 mV lower, and a StrongARM latch clocked at 20 kHz flags the hit
+once the electrode has lost 20 mV. A 6-bit current trim DAC in the preamp loads, set at power-up by
+a successive-approximation search in SystemVerilog, nulls the offset, and a half step switched on
+after the search centres the residual. A beta multiplier biases the channel.
 
 ```
- elec --[Cs]--+--> preamp --> StrongARM + SR --> hit
- eref --[Cr]--+      ^  ^           ^ clk
-   reset switches    |  +-- trim DAC <-- t0..t5, th <-- kokil_logic (SAR, frames)
-       ^ rst_n       +----- bias (beta multiplier)        |
-       +--------------------------------------------- rst_ch_n, arm, count, last
+ elec --[Cs]--+--> preamp --> StrongARM + SR --> hit --> kokil_pixel_logic (trim, armed, count, flags)
+ eref --[Cr]--+      ^  ^           ^ clk                  ^ column bus: clocks[15:0], sar, start, run, counting
+   reset switches    |  +-- trim DAC <-- t0..t5, th        |
+       ^ rst_n       +----- bias (beta multiplier)   kokil_column_logic at the column's foot
+       +------------------ rst_ch_n                  (clocks counter, search steps, frame and mode)
 ```
 
-The datasheet, doc/datasheet.md, gives the pins, the operating conditions and every result with
-its view and run.
+The datasheet, doc/datasheet.md, gives the pins, the column bus, the operating conditions and every
+result with its view and run.
 
 ## Results
 
-The channel runs whole on transistors, with the trim logic in ngspice through d_cosim. Both of its
-blocks are drawn: the core (sense capacitors, preamp, latch and trim DAC) by layout/kokil_core.py
-and the bias by layout/kokil_bias.py. Every channel deck simulates their extractions (capacitance
-only), and only the vbn wire between them stays an estimate (15 fF). The bench's kit cells (the
-buffers that drive clk, rst_n, por_n, th and the trim bits, and the inverter that loads hit) come
-from the kit's own layouts, extracted too. The threshold-noise estimate alone runs the latch from
-its schematic, in a deck of its own. The real-number model (model/kokil_model.sv) runs the same
-logic and takes its parameters from block simulations at the same corner. Every figure below comes
-from `signoff run` in .ci/run on a clean clone of commit c3b4509, where all three configurations
-ended SIGNOFF PASS, with ten fixed seeds of mismatch for the offset rows. signoff/pending holds
-what is still open.
+The channel runs whole on transistors, with its logic in ngspice through d_cosim. Both of its
+blocks are drawn: the core (sense capacitors, electrode plate, preamp, latch and trim DAC) by
+layout/kokil_core.py and the bias by layout/kokil_bias.py. Every channel deck simulates their
+extractions (capacitance only), and only the vbn wire between them stays an estimate (15 fF). The
+bench's kit cells (the buffers that drive clk, rst_n, por_n, th, the trim bits and the clocks bus,
+and the inverter that loads hit) come from the kit's own layouts, extracted too. The
+threshold-noise estimate alone runs the latch from its schematic, in a deck of its own. The
+real-number model (model/kokil_model.sv) runs the same logic and takes its parameters from block
+simulations at the same corner. Every figure below comes from `signoff run` in .ci/run on a clean
+clone of commit fdfab95, where kokil.toml and kokil_bias.toml ended SIGNOFF PASS and kokil_core.toml
+SIGNOFF OPEN on the two size rows alone, with ten fixed seeds of mismatch for the offset rows.
+signoff/pending holds what is still open.
 
 | figure | tt | ss_cold | ff_hot | limit | view | bench |
 |---|---|---|---|---|---|---|
-| threshold, electrode drop at the hit | 20.35 mV | 20.51 mV | 20.84 mV | 17 to 23 mV | extracted channel | func |
-| hit time error at 2 pA | -0.00% | -0.18% | -0.23% | within 15% | extracted channel | hit |
-| hit time error at 10 pA | +1.45% | +1.91% | +4.48% | within 15% | extracted channel | hit |
-| node capacitance C, elec alone | 0.552 pF | 0.623 pF | 0.488 pF | | extracted channel | hit |
-| pull of eref, 2 pA and 10 pA | -0.32%, -0.21% | -0.93%, -0.71% | +0.38%, +0.42% | | extracted channel | hit |
-| model against the transistors at 2 pA | -0.91% | | | within 5% | model | model |
-| residual offset after trim, worst of 10 seeds | 0.240 mV | 0.208 mV | 0.208 mV | 1.0 mV (0.5 mV stretch) | extracted channel | offset |
-| offset before trim, worst of 10 seeds | 3.04 mV | 3.42 mV | 2.72 mV | reported | extracted channel | offset |
+| threshold, electrode drop at the hit | 20.47 mV | 20.04 mV | 20.72 mV | 17 to 23 mV | extracted channel | func |
+| hit time error at 2 pA | +0.83% | +0.53% | +0.88% | within 15% | extracted channel | hit |
+| hit time error at 10 pA | +2.85% | +0.24% | +4.83% | within 15% | extracted channel | hit |
+| node capacitance C, elec alone | 0.642 pF | 0.708 pF | 0.582 pF | | extracted channel | hit |
+| pull of eref, 2 pA and 10 pA | +0.35%, +0.35% | -0.27%, -0.16% | +1.23%, +1.05% | | extracted channel | hit |
+| model against the transistors at 2 pA | -0.77% | | | within 5% | model | model |
+| residual offset after trim, worst of 10 seeds | 0.304 mV | 0.208 mV | 0.368 mV | 1.0 mV (0.5 mV stretch) | extracted channel | offset |
+| offset before trim, worst of 10 seeds | 4.51 mV | 4.58 mV | 4.58 mV | reported | extracted channel | offset |
 | calibration | 7.8 clocks | 7.8 clocks | 7.8 clocks | 16 clocks | extracted channel | offset |
-| half step after the search | 0.536 code | 0.539 code | 0.537 code | 0.45 to 0.6 code (own row) | schematic | dac_transfer |
+| half step after the search | 0.536 code | 0.539 code | 0.536 code | 0.45 to 0.6 code (own row) | extracted core | dac_transfer |
 | hits and counts in a 5 ms counting frame at zero flux | | | 0, 0 | 0, 0 (own row) | extracted channel | quiet |
-| counts in a short frame at 50 pA and 10 pA, less the whole cycles predicted | 0, 0 | 0, 0 | 0, 0 | 0 (own row) | extracted channel | frames |
-| elec - eref after a self-reset against 20 mV - I·t/C, worst | 0.011 mV | 0.015 mV | 0.027 mV | 0.5 mV (own row) | extracted channel | frames |
+| counts in a short frame at 50 pA and 10 pA, less the whole cycles of N = ceil(C·20 mV/(I·T) + 1/2) | 0, 0 | 0, 0 | 0, 0 | within 1 (own row) | extracted channel | frames |
+| first count less N, 50 pA and 10 pA | 0, 0 | 0, 0 | 0, 0 | within 1 clock (own row) | extracted channel | frames |
+| counts at 1 nA less those that the mask allows, and saturated | 0, 1 | 0, 1 | 0, 1 | 0 and 1 (own rows) | extracted channel | frames |
+| elec - eref after a self-reset against 20 mV - I·t/C, worst at 10 and 50 pA | 0.028 mV | 0.029 mV | 0.032 mV | 0.5 mV (own row) | extracted channel | frames |
 | rst_n pulses without a count | 0 | 0 | 0 | 0 (own row) | extracted channel | frames |
-| time to threshold at 10 pA less the transistors' hit time | +0.50 clock | +0.50 clock | +0.50 clock | within 1 clock (own row) | extracted channel | frames |
-| corrected count error of the model in 1 s frames at 2, 10 and 50 pA | +1.29%, +0.37%, +10.40% | +0.45%, -0.35%, -0.35% | +0.70%, +2.82%, -2.32% | the plan's 1.5%, 7%, 17% | model | `make linearity` |
-| count rate where the corrected error reaches 10% | 3,333 /s (40 pA) | 3,333 /s (45 pA) | 3,333 /s (35.5 pA) | | model | `make linearity` |
-| model's counts in the transistors' short frames at 50 and 10 pA | 5, 3 (equal) | | | equal | model against extracted channel | `make linearity` |
-| pedestal 10 us after reset | 0.023 mV | 0.020 mV | 0.026 mV | 0.5 mV | extracted channel | pedestal |
-| supply current | 6.11 uA | 4.99 uA | 8.01 uA | 20 uA at tt | extracted channel | func |
+| time to threshold at 10 pA less the transistors' hit time | +0.50 clock | +0.50 clock | +0.50 clock | 0.4 to 0.6 clock (own row) | extracted channel | frames |
+| move of elec - eref at a five-bit carry of the clocks bus, less that at one bit | 0.000 mV | 0.000 mV | 0.000 mV | 0.05 mV (own row) | extracted channel | kick |
+| pedestal 10 us after reset | 0.028 mV | 0.026 mV | 0.034 mV | 0.5 mV | extracted channel | pedestal |
+| supply current | 6.11 uA | 4.99 uA | 8.09 uA | 20 uA at tt | extracted channel | func |
 | bias start-up, 1 us ramp | 1.46 us | 1.98 us | 1.17 us | 100 us | extracted bias | startup |
-| elec - eref after a 100 mV supply step | 0.054 mV | 0.000 mV | 0.070 mV | 0.1 mV (own row) | extracted channel | supply |
-| dip of hit and rst_n at the falling clk edge | 380, 198 mV | 349, 194 mV | 416, 212 mV | | extracted channel | func |
-| lowest hit at that edge above 0.7 vdd | 0.160 V | 0.137 V | 0.178 V | 0 V or more (own row) | extracted channel | func |
-| threshold noise with kT/C, estimate from .noise | 0.151 mV | 0.139 mV | 0.168 mV | 0.2 mV (stretch) | extracted channel, latch schematic | noise |
-| capacitance of eref against elec | -0.09% | -0.05% | -0.12% | 1% (own row) | extracted core | core, signoff/kokil_core.toml |
-| failed checks of the logic bench, unknown outputs after reset | 0, 0 | | | 0, 0 | model (RTL) | logic |
-| setup and hold slack, slow and fast corners, 5% derate | 16.64 ns, 0.244 ns | | | 0 or more | routed logic | flow |
-| routing, DRC and antenna violations of the logic | 0 | | | 0 | routed logic | flow |
-| core and bias area | 33,266 um2, 1,729 um2 | | | | layout | signoff/kokil_core.toml, signoff/kokil_bias.toml |
+| elec - eref after a 100 mV supply step | 0.006 mV | 0.052 mV | 0.001 mV | 0.1 mV (own row) | extracted channel | supply |
+| dip of hit and rst_n at the falling clk edge | 65, 0.07 mV | 63, 0.05 mV | 72, 0.08 mV | | extracted channel | func |
+| lowest hit at a sampling edge above 0.7 vdd, func and counting frames | 0.475, 0.475 V | 0.423, 0.423 V | 0.522, 0.522 V | 0 V or more (own rows) | extracted channel | func, frames |
+| threshold noise with kT/C, estimate from .noise | 0.146 mV | 0.136 mV | 0.161 mV | 0.2 mV (stretch) | extracted channel, latch schematic | noise |
+| capacitance of eref against elec | +0.17% | +0.15% | +0.20% | 1% (own row) | extracted core | core, signoff/kokil_core.toml |
+| failed checks of the logic bench, unknown outputs after reset | 0 of 2,412,572, 0 | | | 0, 0 | model (RTL) | logic |
+| setup and hold slack, slow and fast corners, 5% derate, worst of tile and foot | 3.33 ns, 0.155 ns | | | 0 or more | routed logic | flow |
+| routing, DRC and antenna violations of tile and foot | 0 | | | 0 | routed logic | flow |
+| tile logic: cells, cell area, die, utilisation | 232, 2,223 um2, 60 x 53 um, 84% | | | | routed logic | flow |
+| foot logic: cells, cell area, die, utilisation | 470, 3,787 um2, 80 x 80 um, 80% | | | | routed logic | flow |
+| bias area | 1,729 um2 | | | | layout | signoff/kokil_bias.toml |
 
-C is taken from elec alone with vpref already 20 mV low, where the integration runs. The charge
-over the change of elec - eref is printed beside it (0.552, 0.620 and 0.491 pF). The dips of hit
-and rst_n come from the clock spine of the drawn core at the falling edge where the logic samples
-hit, and the lowest hit there stays above the logic's input level at every corner.
+C is taken from elec alone with vpref already 20 mV low, where the integration runs. The dips of
+hit and rst_n come from the clock spine of the drawn core at the falling edge where the logic
+samples hit, and the lowest hit there stays above the logic's input level at every corner. The
+clocks bus has no capacitance to elec or eref in the extraction, so a carry moves elec - eref by
+the same 0.7 to 1.0 uV as a single bit does. The untrimmed offset of the ten seeds is larger than
+on the sparse core (3.4 mV at worst), because the redrawn core orders its devices, and with them
+the mismatch draws, differently; the residual stays within 0.37 mV.
 
-With a 1 ms supply ramp, func and offset at tt give the same figures as with the 1 us ramp: a
-threshold of 20.35 mV, 6.11 uA, an untrimmed offset of 0.080 mV and a residual of -0.176 mV without
-mismatch (`signoff sim signoff/kokil.toml BENCH --corner tt --at tramp=1e-3`, extracted channel, at
-commit 38a64e5). Over 100 seeds at tt the residual is 0.272 mV at worst and -0.033 mV on average,
-with a sigma of 0.139 mV, and the untrimmed offset has a sigma of 2.19 mV (doc/mismatch.md,
-extracted channel, `make mismatch MISMATCH_CORNERS=tt`). No 100-seed record has been made at
-ff_hot.
+The records below were made on the sparse core before the tile, and have not been made again. With
+a 1 ms supply ramp, func and offset at tt gave the same figures as with the 1 us ramp (commit
+38a64e5). Over 100 seeds at tt the residual was 0.272 mV at worst with a sigma of 0.139 mV, and the
+untrimmed offset had a sigma of 2.19 mV (doc/mismatch.md, `make mismatch MISMATCH_CORNERS=tt`).
+`make linearity` ran the model bench at each corner and the model alone from 0.5 to 100 pA, in hit
+time and in frames of 1 s in both modes (doc/linearity.md, model, at commit ac2d797). Its
+corrected count was within the error sum of the plan at every flux and corner. The block benches
+and their figures are in doc/blocks.md, the crossings in doc/crossings.md, and the review findings
+with the run that covers each in doc/design_review.rst.
 
-`make linearity` runs the model bench at each corner, where the model's hit at 2 pA is -0.00% from
-the transistors' at ss_cold and ff_hot, and then the model alone from 0.5 to 100 pA, in hit time
-and in frames of 1 s in both modes (doc/linearity.md, model, at commit ac2d797). The model runs the
-whole logic. Its corrected count is within the error sum of the plan at every flux and corner,
-and reaches 10% first at 3,333 counts a second. In the transistors' short frames at tt it counts
-exactly as they do. The block
-benches and their figures are in doc/blocks.md, the crossings in doc/crossings.md, and the review
-findings with the run that covers each in doc/design_review.rst.
-
-The CI run of c3b4509 took 472 s of wall time on 8 cores and 49 minutes of CPU, where the tree
-before the offset search and por_n were shortened took 514 s and 53 minutes on the same machine
-(doc/notes.md, "Shorter offset search and earlier por_n"). Wall time depends on the machine about
-three to one: an earlier machine took 1781 to 2009 s for that tree, so the 25 minutes we aim at
-are held by cutting CPU. The longest runs were the flow (176 s of CPU), the model bench (164 s),
-the 2 pA hits (141 to 164 s), quiet (104 s) and the counting frames at 10 pA (86 to 100 s). The
-flow starts late in the order of the rows and ends them. The CI run of b0a6e7f, which runs the
-unit tests beside the builds, gave the same figures in 383 s and 39 minutes of CPU, on the same
-machine running faster that time (its 2 pA hits took 92 to 107 s). The CI run of 4875861, with
-the trimmed offset search one clock earlier and the flow on four threads, gave the same worst
-cases in 500 s and 54 minutes of CPU, with the machine slower again (the frames bench took 892 s
-of CPU there against 556 s in the run of b0a6e7f). Runs on this machine vary by a third, so the
-gain is judged by the simulated time, which the changes cut by about 11%.
+The CI run of fdfab95 took 962 s of wall time on 8 cores and 99 minutes of CPU for the rows of
+signoff/kokil.toml, against 500 s and 54 minutes for the sparse core in the CI run of 4875861 on
+the same machine. The node is 16% larger with the plate, so every hit and frame integrates longer,
+the channel decks run on the Sparse solver (doc/notes.md, "Whole-logic decks stalled at ss_cold"),
+the flow takes two blocks, and the kick, 1 nA and counting-margin rows are new. The longest runs
+were the flow (368 s of CPU, 179 s for the tile and 169 s for the foot), quiet (311 s), the 2 pA
+hits (235 to 299 s), the model bench (247 s) and the 10 pA counting frames (181 to 238 s). Each
+flow and every deck stays under 6 minutes of CPU.
 .ci/run prints the CPU time of every bench and corner, and its own wall time.
 
 ## Use

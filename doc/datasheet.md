@@ -164,9 +164,9 @@ new search follows.
 A counting frame at 50 pA at tt (`make frame-png`, the frames bench, extracted). frame rises
 one clock before the release, and rst_ch_n (rst_n here) precharges the node for that clock. Each
 hit decided on a rising edge pulls rst_n low until the next falling edge, which counts it, and the
-node restarts from 20 mV. The result field shows count, and it holds 5 once frame has fallen. The
-short spikes on rst_n and hit are the clock coupling at the falling edge (R36 in
-doc/design_review.rst).
+node restarts from 20 mV. The result field carries the clocks bus while the frame runs, so it
+counts the clocks since the release, and it shows count (4) once frame has fallen. The short
+spikes on hit are the clock coupling at the falling edge (R36 in doc/design_review.rst).
 
 ### Counting accuracy
 
@@ -203,68 +203,81 @@ clock 69 at 10 pA (`make linearity`, model against extracted).
 
 Every figure is marked with its view:
 
-- *extracted*: the core (sense capacitors, preamp, latch, trim DAC) and the bias, each extracted
-  from its layout with capacitance. Only the vbn wire between them is an estimate, 15 fF. The
-  bench's kit buffers and the inverter on hit come from the kit's layouts, extracted too.
+- *extracted*: the core (sense capacitors, electrode plate, preamp, latch, trim DAC) and the bias,
+  each extracted from its layout with capacitance. Only the vbn wire between them is an estimate,
+  15 fF. The bench's kit buffers and the inverter on hit come from the kit's layouts, extracted too.
 - *schematic*: the blocks as their schematics.
 - *model*: the real-number model (model/kokil_model.sv) or the RTL in Icarus.
-- *routed*: the whole logic after the stock OpenROAD flow, with its extracted parasitics.
+- *routed*: the tile's and the foot's logic after the stock OpenROAD flow, with their extracted
+  parasitics.
 
 The run *CI* is `signoff run` on signoff/kokil.toml, signoff/kokil_core.toml and
-signoff/kokil_bias.toml as .ci/run makes them on a clean clone of commit c3b4509. All three ended
-SIGNOFF PASS. The offset rows take ten fixed mismatch seeds at each corner, and the other CI figures
-are nominal. The bench that prints each figure is named after the run.
+signoff/kokil_bias.toml as .ci/run makes them on a clean clone of commit fdfab95. kokil.toml and
+kokil_bias.toml ended SIGNOFF PASS, and kokil_core.toml SIGNOFF OPEN on the core's and the tile's
+size alone. The offset rows take ten fixed mismatch seeds at each corner, and the other CI figures
+are nominal. The bench that prints each figure is named after the run. Runs named by another commit
+were made on the sparse core before the tile and have not been made again.
 
 | figure | tt | ss_cold | ff_hot | limit | view | run |
 |---|---|---|---|---|---|---|
-| threshold, drop of elec - eref at the hit | 20.35 mV | 20.51 mV | 20.84 mV | 17 to 23 mV | extracted | CI, func |
-| hit time against C·20 mV/I, 2 pA | -0.00% | -0.18% | -0.23% | within 15% | extracted | CI, hit |
-| hit time against C·20 mV/I, 10 pA | +1.45% | +1.91% | +4.48% | within 15% | extracted | CI, hit |
-| model hit time against the transistors, 2 pA | -0.91% | -0.00% | -0.00% | within 5% at tt | model | CI (tt), `make linearity` (all), model |
-| node capacitance C of elec | 0.552 pF | 0.623 pF | 0.488 pF | | extracted | CI, hit (10 fC charge step) |
-| charge over the change of elec - eref | 0.552 pF | 0.620 pF | 0.491 pF | | extracted | CI, hit |
-| fall of eref as a share of the fall of elec, 2 pA | -0.32% | -0.93% | +0.38% | | extracted | CI, hit |
-| fall of eref as a share of the fall of elec, 10 pA | -0.21% | -0.71% | +0.42% | | extracted | CI, hit |
-| residual offset after trim, worst of 10 seeds | 0.240 mV | 0.208 mV | 0.208 mV | 1.0 mV (0.5 mV stretch) | extracted | CI, offset |
-| residual offset after trim, 100 seeds, mean and sigma | -0.033 mV, 0.139 mV | | | | extracted | `make mismatch`, offset |
-| residual offset after trim, worst of 100 seeds | 0.272 mV | | | 1.0 mV (0.5 mV stretch) | extracted | `make mismatch`, offset |
-| offset before trim, worst of 10 seeds | 3.04 mV | 3.42 mV | 2.72 mV | reported | extracted | CI, offset |
-| offset before trim, sigma of 100 seeds | 2.19 mV | | | | extracted | `make mismatch`, offset |
+| threshold, drop of elec - eref at the hit | 20.47 mV | 20.04 mV | 20.72 mV | 17 to 23 mV | extracted | CI, func |
+| hit time against C·20 mV/I, 2 pA | +0.83% | +0.53% | +0.88% | within 15% | extracted | CI, hit |
+| hit time against C·20 mV/I, 10 pA | +2.85% | +0.24% | +4.83% | within 15% | extracted | CI, hit |
+| model hit time against the transistors, 2 pA | -0.77% | | | within 5% at tt | model | CI, model |
+| node capacitance C of elec, with the plate | 0.642 pF | 0.708 pF | 0.582 pF | | extracted | CI, hit (10 fC charge step) |
+| charge over the change of elec - eref | 0.645 pF | 0.709 pF | 0.589 pF | | extracted | CI, hit |
+| fall of eref as a share of the fall of elec, 2 pA | +0.35% | -0.27% | +1.23% | | extracted | CI, hit |
+| fall of eref as a share of the fall of elec, 10 pA | +0.35% | -0.16% | +1.05% | | extracted | CI, hit |
+| residual offset after trim, worst of 10 seeds | 0.304 mV | 0.208 mV | 0.368 mV | 1.0 mV (0.5 mV stretch) | extracted | CI, offset |
+| offset before trim, worst of 10 seeds | 4.51 mV | 4.58 mV | 4.58 mV | reported | extracted | CI, offset |
+| residual offset after trim, 100 seeds, mean and sigma | -0.033 mV, 0.139 mV | | | | extracted, sparse core | `make mismatch` at 38a64e5, offset |
+| offset before trim, sigma of 100 seeds | 2.19 mV | | | | extracted, sparse core | `make mismatch` at 38a64e5, offset |
 | calibration, por_n to cal_done | 7.8 clocks | 7.8 clocks | 7.8 clocks | 16 clocks | extracted | CI, offset |
-| half step after the search | 0.536 code | 0.539 code | 0.537 code | 0.45 to 0.6 code (own row) | schematic | CI, dac_transfer |
+| half step after the search | 0.536 code | 0.539 code | 0.536 code | 0.45 to 0.6 code (own row) | extracted | CI, dac_transfer |
+| code step at the core's outputs, mean of the 63 | 3.89 mV | 3.17 mV | 4.89 mV | | extracted | CI, dac_transfer |
 | code step at the input | 0.436 mV | 0.398 mV | 0.489 mV | | schematic | `make blocks`, preamp_probe |
-| trim range at the input | +-13.7 mV | +-12.5 mV | +-15.4 mV | | schematic | `make blocks`, preamp_probe |
 | hits in 5 ms at zero flux | | | 0 | 0 | extracted | CI, quiet |
-| drift of elec - eref over 5 ms at zero flux | | | +0.003 mV | | extracted | CI, quiet |
+| drift of elec - eref over 5 ms at zero flux | | | +0.004 mV | | extracted | CI, quiet |
 | counts in a 5 ms counting frame at zero flux | | | 0 | 0 (own row) | extracted | CI, quiet |
-| counts in a 26-clock frame at 50 pA, against the whole cycles predicted | 5, 5 | 4, 4 | 5, 5 | equal (own row) | extracted | CI, frames |
-| counts in a 70-clock frame at 10 pA, against the whole cycles predicted | 3, 3 | 2, 2 | 3, 3 | equal (own row) | extracted | CI, frames |
-| count cycle N at 50 pA and 10 pA | 5, 23 clocks | 6, 26 clocks | 5, 20 clocks | | extracted | CI, frames |
-| elec - eref before the first decision after a self-reset, against 20 mV - I·t/C, worst | 0.011 mV | 0.015 mV | 0.027 mV | 0.5 mV (own row) | extracted | CI, frames |
-| rst_n pulses without a count in a counting frame, shortest pulse | 0, 24.98 us | 0, 24.97 us | 0, 24.98 us | 0 (own row) | extracted | CI, frames |
-| lowest hit at a sampling edge of a counting frame, above 0.7 vdd | 0.162 V | 0.139 V | 0.179 V | | extracted | CI, frames |
-| time to threshold at 10 pA, logic's clock and transistors' hit time | 23, 22.50 clocks | 26, 25.50 clocks | 20, 19.50 clocks | within 1 clock (own row) | extracted | CI, frames |
-| pedestal, 10 us after rst_n rises | 0.023 mV | 0.020 mV | 0.026 mV | 0.5 mV | extracted | CI, pedestal |
-| elec - eref after a 100 mV supply step | 0.054 mV | 0.000 mV | 0.070 mV | 0.1 mV (own row) | extracted | CI, supply |
-| dip of hit at the falling clk edge | 380 mV | 349 mV | 416 mV | | extracted | CI, func |
-| lowest hit there, above 0.7 vdd | 0.160 V | 0.137 V | 0.178 V | 0 V or more (own row) | extracted | CI, func |
-| dip of rst_n at the falling clk edge | 198 mV | 194 mV | 212 mV | | extracted | CI, func |
-| supply current | 6.11 uA | 4.99 uA | 8.01 uA | 20 uA at tt | extracted | CI, func |
+| counts in a 26-clock frame at 50 pA, and N | 4, 6 clocks | 3, 7 clocks | 4, 6 clocks | whole cycles of N, within 1 (own row) | extracted | CI, frames |
+| counts in a 70-clock frame at 10 pA, and N | 2, 27 clocks | 2, 29 clocks | 2, 24 clocks | whole cycles of N, within 1 (own row) | extracted | CI, frames |
+| first count less N, 50 pA and 10 pA | 0, 0 | 0, 0 | 0, 0 | within 1 clock (own row) | extracted | CI, frames |
+| counts in a 10-clock frame at 1 nA, and saturated | 5, 1 | 5, 1 | 5, 1 | every second decision, 1 (own rows) | extracted | CI, frames |
+| elec - eref before the first decision after a self-reset, against 20 mV - I·t/C, worst at 10 and 50 pA | 0.028 mV | 0.029 mV | 0.032 mV | 0.5 mV (own row) | extracted | CI, frames |
+| the same at 1 nA | 0.157 mV | 0.057 mV | 0.428 mV | | extracted | CI, frames |
+| rst_n pulses without a count in a counting frame, shortest pulse | 0, 24.99 us | 0, 24.98 us | 0, 24.99 us | 0 (own row) | extracted | CI, frames |
+| lowest hit at a sampling edge of a counting frame, above 0.7 vdd | 0.475 V | 0.423 V | 0.522 V | 0 V or more (own row) | extracted | CI, frames |
+| time to threshold at 10 pA, logic's clock and transistors' hit time | 27, 26.50 clocks | 29, 28.50 clocks | 24, 23.50 clocks | 0.4 to 0.6 clock apart (own row) | extracted | CI, frames |
+| move of elec - eref across a five-bit carry of the clocks bus, less that across one bit | 0.000 mV | 0.000 mV | 0.000 mV | 0.05 mV (own row) | extracted | CI, kick |
+| move of elec - eref across either edge | 0.9 uV | 0.7 uV | 1.0 uV | | extracted | CI, kick |
+| pedestal, 10 us after rst_n rises | 0.028 mV | 0.026 mV | 0.034 mV | 0.5 mV | extracted | CI, pedestal |
+| elec - eref after a 100 mV supply step | 0.006 mV | 0.052 mV | 0.001 mV | 0.1 mV (own row) | extracted | CI, supply |
+| dip of hit at the falling clk edge | 65 mV | 63 mV | 72 mV | | extracted | CI, func |
+| lowest hit there, above 0.7 vdd | 0.475 V | 0.423 V | 0.522 V | 0 V or more (own row) | extracted | CI, func |
+| dip of rst_n at the falling clk edge | 0.07 mV | 0.05 mV | 0.08 mV | | extracted | CI, func |
+| supply current | 6.11 uA | 4.99 uA | 8.09 uA | 20 uA at tt | extracted | CI, func |
 | bias start-up, 1 us supply ramp | 1.46 us | 1.98 us | 1.17 us | 100 us | extracted | CI, startup |
 | bias reference current | 1.00 uA | 0.82 uA | 1.30 uA | | extracted | CI, startup |
-| threshold noise with kT/C, estimate | 0.151 mV | 0.139 mV | 0.168 mV | 0.2 mV (stretch) | extracted, latch schematic | CI, noise |
-| kT/C of both nodes | 0.122 mV | 0.110 mV | 0.139 mV | | extracted | CI, noise |
+| threshold noise with kT/C, estimate | 0.146 mV | 0.136 mV | 0.161 mV | 0.2 mV (stretch) | extracted, latch schematic | CI, noise |
+| kT/C of both nodes | 0.113 mV | 0.103 mV | 0.127 mV | | extracted | CI, noise |
 | latch decision at 0.1 mV, slowest | 3.0 ns | 5.74 ns | 2.1 ns | | schematic | `make blocks`, latch_decision |
-| C(eref) - C(elec) | -0.09% | -0.05% | -0.12% | 1% (own row) | extracted | CI, core (kokil_core) |
-| core area | 33,266 um2 | | | | layout | CI, kokil_core |
+| C(eref) - C(elec) | +0.17% | +0.15% | +0.20% | 1% (own row) | extracted | CI, core (kokil_core) |
+| core, 60 um wide | 6,894 um2 | | | 4,000 um2 (open) | layout | CI, kokil_core |
+| tile, core and logic strip, 60 um wide | 10,074 um2 | | | 7,200 um2 (open) | layout | CI, kokil_tile |
 | bias area | 1,729 um2 | | | | layout | CI, kokil_bias |
-| failed checks of the logic's self-checking benches | 0 of 2,411,603 | | | 0 | model | CI, logic |
+| failed checks of the logic's self-checking benches | 0 of 2,412,572 | | | 0 | model | CI, logic |
 | unknown outputs after reset | 0 of 6,840 bits | | | 0 | model | CI, logic (Icarus) |
-| setup slack, slow and fast corners, 5% derate | 16.64 ns | | | 0 or more | routed | CI, flow |
-| hold slack, slow and fast corners, 5% derate | 0.244 ns | | | 0 or more | routed | CI, flow |
-| routing, DRC and antenna violations | 0 | | | 0 | routed | CI, flow |
-| logic cells and area | 737 cells, 5,321 um2 | | | | routed | CI, flow |
-| logic power, typical Liberty, default activity | 0.180 uW | | | | routed | CI, flow |
+| routing, DRC and antenna violations, tile and foot | 0, 0 | | | 0 | routed | CI, flow |
+
+The flow takes the tile's logic (kokil_pixel_logic) on the strip's own die and the foot's
+(kokil_column_logic) on a die of its own, each timed at the slow and fast Liberty corners with a 5%
+derate. The judged slacks are the worse of the two blocks. The tile routes on met1 to met3 only, with
+met1 rails and met2 straps at its sides, so that met4 and met5 stay free over the strip.
+
+| block | die | cells, cell area | utilisation | setup slack and its path | hold slack and its path | power, typical Liberty |
+|---|---|---|---|---|---|---|
+| kokil_pixel_logic | 60 x 53 um | 232, 2,223 um2 | 84% | 16.95 ns slow, 18.90 ns fast: the combinational path from clk to rst_ch_n, against its 20 ns bound | 0.255 ns slow: the bus into the hit_clock flops; 0.269 ns fast: into the overflow flop | 0.079 uW |
+| kokil_column_logic | 80 x 80 um | 470, 3,787 um2 (1,236 um2 of hold buffers) | 80% | 3.33 ns slow, 7.70 ns fast: the sar[2] output against its 10 ns budget | 0.81 ns slow: into the armed_column flop; 0.155 ns fast: the clocks[5] output | 0.115 uW |
 
 The logic's power comes from OpenROAD's estimate at the typical Liberty corner with default
 switching activity. It is not in the simulated supply current, because the logic runs as a model
@@ -310,6 +323,9 @@ diode, the start-up devices, and the PMOS mirror at the bottom.
 - The vbn wire between the core and the bias is an estimate, 15 fF. Everything else in the
   channel decks is extracted. The tile's logic strip is empty in the extraction, because the
   logic runs in ngspice through d_cosim and kit buffers.
+- signoff labels the half step's run schematic, because its deck also places the DAC and a preamp
+  alone from their schematics for the DAC's own step and DNL. The half step itself is read on the
+  extracted core's outputs.
 - The core and the tile are larger than the plan's 4,000 and 7,200 um2 (doc/notes.md, "Core area,
   attempts").
 - The electrode is the drawn plate alone. Its coupling to a neighbour's plate and to anything

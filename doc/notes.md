@@ -667,3 +667,16 @@ dummy's and the output capacitors' shields was exactly three 1.6 um strips, whic
 opening removes. The Cr shield's tie column went (its tie now lies between Cr and xcn2, so the
 plate joins over Cr), and the gap is 0.5 um wider. node_match moved from -2.4% to +4.6% with each
 change of the plate, and the dummy's height was set again from the extraction, 13.1 um.
+
+## Open after the tile
+
+- The planted fault unequal_reset_switches moves the pedestal at tt to 0.525 mV on the tile,
+  against its 0.5 mV row, where the sparse core gave more margin. signoff's fault check catches it
+  (CI run of fdfab95), but only just.
+- vbn's spine ends with its tracks inside the core, and the strip carries no vbn, so the column
+  must bring vbn to each tile.
+- The flow bench runs two flows, 179 s of CPU for the tile and 169 s for the foot, 368 s in all
+  (CI run of fdfab95).
+- The 100-seed mismatch record, the 1 ms ramp runs, the crossings, the block tables and the
+  model's long frames (doc/mismatch.md, doc/crossings.md, doc/blocks.md, doc/linearity.md) were
+  made on the sparse core and have not been made again on the tile.
