@@ -141,7 +141,7 @@ def printed(log, name):
 
 def leakage(table, vdd, capacitance, delay=LEAK_START, window=LEAK_WINDOW):
     """Differential leakage out of elec, from the slope of elec - eref at zero flux over window,
-    from delay after the release. Both readings lie a whole number of clock periods apart, so the
+    starting delay after the release. Both readings lie a whole number of clock periods apart, so the
     latch's kicks come alike into both."""
     start = measure.integration_edge(table, vdd) + delay
     time, diff = measure.column(table, "time"), measure.column(table, "v(diff)")

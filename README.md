@@ -111,8 +111,9 @@ the same machine. The node is 16% larger with the plate, so every hit and frame 
 the channel decks run on the Sparse solver (doc/notes.md, "Whole-logic decks stalled at ss_cold"),
 the flow takes two blocks, and the kick, 1 nA and counting-margin rows are new. The longest runs
 were the flow (368 s of CPU, 179 s for the tile and 169 s for the foot), quiet (311 s), the 2 pA
-hits (235 to 299 s), the model bench (247 s) and the 10 pA counting frames (181 to 238 s). Each
-flow and every deck stays under 6 minutes of CPU.
+hits (235 to 299 s), the model bench (247 s) and the 10 pA counting frames (181 to 238 s). Every deck stays under 6 minutes of CPU, and each of the two flows does too. The CI run of
+d65df85, with the offset deck's library built on the trim wrapper, gave the same figures in 644 s
+and 60 minutes of CPU, on the same machine with less beside it.
 .ci/run prints the CPU time of every bench and corner, and its own wall time.
 
 ## Use
