@@ -426,7 +426,8 @@ stated otherwise.
      - minor
      - The deck places kokil_core and reads the preamp's outputs on the extraction, against the
        mean output step from code 24 to 40.
-     - half_step (0.536, 0.539 and 0.536 code on the extraction, CI run of fdfab95); the planted fault trim_steering_crossed reads -0.536 code
+     - half_step (0.536, 0.539 and 0.536 code on the extraction, CI run of fdfab95); the planted
+       fault trim_steering_crossed fails the row in signoff's fault check of the same run
    * - R49
      - The model's leakage of -19.8 fA at ss_cold came from a window that began inside the
        search's wake after the release.

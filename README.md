@@ -15,7 +15,7 @@ logic sits in a 60 by 53 um strip below the core.
 | C of the electrode node, tt, ss_cold, ff_hot | 0.642, 0.708, 0.582 pF | |
 
 C is the whole elec node with the plate, taken by a 10 fC charge step in the hit bench on the
-extracted channel (CI run of fdfab95). The plate and its wiring add about 0.14 pF to the 0.52 pF of
+extracted channel (CI run of fdfab95), and the sizes from the layout checks of the same run. The plate and its wiring add about 0.14 pF to the 0.52 pF of
 the schematic node. Both sizes stand in signoff/pending after two recorded attempts (doc/notes.md,
 "Core area, attempts").
 

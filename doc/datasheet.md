@@ -91,8 +91,8 @@ with a met5 vss guard at its edge, and a logic strip of 60 by 53 um lies below i
 
 | figure | value | limit | run |
 |---|---|---|---|
-| core | TILE_CORE | 60 um wide, 4,000 um2 (open) | CI, kokil_core |
-| tile, core and strip | TILE_TILE | 60 um wide, 7,200 um2 (open) | CI, kokil_tile |
+| core | 60.0 x 114.90 um, 6,894 um2 | 60 um wide, 4,000 um2 (open) | CI, kokil_core |
+| tile, core and strip | 60.0 x 167.90 um, 10,074 um2 | 60 um wide, 7,200 um2 (open) | CI, kokil_tile |
 | electrode plate | 3,203 um2 of met5 | | layout/kokil_core.py |
 | free slot beside elec | 10 by 10 um, under the plate | | layout/kokil_core.py |
 
